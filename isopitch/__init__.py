@@ -1,0 +1,1 @@
+"""Pitch-matched slice generator for IHP SG13G2."""

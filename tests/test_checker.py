@@ -1,0 +1,632 @@
+import json
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from isopitch import checker
+from isopitch.checker import CheckError, check, check_abutment
+from isopitch.gdsread import load_cell
+from isopitch.layers import (ACTIV, BOUNDARY, CONT, GATPOLY, METAL1, METAL1_LABEL, METAL2,
+                             METAL2_LABEL, VIA1)
+from isopitch.rules import RuleTable, default_path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+# REFERENCE SLICE
+# Three tracks wide with free track 0. Several spacings sit exactly at their limit
+# (Cnt_f, Cnt_d, Cnt_e, Gat_d, M1_b, M1_c1, V1_c, V1_c1, Mn_c), so a 5 nm step breaks them.
+
+def reference():
+    shapes = {
+        BOUNDARY: [(0, 0, 1440, 3840)],
+        METAL2: [
+            (0, -305, 1440, 305),      # VSS rail
+            (0, 3535, 1440, 4145),     # VDD rail
+            (300, 1580, 1040, 1780),   # pin A on track (720, 1680)
+        ],
+        ACTIV: [(400, 500, 1200, 900)],
+        GATPOLY: [
+            (910, 320, 1040, 970),     # gate
+            (910, 970, 1285, 1270),    # contact pad, 70 nm above Activ
+        ],
+        CONT: [
+            (640, 620, 800, 780),      # on Activ, 110 nm from the gate
+            (1055, 1040, 1215, 1200),  # on GatPoly, 140 nm from Activ
+        ],
+        METAL1: [
+            (615, 570, 825, 1825),     # wire from the Activ contact up to Via1
+            (1005, 990, 1265, 1450),   # gate pad, 180 nm from the wire
+        ],
+        VIA1: [(625, 1585, 815, 1775)],
+    }
+    labels = {
+        METAL2_LABEL: [("VSS", 720, 0), ("VDD", 720, 3840), ("A", 720, 1680)],
+        METAL1_LABEL: [("G", 1135, 1120)],
+    }
+    return shapes, labels
+
+
+def constraints(cell="ref", **changes):
+    document = {
+        "cell": cell, "track_nm": 480, "height_nm": 3840,
+        "free_tracks": [0],
+        "ports": ["A", "G", "VDD", "VSS"],
+        "pins": {"A": "Metal2"},
+        "nets": {
+            "A": [[720, 1680, "Metal2"], [720, 700, "Activ"]],
+            "G": [[975, 700, "GatPoly"], [1135, 1120, "Metal1"]],
+            "D": [[1120, 700, "Activ"]],
+        },
+    }
+    document.update(changes)
+    return document
+
+
+def write_gds(path, name, shapes, labels):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell(name)
+    for layer, boxes in shapes.items():
+        index = layout.layer(*layer)
+        for box in boxes:
+            cell.shapes(index).insert(db.Box(*box))
+    for layer, texts in labels.items():
+        index = layout.layer(*layer)
+        for text, x, y in texts:
+            cell.shapes(index).insert(db.Text(text, x, y))
+    layout.write(str(path))
+    return path
+
+
+def replace(shapes, layer, old, new):
+    boxes = shapes[layer]
+    boxes[boxes.index(old)] = new
+
+
+@pytest.fixture(scope="module")
+def table():
+    return RuleTable.load()
+
+
+def run(tmp_path, table, shapes, labels, document=None, name="ref"):
+    gds = write_gds(tmp_path / f"{name}.gds", name, shapes, labels)
+    path = tmp_path / f"{name}.json"
+    path.write_text(json.dumps(document or constraints(name)))
+    return check(gds, name, path, table)
+
+
+def rules_of(findings):
+    return {item.rule for item in findings}
+
+
+def test_reference_passes(tmp_path, table):
+    assert run(tmp_path, table, *reference()) == []
+
+
+# RULE TABLE
+# Each case draws a change at the limit (step 0) or one 5 nm grid step past it (step 5).
+
+def activ_width(shapes, step):
+    shapes[ACTIV].append((200, 2000, 350 - step, 2400))
+
+
+def activ_space(shapes, step):
+    shapes[ACTIV].append((40 + step, 500, 190 + step, 900))
+
+
+def poly_width(shapes, step):
+    shapes[GATPOLY].append((200, 2600, 330 - step, 3000))
+
+
+def poly_space(shapes, step):
+    shapes[GATPOLY].append((985, 1450 - step, 1285, 1580 - step))
+
+
+def poly_extension(shapes, step):
+    replace(shapes, GATPOLY, (910, 320, 1040, 970), (910, 320 + step, 1040, 970))
+
+
+def poly_to_activ(shapes, step):
+    shapes[GATPOLY].append((200 + step, 500, 330 + step, 900))
+
+
+def cont_space(shapes, step):
+    shapes[CONT] += [(1100, 2300, 1260, 2460), (1100, 2640 - step, 1260, 2800 - step)]
+    shapes[METAL1].append((1050, 2250, 1310, 2850))
+
+
+def activ_enclosure(shapes, step):
+    replace(shapes, ACTIV, (400, 500, 1200, 900), (400, 550 + step, 1200, 900))
+
+
+def poly_enclosure(shapes, step):
+    replace(shapes, GATPOLY, (910, 970, 1285, 1270), (910, 970, 1285 - step, 1270))
+
+
+def cont_poly_to_activ(shapes, step):
+    # Cnt_e is Gat_d plus Cnt_d, so the step also breaks Cnt_d.
+    replace(shapes, CONT, (1055, 1040, 1215, 1200), (1055, 1040 - step, 1215, 1200 - step))
+
+
+def cont_activ_to_poly(shapes, step):
+    replace(shapes, CONT, (640, 620, 800, 780), (640 + step, 620, 800 + step, 780))
+
+
+def metal1_width(shapes, step):
+    shapes[METAL1].append((1100, 2300, 1260 - step, 2900))
+
+
+def metal1_space(shapes, step):
+    replace(shapes, METAL1, (1005, 990, 1265, 1450), (1005 - step, 990, 1265, 1450))
+
+
+def metal1_cover(shapes, step):
+    replace(shapes, METAL1, (1005, 990, 1265, 1450), (1005, 990, 1215 - step, 1450))
+
+
+def metal1_endcap(shapes, step):
+    replace(shapes, METAL1, (1005, 990, 1265, 1450), (1005 + step, 990 + step, 1265, 1450))
+
+
+def metal1_area(shapes, step):
+    shapes[METAL1].append((1100, 2300, 1400, 2600 - step))
+
+
+def via_stack(shapes, vias):
+    shapes[VIA1] += vias
+    shapes[METAL1].append((1000, 2150, 1400, 3000))
+    shapes[METAL2].append((1000, 2150, 1400, 3000))
+
+
+def via_size(shapes, step):
+    via_stack(shapes, [(1100, 2300, 1290 + step, 2490 + step)])
+
+
+def via_shrink(shapes, step):
+    via_stack(shapes, [(1100, 2300, 1290 - step, 2490 - step)])
+
+
+def via_space(shapes, step):
+    via_stack(shapes, [(1100, 2300, 1290, 2490), (1100, 2710 - step, 1290, 2900 - step)])
+
+
+def via_metal1_enclosure(shapes, step):
+    replace(shapes, METAL1, (615, 570, 825, 1825), (615, 570, 825 - step, 1825))
+
+
+def via_metal1_endcap(shapes, step):
+    replace(shapes, METAL1, (615, 570, 825, 1825), (615, 570, 825, 1825 - step))
+
+
+def metal2_width(shapes, step):
+    shapes[METAL2].append((1100, 2300, 1300 - step, 3100))
+
+
+def metal2_space(shapes, step):
+    shapes[METAL2].append((300, 1990 - step, 1040, 2190 - step))
+
+
+def metal2_enclosure(shapes, step):
+    replace(shapes, VIA1, (625, 1585, 815, 1775), (625, 1585 + step, 815, 1775 + step))
+    replace(shapes, METAL1, (615, 570, 825, 1825), (615, 570, 825, 1825 + step))
+
+
+def metal2_endcap(shapes, step):
+    shapes[VIA1].append((1100, 2300, 1290, 2490))
+    shapes[METAL1].append((1040, 2240, 1350, 2550))
+    shapes[METAL2].append((500, 2295, 1340 - step, 2495))
+
+
+def metal2_area(shapes, step):
+    shapes[METAL2].append((1100, 2300, 1300, 3020 - step))
+
+
+RULE_CASES = [
+    ("Act_a", activ_width),
+    ("Act_b", activ_space),
+    ("Gat_a", poly_width),
+    ("Gat_b", poly_space),
+    ("Gat_c", poly_extension),
+    ("Gat_d", poly_to_activ),
+    ("Cnt_b", cont_space),
+    ("Cnt_c", activ_enclosure),
+    ("Cnt_d", poly_enclosure),
+    ("Cnt_e", cont_poly_to_activ),
+    ("Cnt_f", cont_activ_to_poly),
+    ("M1_a", metal1_width),
+    ("M1_b", metal1_space),
+    ("M1_c", metal1_cover),
+    ("M1_c1", metal1_endcap),
+    ("M1_d", metal1_area),
+    ("V1_a", via_size),
+    ("V1_a", via_shrink),
+    ("V1_b", via_space),
+    ("V1_c", via_metal1_enclosure),
+    ("V1_c1", via_metal1_endcap),
+    ("Mn_a", metal2_width),
+    ("Mn_b", metal2_space),
+    ("Mn_c", metal2_enclosure),
+    ("Mn_c1", metal2_endcap),
+    ("Mn_d", metal2_area),
+]
+RULE_IDS = [f"{rule}-{change.__name__}" for rule, change in RULE_CASES]
+
+
+@pytest.mark.parametrize("rule, change", RULE_CASES, ids=RULE_IDS)
+def test_rule_at_limit_passes(tmp_path, table, rule, change):
+    shapes, labels = reference()
+    change(shapes, 0)
+    assert run(tmp_path, table, shapes, labels) == []
+
+
+@pytest.mark.parametrize("rule, change", RULE_CASES, ids=RULE_IDS)
+def test_rule_past_limit_fails(tmp_path, table, rule, change):
+    shapes, labels = reference()
+    change(shapes, 5)
+    found = rules_of(run(tmp_path, table, shapes, labels))
+    if rule == "Cnt_e":
+        assert found == {"Cnt_e", "Cnt_d"}
+    else:
+        assert found == {rule}
+
+
+@pytest.mark.parametrize("size", [155, 165])
+def test_cont_not_exact_square(tmp_path, table, size):
+    shapes, labels = reference()
+    replace(shapes, CONT, (640, 620, 800, 780), (800 - size, 620, 800, 780))
+    assert rules_of(run(tmp_path, table, shapes, labels)) == {"Cnt_a"}
+
+
+def test_poly_ending_inside_activ(tmp_path, table):
+    shapes, labels = reference()
+    shapes[ACTIV].append((100, 2000, 400, 2600))
+    shapes[GATPOLY].append((185, 2200, 315, 2400))
+    assert rules_of(run(tmp_path, table, shapes, labels)) == {"Gat_c"}
+
+
+# OUTLINE, EDGES, TRACKS AND PINS
+
+@pytest.mark.parametrize("boundary", [(0, 0, 1445, 3840), (0, 0, 1440, 3845), (5, 0, 1445, 3840)])
+def test_outline_off_grid(tmp_path, table, boundary):
+    shapes, labels = reference()
+    shapes[BOUNDARY] = [boundary]
+    assert rules_of(run(tmp_path, table, shapes, labels)) == {"outline"}
+
+
+@pytest.mark.parametrize("box, expected", [
+    ((1100, 90, 1300, 600), set()),
+    ((1100, 85, 1300, 595), {"edge"}),
+    ((1100, 3250, 1300, 3750), set()),
+    ((1100, 3255, 1300, 3755), {"edge"}),
+])
+def test_metal1_edge_clearance(tmp_path, table, box, expected):
+    shapes, labels = reference()
+    shapes[METAL1].append(box)
+    assert rules_of(run(tmp_path, table, shapes, labels)) == expected
+
+
+@pytest.mark.parametrize("step, expected", [(0, set()), (5, {"edge"})])
+def test_via1_edge_clearance(tmp_path, table, step, expected):
+    shapes, labels = reference()
+    shapes[VIA1].append((1100, 110 - step, 1290, 300 - step))
+    shapes[METAL1].append((920, 100 - step, 1350, 310 - step))
+    assert rules_of(run(tmp_path, table, shapes, labels)) == expected
+
+
+@pytest.mark.parametrize("step, expected", [(0, set()), (5, {"free_track"})])
+def test_free_track(tmp_path, table, step, expected):
+    shapes, labels = reference()
+    shapes[METAL1].append((500 - step, 2300, 660 - step, 2900))
+    assert rules_of(run(tmp_path, table, shapes, labels)) == expected
+
+
+def test_free_track_outside_cell(tmp_path, table):
+    shapes, labels = reference()
+    document = constraints(free_tracks=[3])
+    assert rules_of(run(tmp_path, table, shapes, labels, document)) == {"free_track"}
+
+
+def test_pin_off_track(tmp_path, table):
+    shapes, labels = reference()
+    replace(shapes, METAL2, (300, 1580, 1040, 1780), (300, 1585, 1040, 1785))
+    replace(shapes, VIA1, (625, 1585, 815, 1775), (625, 1590, 815, 1780))
+    replace(shapes, METAL1, (615, 570, 825, 1825), (615, 570, 825, 1830))
+    assert rules_of(run(tmp_path, table, shapes, labels)) == {"pin"}
+
+
+@pytest.mark.parametrize("step, expected", [(0, set()), (5, {"pin"})])
+def test_metal1_pin_on_vertical_track(tmp_path, table, step, expected):
+    shapes, labels = reference()
+    labels[METAL1_LABEL].append(("A", 720, 1000))
+    replace(shapes, METAL1, (615, 570, 825, 1825), (615 + step, 570, 825 + step, 1825))
+    replace(shapes, METAL1, (1005, 990, 1265, 1450), (1005 + step, 990, 1265, 1450))
+    replace(shapes, VIA1, (625, 1585, 815, 1775), (625 + step, 1585, 815 + step, 1775))
+    document = constraints(pins={"A": "Metal1"})
+    assert rules_of(run(tmp_path, table, shapes, labels, document)) == expected
+
+
+def test_pin_without_room_for_endcap(tmp_path, table):
+    # The Via1 is 25 nm left of the track, and Metal2 ends 120 nm right of the track.
+    shapes, labels = reference()
+    replace(shapes, METAL2, (300, 1580, 1040, 1780), (100, 1580, 840, 1780))
+    replace(shapes, VIA1, (625, 1585, 815, 1775), (600, 1585, 790, 1775))
+    replace(shapes, METAL1, (615, 570, 825, 1825), (590, 570, 800, 1825))
+    assert rules_of(run(tmp_path, table, shapes, labels)) == {"pin"}
+
+
+def test_pin_label_missing(tmp_path, table):
+    shapes, labels = reference()
+    labels[METAL2_LABEL].remove(("A", 720, 1680))
+    labels[METAL1_LABEL].append(("A", 720, 1000))
+    assert rules_of(run(tmp_path, table, shapes, labels)) == {"pin"}
+
+
+def test_port_label_missing(tmp_path, table):
+    shapes, labels = reference()
+    labels[METAL1_LABEL].remove(("G", 1135, 1120))
+    assert rules_of(run(tmp_path, table, shapes, labels)) == {"label"}
+
+
+# CONNECTIVITY
+
+def test_open(tmp_path, table):
+    shapes, labels = reference()
+    shapes[VIA1] = []
+    found = run(tmp_path, table, shapes, labels)
+    assert rules_of(found) == {"open"}
+    assert "net A" in found[0].message
+
+
+def test_short(tmp_path, table):
+    shapes, labels = reference()
+    shapes[METAL1].append((825, 1250, 1005, 1450))
+    found = run(tmp_path, table, shapes, labels)
+    assert rules_of(found) == {"short"}
+    assert [item.message for item in found] == ["nets A and G are joined"]
+
+
+def test_gate_separates_source_and_drain(tmp_path, table):
+    shapes, labels = reference()
+    document = constraints()
+    document["nets"]["A"].append([1120, 700, "Activ"])
+    del document["nets"]["D"]
+    assert rules_of(run(tmp_path, table, shapes, labels, document)) == {"open"}
+
+
+def test_probe_off_its_layer(tmp_path, table):
+    shapes, labels = reference()
+    document = constraints()
+    document["nets"]["D"] = [[975, 700, "Activ"]]
+    assert rules_of(run(tmp_path, table, shapes, labels, document)) == {"probe"}
+
+
+# ABUTMENT
+
+def view(tmp_path, name, extra=()):
+    shapes, labels = reference()
+    shapes[METAL1] += list(extra)
+    return load_cell(write_gds(tmp_path / f"{name}.gds", name, shapes, labels), name)
+
+
+def test_reference_abuts_itself(tmp_path, table):
+    assert check_abutment([view(tmp_path, "ref")], table) == []
+
+
+def test_abutment_short_in_both_orders(tmp_path, table):
+    # A's pad on its bottom edge meets B's legal wire 90 nm from B's bottom edge.
+    first = view(tmp_path, "cell_a", [(1050, 0, 1350, 220)])
+    second = view(tmp_path, "cell_b", [(1100, 90, 1300, 600)])
+    for views in ([first, second], [second, first]):
+        found = check_abutment(views, table)
+        assert rules_of(found) == {"abutment"}
+        messages = " ".join(item.message for item in found)
+        assert "cell_a with cell_b below, mirrored" in messages
+        assert "cell_b with cell_a below, mirrored" in messages
+
+
+@pytest.mark.parametrize("step", [0, 5])
+def test_abutment_via_across_rail(tmp_path, table, step):
+    # Each Via1 sits within its own edge clearance only at step 0.
+    shapes, labels = reference()
+    shapes[VIA1].append((1100, 110 - step, 1290, 300 - step))
+    shapes[METAL1].append((920, 100 - step, 1350, 310 - step))
+    name = "via_near"
+    cell = load_cell(write_gds(tmp_path / f"{name}.gds", name, shapes, labels), name)
+    found = check_abutment([cell], table)
+    if step:
+        assert found and all("Via1 within" in item.message for item in found)
+    else:
+        assert found == []
+
+
+def placements_of(found):
+    return {item.message.split(":")[0].split(" with ")[1].split(" ", 1)[1] for item in found}
+
+
+@pytest.mark.parametrize("extra, expected", [
+    ([(1100, 3300, 1300, 3840)], {"above, mirrored"}),
+    ([(1100, 0, 1300, 600)], {"below, mirrored"}),
+    ([(1280, 2300, 1440, 2900)], {"right, mirrored"}),
+    ([(0, 2300, 160, 2900), (1280, 2300, 1440, 2900)], {"right", "right, mirrored"}),
+])
+def test_abutment_placements(tmp_path, table, extra, expected):
+    found = check_abutment([view(tmp_path, "edges", extra)], table)
+    assert placements_of(found) == expected
+
+
+def test_abutment_needs_a_cell(table):
+    with pytest.raises(CheckError, match="at least one cell"):
+        check_abutment([], table)
+
+
+def test_supply_to_other_supply_is_a_short(tmp_path, table):
+    # Without labels the rails are signals, and a rail shared with the neighbour is a short.
+    shapes, labels = reference()
+    labels[METAL2_LABEL] = [("A", 720, 1680)]
+    name = "unlabelled"
+    cell = load_cell(write_gds(tmp_path / f"{name}.gds", name, shapes, labels), name)
+    assert rules_of(check_abutment([cell], table)) == {"abutment"}
+
+
+# INPUTS THAT STOP THE CHECK
+
+def test_missing_gds(tmp_path, table):
+    path = tmp_path / "ref.json"
+    path.write_text(json.dumps(constraints()))
+    with pytest.raises(CheckError, match="no such file"):
+        check(tmp_path / "none.gds", "ref", path, table)
+
+
+def test_garbled_gds(tmp_path, table):
+    gds = tmp_path / "ref.gds"
+    gds.write_text("not a GDS stream\n")
+    path = tmp_path / "ref.json"
+    path.write_text(json.dumps(constraints()))
+    with pytest.raises(CheckError, match="cannot read"):
+        check(gds, "ref", path, table)
+
+
+def test_truncated_gds(tmp_path, table):
+    gds = write_gds(tmp_path / "ref.gds", "ref", *reference())
+    gds.write_bytes(gds.read_bytes()[:200])
+    path = tmp_path / "ref.json"
+    path.write_text(json.dumps(constraints()))
+    with pytest.raises(CheckError):
+        check(gds, "ref", path, table)
+
+
+def test_missing_cell(tmp_path, table):
+    gds = write_gds(tmp_path / "ref.gds", "ref", *reference())
+    path = tmp_path / "other.json"
+    path.write_text(json.dumps(constraints("other")))
+    with pytest.raises(CheckError, match="no cell named other"):
+        check(gds, "other", path, table)
+
+
+def test_missing_constraints(tmp_path, table):
+    gds = write_gds(tmp_path / "ref.gds", "ref", *reference())
+    with pytest.raises(CheckError, match="no such constraints file"):
+        check(gds, "ref", tmp_path / "none.json", table)
+
+
+@pytest.mark.parametrize("text, message", [
+    ('{"cell": "ref", ', "not JSON"),
+    ("[1, 2]", "not a JSON object"),
+    ('{"cell": "ref"}', "missing track_nm"),
+])
+def test_garbled_constraints(tmp_path, table, text, message):
+    gds = write_gds(tmp_path / "ref.gds", "ref", *reference())
+    path = tmp_path / "ref.json"
+    path.write_text(text)
+    with pytest.raises(CheckError, match=message):
+        check(gds, "ref", path, table)
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"nets": {"A": [[720, 1680, "Metal3"]]}}, "unknown layer 'Metal3'"),
+    ({"pins": {"A": "Poly"}}, "unknown layer 'Poly'"),
+    ({"pins": {"Q": "Metal2"}}, "pin Q is not one of the ports"),
+    ({"track_nm": 480.0}, "track_nm"),
+    ({"track_nm": 481}, "off the 1 nm grid"),
+    ({"height_nm": 0}, "height_nm"),
+    ({"free_tracks": ["0"]}, "free_tracks"),
+    ({"nets": {"A": [[720.5, 1680, "Metal2"]]}}, "not \\[x_nm, y_nm, layer\\]"),
+    ({"nets": {"A": []}}, "no probe points"),
+])
+def test_bad_constraint_values(tmp_path, table, changes, message):
+    gds = write_gds(tmp_path / "ref.gds", "ref", *reference())
+    path = tmp_path / "ref.json"
+    path.write_text(json.dumps(constraints(**changes)))
+    with pytest.raises(CheckError, match=message):
+        check(gds, "ref", path, table)
+
+
+def test_constraints_of_another_cell(tmp_path, table):
+    gds = write_gds(tmp_path / "ref.gds", "ref", *reference())
+    path = tmp_path / "ref.json"
+    path.write_text(json.dumps(constraints("other")))
+    with pytest.raises(CheckError, match="for cell other, not ref"):
+        check(gds, "ref", path, table)
+
+
+def test_missing_rule(tmp_path):
+    rules = json.loads(default_path().read_text())["drc_rules"]
+    rules["Mn_c1"] = 0.05
+    del rules["Cnt_f"]
+    gds = write_gds(tmp_path / "ref.gds", "ref", *reference())
+    path = tmp_path / "ref.json"
+    path.write_text(json.dumps(constraints()))
+    with pytest.raises(CheckError, match="Cnt_f"):
+        check(gds, "ref", path, RuleTable(rules, default_path()))
+
+
+# COMMAND LINE
+
+def cli(*args):
+    return subprocess.run([sys.executable, "-m", "isopitch.checker", *map(str, args)],
+                          cwd=ROOT, capture_output=True, text=True, timeout=60)
+
+
+def test_command_line(tmp_path):
+    shapes, labels = reference()
+    clean = write_gds(tmp_path / "ref.gds", "ref", shapes, labels)
+    path = tmp_path / "ref.json"
+    path.write_text(json.dumps(constraints()))
+    result = cli(clean, "ref", path)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines() == ["CHECK PASS ref"]
+
+    shapes[VIA1] = []
+    broken = write_gds(tmp_path / "open.gds", "ref", shapes, labels)
+    result = cli(broken, "ref", path)
+    assert result.returncode == 1
+    lines = result.stdout.splitlines()
+    assert lines[-1] == "CHECK FAIL ref (1 findings)"
+    assert lines[0].startswith("open at (0.720, 0.700) um: net A")
+
+
+def test_command_line_abutment(tmp_path):
+    shapes, labels = reference()
+    shapes[METAL1].append((1100, 90, 1300, 600))
+    second = write_gds(tmp_path / "cell_b.gds", "cell_b", shapes, labels)
+    shapes, labels = reference()
+    shapes[METAL1].append((1050, 0, 1350, 220))
+    first = write_gds(tmp_path / "cell_a.gds", "ref", shapes, labels)
+    path = tmp_path / "ref.json"
+    path.write_text(json.dumps(constraints()))
+    result = cli(first, "ref", path, "--abut", f"{second}:cell_b")
+    assert result.returncode == 1
+    assert "ref with cell_b below, mirrored" in result.stdout
+    assert "cell_b with ref below, mirrored" in result.stdout
+
+
+@pytest.mark.parametrize("case", ["missing gds", "garbled gds", "missing constraints",
+                                  "garbled constraints", "bad abut"])
+def test_command_line_cannot_run(tmp_path, case):
+    gds = write_gds(tmp_path / "ref.gds", "ref", *reference())
+    path = tmp_path / "ref.json"
+    path.write_text(json.dumps(constraints()))
+    extra = []
+    if case == "missing gds":
+        gds = tmp_path / "none.gds"
+    elif case == "garbled gds":
+        gds.write_text("not a GDS stream\n")
+    elif case == "missing constraints":
+        path = tmp_path / "none.json"
+    elif case == "garbled constraints":
+        path.write_text("{")
+    else:
+        extra = ["--abut", str(gds)]
+    result = checker.main([str(gds), "ref", str(path), *extra])
+    assert result == 2
+
+
+def test_command_line_exit_two(tmp_path):
+    result = cli(tmp_path / "none.gds", "ref", tmp_path / "none.json")
+    assert result.returncode == 2
+    assert result.stdout == ""
+    assert "CHECK ERROR ref" in result.stderr

@@ -101,39 +101,48 @@ def free_columns(frame, columns, free_tracks):
 
 
 def generate(cell, frame, max_tracks, free_tracks=(), conflicts=20000, placements=200,
-             router=None):
-    """Smallest width with a routed layout; widths rise one track at a time."""
+             router=None, log=None):
+    """Smallest width with a routed layout; widths rise one track at a time.
+
+    At each width, placements that do not route are excluded one by one, and the
+    width rises only when placement with those exclusions is INFEASIBLE. A solver
+    that runs out of its limit, or placements past their count, stop the build.
+    """
     fingers = fingers_of(cell)
     rows = [sum(1 for f in fingers if f.kind == kind) for kind in ("nmos", "pmos")]
     tracks = width_for_slots(frame, max(rows)) // frame.track
     route = router or route_placement
-    verdicts = {}
+    log = [] if log is None else log
+    proven = set()
     while tracks <= max_tracks:
         slots = slots_for_width(frame, tracks * frame.track)
-        if slots in verdicts:
+        free = tuple(t for t in free_tracks if t < tracks)
+        if (slots, free) in proven:
+            log.append((tracks, "INFEASIBLE", 0))
             tracks += 1
             continue
-        placer = Placer(frame, fingers, slots, [t for t in free_tracks if t < tracks],
-                        conflicts=conflicts, inner=inner_nets(cell))
+        placer = Placer(frame, fingers, slots, free, conflicts=conflicts, inner=inner_nets(cell))
         for attempt in range(1, placements + 1):
             try:
                 placement = placer.solve()
             except SolveError as error:
                 raise SolveError(f"{cell.name}: {error} at {tracks} tracks") from None
             if placement is None:
-                verdicts[slots] = "infeasible"
+                proven.add((slots, free))
+                log.append((tracks, "INFEASIBLE", attempt - 1))
                 break
             pins = make_pins(frame, cell, placement)
             try:
-                routing = route(frame, cell, placement, pins, tracks, free_tracks, conflicts)
+                routing = route(frame, cell, placement, pins, tracks, free, conflicts)
             except SolveError as error:
                 raise SolveError(f"{cell.name}: {error} at {tracks} tracks") from None
             if routing is not None:
+                log.append((tracks, "OPTIMAL", attempt))
                 return Layout(cell.name, tracks, placement, pins, routing, attempt)
             placer.exclude(placement)
         else:
             raise SolveError(f"{cell.name}: UNKNOWN, {placements} placements at {tracks} tracks "
-                             "were unroutable and the limit ran out")
+                             "did not route and the limit on placements ran out")
         tracks += 1
     raise Miss(f"{cell.name}: no layout up to {max_tracks} tracks")
 
@@ -167,7 +176,9 @@ def build_cell(name, cdl, plan, rules, out_dir, fill_tracks=None):
     params = plan.parameters
     params.require_built()
     frame = make_frame(rules, params.track_nm, params.height_nm)
-    free = plan.free_tracks(name) if any(s.cell == name for r in plan.rows for s in r.slices) else []
+    placed = [s for r in plan.rows for s in r.slices if s.cell == name]
+    free = plan.free_tracks(name) if placed else []
+    allowed = min((s.tracks for s in placed), default=params.pitch)
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     canvas = layout.Canvas(name)
@@ -184,8 +195,9 @@ def build_cell(name, cdl, plan, rules, out_dir, fill_tracks=None):
                            "VDD": [[width // 2, frame.height, "Metal2"]]}}
         summary = {"tracks": tracks, "placements_tried": 0}
     else:
-        result = generate(cell, frame, params.pitch, free)
+        result = generate(cell, frame, allowed, free)
         width = result.tracks * frame.track
+        free = [t for t in free if t < result.tracks]
         layout.draw_slice(canvas, frame, width, result.placement, result.pins, result.routing)
         report = constraints(frame, cell, result, free, width)
         summary = {"tracks": result.tracks, "placements_tried": result.placements_tried}

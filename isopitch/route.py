@@ -178,6 +178,28 @@ class Router:
 
     def _local(self, nets, columns, levels):
         model = self.model
+
+        # riser ends carry a via endcap, so risers of two nets one level apart clash
+        touching = {}
+        for net in nets:
+            for c in range(0, columns, 2):
+                for l in range(levels):
+                    risers = [self.m2v[(net, c, m)] for m in (l - 1, l) if (net, c, m) in self.m2v]
+                    var = self._var()
+                    for riser in risers:
+                        model.AddImplication(riser, var)
+                    model.AddBoolOr([var.Not()] + risers)
+                    touching[(net, c, l)] = var
+        self.touching = touching
+        for c in range(0, columns, 2):
+            for l in range(levels - 1):
+                for net in nets:
+                    for other in nets:
+                        if other != net:
+                            model.AddBoolOr([touching[(net, c, l)].Not(), touching[(other, c, l + 1)].Not()])
+                    # of one net, they are joined into one riser
+                    model.AddBoolOr([touching[(net, c, l)].Not(), touching[(net, c, l + 1)].Not(),
+                                     self.m2v[(net, c, l)]])
         for net in nets:
             for c in range(0, columns, 2):
                 for l in range(levels):
@@ -274,6 +296,9 @@ class Router:
                     if owner == net:
                         var = self._var()
                         model.AddImplication(var, used)
+                        # no riser at either end, so the pin is a plain run along its track
+                        model.AddImplication(var, self.touching[(net, c, l)].Not())
+                        model.AddImplication(var, self.touching[(net, c + 2, l)].Not())
                         port_sink[("m2", c, l)] = var
                 model.AddExactlyOne(port_sink.values())
                 self.port_sinks[net] = port_sink

@@ -1,0 +1,61 @@
+# isopitch
+
+isopitch generates pitch-matched slices for IHP SG13G2 counter columns. A
+hand-written transistor netlist (CDL) is placed and routed by CP-SAT decision
+problems into a one-row slice whose width is a whole number of 0.48 um tracks,
+drawn with klayout.db from the kit's own rule values, and shipped with its LEF
+and Verilog views. Slices keep free the Metal1 tracks that the column plan
+gives to column nets, so they tile into a column of exactly the pixel pitch.
+
+## Fresh machine
+
+```
+python3 -m venv .venv && .venv/bin/pip install -r requirements.txt && make
+make check
+```
+
+The first command builds the default library into `build/` (GDS and constraint
+files in `build/gds`, abstracts in `build/lef`). The second runs the tests, the
+independent layout checker, a repeat build that must give the same GDS bytes,
+and the sign-off. `.ci/run` runs both.
+
+The machine must have the kit under `$PDK_ROOT/ihp-sg13g2` and the sign-off
+command `signoff` on the PATH; the project needs it and does not ship it. Only
+a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
+failing item is listed in `signoff/pending`, which the check prints.
+
+## Defaults
+
+| parameter | value |
+|---|---|
+| pitch | 30 tracks (14.40 um) |
+| height | 8 tracks (3.84 um), site `IsopitchSite` of 0.48 by 3.84 um |
+| rails | Metal2, 0.61 um, centred on the row edges |
+| taps | ntap and ptap under every rail of every slice |
+| feedthroughs | 1 free Metal1 track per basic cell |
+
+These are the plan's provisional values; the basic-cell study that confirms or
+replaces them is not built yet.
+
+## Cells
+
+| cell | function | ports | tracks | area (um2) | goal (um2) |
+|---|---|---|---|---|---|
+| `isopitch_coldrv_2` | tri-state column driver, Z follows A while TE_B is low | A TE_B Z VDD VSS | 12 | 22.118 | 18.144 |
+| `isopitch_fill_1` | fill, no devices | VDD VSS | 1 | 1.843 | |
+| `isopitch_fill_2` | fill, no devices | VDD VSS | 2 | 3.686 | |
+| `isopitch_fill_4` | fill, no devices | VDD VSS | 4 | 7.373 | |
+
+Areas are from `signoff run signoff/isopitch.toml` on the build of this tree.
+The column driver misses its goal; see `signoff/pending`.
+
+## Layout
+
+| folder | contents |
+|---|---|
+| `isopitch/` | rule table, column plan, netlist reader, placer, router, geometry, checker, LEF writer |
+| `cells/` | CDL, Verilog and the column plan (`plan.toml`) |
+| `lef/` | committed abstracts, equal to what `make lef` rebuilds |
+| `signoff/` | sign-off configuration, the locked limits, the open items |
+| `doc/` | design notes and the design-review table |
+| `tests/` | pytest tests, `cases/`, `fixtures/`, `faults/` |

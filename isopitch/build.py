@@ -175,7 +175,7 @@ def constraints(frame, cell, result, free_tracks, width):
 def build_cell(name, cdl, plan, rules, out_dir, fill_tracks=None):
     params = plan.parameters
     params.require_built()
-    frame = make_frame(rules, params.track_nm, params.height_nm)
+    frame = make_frame(rules, params.track_nm, params.height_nm, params.nmos_width)
     placed = [s for r in plan.rows for s in r.slices if s.cell == name]
     free = plan.free_tracks(name) if placed else []
     allowed = min((s.tracks for s in placed), default=params.pitch)

@@ -55,7 +55,7 @@ class Frame:
     band_half: int          # half of the Metal1-free band of a free track
 
 
-def make_frame(rules, track, height, n_finger_max=740):
+def make_frame(rules, track, height, n_finger_max):
     """Build the cross-section from the rule table.
 
     n_finger_max is the widest NMOS finger at one-row height; it places the

@@ -14,6 +14,7 @@ HEIGHTS = (8, 16)
 RAIL_LAYERS = ("Metal2", "Metal1")
 TAP_POLICIES = ("rail", "slice")
 FEEDTHROUGH_RANGE = (0, 2)
+NMOS_WIDTH_RANGE = (420, 960)
 
 # values the generator builds today
 BUILT = {"height": 8, "rail_layer": "Metal2", "tap_policy": "rail"}
@@ -85,6 +86,7 @@ class Parameters:
     rail_layer: str = "Metal2"
     tap_policy: str = "rail"
     feedthroughs: int = 1  # tracks per basic cell
+    nmos_width: int = 740  # nm, widest NMOS finger; places the NWell edge
 
     def __post_init__(self):
         self.validate()
@@ -116,6 +118,14 @@ class Parameters:
             raise PlanError(
                 f"feedthroughs = {self.feedthroughs!r} is not allowed "
                 f"(integer {low} to {high})"
+            )
+
+        low, high = NMOS_WIDTH_RANGE
+        if (not _is_integer(self.nmos_width) or not low <= self.nmos_width <= high
+                or self.nmos_width % 5):
+            raise PlanError(
+                f"nmos_width = {self.nmos_width!r} is not allowed "
+                f"(integer {low} to {high} nm on the 5 nm grid)"
             )
 
     def require_built(self):

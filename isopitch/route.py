@@ -148,10 +148,6 @@ class Router:
         self._local(nets, columns, levels)
         self._connect(nets)
 
-        # no objective; the search tries every wire absent first, which keeps routes short
-        wires = [v for group in (self.m1n, self.m1e, self.m1h, self.m2n, self.m2e, self.m2v, self.via)
-                 for v in group.values() if not isinstance(v, int)]
-        model.AddDecisionStrategy(wires, cp_model.CHOOSE_FIRST, cp_model.SELECT_MIN_VALUE)
 
     # RULES
     def _spacing(self, nets, columns, levels):
@@ -340,6 +336,9 @@ class Router:
             return None
         if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
             raise SolveError(f"routing {solver.StatusName(status)}")
+        return self._read(solver)
+
+    def _read(self, solver):
 
         def value(var):
             return var if isinstance(var, int) else solver.Value(var)

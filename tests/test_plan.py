@@ -35,6 +35,7 @@ def test_defaults():
     assert parameters.rail_layer == "Metal2"
     assert parameters.tap_policy == "rail"
     assert parameters.feedthroughs == 1
+    assert parameters.nmos_width == 740
 
 
 def test_parameters_are_frozen():
@@ -48,6 +49,7 @@ def test_parameters_are_frozen():
     ("rail_layer", "Metal2"), ("rail_layer", "Metal1"),
     ("tap_policy", "rail"), ("tap_policy", "slice"),
     ("feedthroughs", 0), ("feedthroughs", 2),
+    ("nmos_width", 420), ("nmos_width", 960),
 ])
 def test_limit_passes(name, value):
     assert getattr(Parameters(**{name: value}), name) == value
@@ -73,6 +75,10 @@ def test_limit_passes(name, value):
     ("height", 8.0, "8 or 16"),
     ("feedthroughs", 1.0, "0 to 2"),
     ("pitch", "30", "8 to 512"),
+    ("nmos_width", 415, "420 to 960"),
+    ("nmos_width", 965, "420 to 960"),
+    ("nmos_width", 742, "420 to 960"),
+    ("nmos_width", 740.0, "420 to 960"),
 ])
 def test_limit_fails(name, value, allowed):
     with pytest.raises(PlanError) as caught:

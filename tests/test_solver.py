@@ -21,7 +21,7 @@ def rules():
 
 @pytest.fixture(scope="module")
 def frame(rules):
-    return make_frame(rules, 480, 3840)
+    return make_frame(rules, 480, 3840, Parameters().nmos_width)
 
 
 def cell(name):
@@ -108,3 +108,14 @@ def test_built_slice_passes_the_checker(tmp_path, rules, free):
     findings = check(tmp_path / "solver_buffer.gds", "solver_buffer",
                      tmp_path / "solver_buffer.constraints.json", rules)
     assert findings == []
+
+
+# SECOND REVIEW, CASE 3
+def test_two_input_and_needs_six_tracks(frame):
+    # measured, not a bar: the enable gate's area limit is 9.072 um2, and five
+    # tracks at this height already give 9.216 um2
+    log = []
+    result = generate(cell("case3_and2"), frame, 30, log=log)
+    assert log[0] == (5, "INFEASIBLE", 2)
+    assert result.tracks == 6
+    assert result.tracks * 0.48 * 3.84 > 9.072

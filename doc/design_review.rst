@@ -130,8 +130,8 @@ lvs check also compares the LEF pin order with the CDL port order.
        the width rises one track at a time. INFEASIBLE moves on and UNKNOWN
        stops the build. Each solve has one worker, a fixed seed and a
        conflict limit, and OR-Tools is pinned.
-     - ``tests/test_solver.py``, with a slice that fits only at a wider width
-       and a solve that exhausts its limit.
+     - ``test_fits_only_at_a_wider_width`` and
+       ``test_exhausted_limit_stops_the_build`` in ``tests/test_solver.py``.
    * - DR-10
      - limits
      - high
@@ -207,7 +207,10 @@ One case of the review held. A transistor drawn with Cnt.f at 0.105 um, one
 5 nm step under the rule, was flagged by ``signoff run --only drc``, because
 the sign-off runs the kit's extra-rules deck that holds the rule. The
 rule-table fault relies on this, and on the rebuilt geometry meeting the
-shrunk value exactly.
+shrunk value exactly. It is entered as a ``[[fault]]``
+(``tests/faults/rule_table_cnt_f.patch``), and in the sign-off run of this
+tree the kit's DRC reported 36 Cnt.f violations on the rebuilt
+``isopitch_coldrv_2``.
 
 Cases from the second review
 ----------------------------
@@ -242,9 +245,13 @@ later, and one changed the solver policy.
        tracks at 3.84 um give 9.216 um2 against the limit of 9.072 um2, and
        four tracks (1.92 um) cannot hold three contacted PMOS gates in one
        diffusion (1.83 um plus Act.b).
-     - Open against ``isopitch_enable_1``. The height study must take every
-       locked area limit as a constraint.
-     - Open, with the height study and ``isopitch_enable_1``.
+     - Held for this generator: an AND at the NAND sizes of sg13g2_and2_1 is
+       INFEASIBLE at 5 tracks and routes at 6 (11.06 um2). Open against
+       ``isopitch_enable_1``. The height study must take every locked area
+       limit as a constraint.
+     - ``test_two_input_and_needs_six_tracks`` in ``tests/test_solver.py``
+       measures it. The fix is open with the height study and
+       ``isopitch_enable_1``.
    * - 4
      - One unroutable placement was taken as proof that a width is
        infeasible.
@@ -252,4 +259,7 @@ later, and one changed the solver policy.
        is excluded and placement is solved again at the same width. The width
        rises only when placement with its exclusions is INFEASIBLE, and an
        exhausted limit is UNKNOWN.
-     - A test in ``tests/test_solver.py``.
+     - ``test_unroutable_placement_is_excluded_at_the_same_width`` and
+       ``test_placements_past_their_count_stop_the_build`` in
+       ``tests/test_solver.py``. In the build of ``isopitch_coldrv_2`` the
+       first placement at 12 tracks did not route and the second did.

@@ -7,6 +7,10 @@ CELLS := $(SLICES) $(FILLS)
 SOURCES := $(wildcard isopitch/*.py) $(PLAN)
 
 GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
+SHELL := /bin/bash
+
+# run a step and print its wall time
+timed = @start=$$SECONDS; $(2); status=$$?; echo "=== $(1) took $$((SECONDS - start)) s"; exit $$status
 LEF := $(CELLS:%=$(BUILD)/lef/%.lef) $(BUILD)/lef/isopitch_site.lef
 
 .PHONY: all cells lef views check test layout-check repeat signoff pending fault-rules fault-writer clean
@@ -41,22 +45,23 @@ views: lef
 check: all test layout-check repeat signoff
 
 test:
-	$(PYTHON) -m pytest -q tests
+	$(call timed,pytest,$(PYTHON) -m pytest -q tests)
 
 layout-check: cells
-	@for cell in $(CELLS); do \
+	$(call timed,layout check,for cell in $(CELLS); do \
 	  $(PYTHON) -m isopitch.checker $(BUILD)/gds/$$cell.gds $$cell $(BUILD)/gds/$$cell.constraints.json \
 	    $(foreach other,$(CELLS),--abut $(BUILD)/gds/$(other).gds:$(other)) || exit 1; \
-	done
+	done)
 
 # a second generator run must give the same bytes
 repeat: cells
 	@rm -rf $(BUILD)/repeat
-	$(PYTHON) -m isopitch.build isopitch_coldrv_2 --cdl cells/isopitch_coldrv_2.cdl --plan $(PLAN) --out $(BUILD)/repeat
-	cmp $(BUILD)/gds/isopitch_coldrv_2.gds $(BUILD)/repeat/isopitch_coldrv_2.gds
+	$(call timed,repeat build,$(PYTHON) -m isopitch.build isopitch_coldrv_2 --cdl cells/isopitch_coldrv_2.cdl \
+	  --plan $(PLAN) --out $(BUILD)/repeat && cmp $(BUILD)/gds/isopitch_coldrv_2.gds $(BUILD)/repeat/isopitch_coldrv_2.gds \
+	  && echo "repeat build: same GDS bytes")
 
 signoff: all pending
-	signoff run signoff/isopitch.toml
+	$(call timed,signoff,signoff run signoff/isopitch.toml)
 
 pending:
 	@echo "open items (signoff/pending):"

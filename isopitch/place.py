@@ -9,6 +9,20 @@ class SolveError(Exception):
     """The solver ran out of its limit, so nothing can be said of this width."""
 
 
+def decide(model, conflicts, seed, what):
+    """Solver holding a solution, None when the model is INFEASIBLE, SolveError otherwise."""
+    solver = cp_model.CpSolver()
+    solver.parameters.num_workers = 1
+    solver.parameters.random_seed = seed
+    solver.parameters.max_number_of_conflicts = conflicts
+    status = solver.Solve(model)
+    if status == cp_model.INFEASIBLE:
+        return None
+    if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
+        raise SolveError(f"{what} {solver.StatusName(status)}")
+    return solver
+
+
 @dataclass(frozen=True)
 class Finger:
     name: str
@@ -188,15 +202,9 @@ class Placer:
 
     def solve(self):
         """A placement, None when none exists, or SolveError when the limit ran out."""
-        solver = cp_model.CpSolver()
-        solver.parameters.num_workers = 1
-        solver.parameters.random_seed = self.seed
-        solver.parameters.max_number_of_conflicts = self.conflicts
-        status = solver.Solve(self.model)
-        if status == cp_model.INFEASIBLE:
+        solver = decide(self.model, self.conflicts, self.seed, "placement")
+        if solver is None:
             return None
-        if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
-            raise SolveError(f"placement {solver.StatusName(status)}")
         fingers = {f.name: (solver.Value(self.slot[f.name]), solver.Value(self.flip[f.name]))
                    for f in self.fingers}
         return Placement(self.slots, fingers, {f.name: f for f in self.fingers})

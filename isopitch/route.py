@@ -2,7 +2,7 @@ from dataclasses import dataclass, field
 
 from ortools.sat.python import cp_model
 
-from .place import SUPPLIES, SolveError
+from .place import SUPPLIES, SolveError, decide
 
 
 @dataclass
@@ -327,16 +327,8 @@ class Router:
     # SOLVE
     def solve(self):
         """A routing, None when none exists, or SolveError when the limit ran out."""
-        solver = cp_model.CpSolver()
-        solver.parameters.num_workers = 1
-        solver.parameters.random_seed = self.seed
-        solver.parameters.max_number_of_conflicts = self.conflicts
-        status = solver.Solve(self.model)
-        if status == cp_model.INFEASIBLE:
-            return None
-        if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
-            raise SolveError(f"routing {solver.StatusName(status)}")
-        return self._read(solver)
+        solver = decide(self.model, self.conflicts, self.seed, "routing")
+        return None if solver is None else self._read(solver)
 
     def _read(self, solver):
 

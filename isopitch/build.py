@@ -100,6 +100,12 @@ def free_columns(frame, columns, free_tracks):
     return result
 
 
+def lower_tracks(frame, fingers):
+    """Width that holds the longer row with no break."""
+    rows = [sum(1 for f in fingers if f.kind == kind) for kind in ("nmos", "pmos")]
+    return width_for_slots(frame, max(rows)) // frame.track
+
+
 def generate(cell, frame, max_tracks, free_tracks=(), conflicts=20000, placements=200,
              router=None, log=None):
     """Smallest width with a routed layout; widths rise one track at a time.
@@ -109,8 +115,12 @@ def generate(cell, frame, max_tracks, free_tracks=(), conflicts=20000, placement
     that runs out of its limit, or placements past their count, stop the build.
     """
     fingers = fingers_of(cell)
-    rows = [sum(1 for f in fingers if f.kind == kind) for kind in ("nmos", "pmos")]
-    tracks = width_for_slots(frame, max(rows)) // frame.track
+    for finger in fingers:
+        widest = frame.n_top - frame.n_bottom if finger.kind == "nmos" else frame.p_width_max
+        if finger.width > widest:
+            raise ValueError(f"{cell.name}: finger {finger.name} of {finger.width} nm is wider than "
+                             f"the {finger.kind} row allows ({widest} nm)")
+    tracks = lower_tracks(frame, fingers)
     route = router or route_placement
     log = [] if log is None else log
     proven = set()
@@ -219,7 +229,7 @@ def main(argv=None):
     try:
         plan = read_plan(args.plan)
         summary = build_cell(args.cell, args.cdl, plan, RuleTable.load(), args.out, args.tracks)
-    except (NetlistError, PlanError, RuleError, SolveError, Miss) as error:
+    except (NetlistError, PlanError, RuleError, SolveError, Miss, ValueError) as error:
         print(f"isopitch: {error}", file=sys.stderr)
         return 1
     print(" ".join(f"{key}={value}" for key, value in summary.items()))

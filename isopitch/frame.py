@@ -31,7 +31,8 @@ class Frame:
     n_top: int              # top of the widest NMOS finger
     nwell_bottom: int
     p_top: int
-    p_bottom_max: int       # bottom of the widest PMOS finger
+    p_bottom_max: int       # lowest PMOS bottom that the NWell allows
+    p_width_max: int        # widest PMOS finger, clear of the NWell edge and the gate contacts
     psd_bottom: int
     psd_top: int
 
@@ -87,8 +88,8 @@ def make_frame(rules, track, height, n_finger_max):
     p_top = min(psd_top - nm("pSD_i"), ntap_bottom - nm("Act_b"))
     p_bottom_max = nwell_bottom + nm("NW_c")
     psd_bottom = max(n_top + nm("pSD_j"), nwell_bottom)
-    if psd_bottom > p_bottom_max - nm("pSD_i"):
-        raise ValueError("no room for the PMOS implant edge at this height")
+    if p_top - p_bottom_max < nm("Act_a"):
+        raise ValueError(f"no room for a PMOS finger above an NMOS of {n_finger_max} nm")
 
     # column grid
     half_pitch = nm("Gat_a") // 2 + nm("Cnt_f") + nm("Cnt_a") // 2
@@ -110,13 +111,21 @@ def make_frame(rules, track, height, n_finger_max):
     # gate contact rows: the first level clear of the widest NMOS, then the next
     low = max(n_top + nm("Cnt_e") + nm("Cnt_a") // 2, n_top + nm("Gat_d") + poly_pad_half)
     rows = [level for level in levels if level >= low][:2]
+    if not rows:
+        raise ValueError("no room for a row of gate contacts above the NMOS row")
+    clear = max(poly_pad_half + nm("Gat_d"), nm("Cnt_a") // 2 + nm("Cnt_e"))
+    p_width_max = min(p_top - p_bottom_max, p_top - rows[0] - clear)
+    if p_width_max < nm("Act_a"):
+        raise ValueError("no room for a PMOS finger above the row of gate contacts")
     upper = rows[1] if len(rows) > 1 else None
     if upper is not None and upper - poly_pad_half - nm("Gat_b") < rows[0] + poly_pad_half:
         rows = rows[:1]
     p_narrow_bottom = None
-    if len(rows) > 1:
+    if len(rows) > 1 and p_top - (rows[1] + clear) >= nm("Act_a"):
         p_narrow_bottom = max(rows[1] + nm("Cnt_a") // 2 + nm("Cnt_e"),
                               rows[1] + poly_pad_half + nm("Gat_d"))
+    else:
+        rows = rows[:1]
 
     return Frame(
         track=track, height=height, grid=grid,
@@ -125,7 +134,7 @@ def make_frame(rules, track, height, n_finger_max):
         tap_activ=tap_activ, ptap_psd=ptap_psd, psd_side=nm("pSD_c1"),
         nwell_side=nm("NW_e"), nwell_top=tap_activ + nm("NW_e"),
         n_bottom=n_bottom, n_top=n_top, nwell_bottom=nwell_bottom,
-        p_top=p_top, p_bottom_max=p_bottom_max, psd_bottom=psd_bottom, psd_top=psd_top,
+        p_top=p_top, p_bottom_max=p_bottom_max, p_width_max=p_width_max, psd_bottom=psd_bottom, psd_top=psd_top,
         half_pitch=half_pitch, x0=x0, cont=nm("Cnt_a"), cont_space=nm("Cnt_b"),
         cont_activ=nm("Cnt_c"), gate_length=nm("Gat_a"), endcap=nm("Gat_c"),
         poly_pad_half=poly_pad_half, m1_pad_half=m1_pad_half,

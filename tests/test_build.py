@@ -1,0 +1,121 @@
+import dataclasses
+from pathlib import Path
+
+import pytest
+
+from isopitch import build
+from isopitch.build import lower_tracks, make_pins
+from isopitch.frame import make_frame
+from isopitch.netlist import read_cdl
+from isopitch.place import Finger, Placement
+from isopitch.plan import Parameters
+from isopitch.rules import RuleTable
+
+CASES = Path(__file__).parent / "cases"
+
+
+@pytest.fixture(scope="module")
+def rules():
+    return RuleTable.load()
+
+
+@pytest.fixture(scope="module")
+def frame(rules):
+    return make_frame(rules, 480, 3840, Parameters().nmos_width)
+
+
+def finger(name, kind, gate="A", source="VSS", drain="Y", width=740):
+    return Finger(name, name, kind, gate, source, drain, width)
+
+
+# LOWER BOUND
+@pytest.mark.parametrize("nmos, pmos", [(5, 2), (2, 5)])
+def test_lower_bound_follows_the_longer_row(frame, nmos, pmos):
+    fingers = ([finger(f"n{i}", "nmos") for i in range(nmos)]
+               + [finger(f"p{i}", "pmos", source="VDD") for i in range(pmos)])
+    # 5 slots: 2 * 255 + 5 * 510 = 3060 nm, so 7 tracks
+    assert lower_tracks(frame, fingers) == 7
+
+
+# PINS
+@pytest.mark.parametrize("widths", [(740, 420), (420, 740)])
+def test_shared_column_takes_the_wider_finger(frame, widths):
+    first = finger("a", "nmos", drain="Y", width=widths[0])
+    second = finger("b", "nmos", gate="B", source="Y", drain="VSS", width=widths[1])
+    cell = read_cdl(CASES / "solver_unequal.cdl")
+    placement = Placement(2, {"a": (0, 0), "b": (1, 0)}, {"a": first, "b": second})
+    shared = [p for p in make_pins(frame, cell, placement) if p.column == 2]
+    assert [p.width for p in shared] == [740]
+    assert shared[0].levels == (0, 1)
+
+
+# FRAME LIMITS
+class Rules:
+    """The kit's table with some values changed."""
+
+    def __init__(self, table, **changes):
+        self.table = table
+        self.changes = changes
+        self.grid_nm = table.grid_nm
+
+    def nm(self, name):
+        return self.changes.get(name, self.table.nm(name))
+
+    def area_nm2(self, name):
+        return self.table.area_nm2(name)
+
+
+@pytest.mark.parametrize("changes, bottom", [
+    ({}, 650),                               # pSD.j from the ptap implant
+    ({"Act_b": 340}, 660),                   # Act.b from the tap strip
+    ({"pSD_d": 320, "pSD_j": 200}, 670),     # pSD.d from the ptap implant
+])
+def test_nmos_bottom_is_the_largest_clearance(rules, changes, bottom):
+    assert make_frame(Rules(rules, **changes), 480, 3840, 740).n_bottom == bottom
+
+
+@pytest.mark.parametrize("changes, top", [
+    ({}, 3490),                              # pSD.d1 from the ntap
+    ({"pSD_d1": 20, "Cnt_g1": 110}, 3480),   # Cnt.g1 from the ntap contacts
+])
+def test_pmos_implant_top_is_the_smallest_clearance(rules, changes, top):
+    assert make_frame(Rules(rules, **changes), 480, 3840, 740).psd_top == top
+
+
+def test_no_room_for_a_pmos_fails(rules):
+    with pytest.raises(ValueError, match="no room for a PMOS finger"):
+        make_frame(rules, 480, 3840, 1800)
+
+
+@pytest.mark.parametrize("nmos, row, pmos", [
+    (740, (1680, 2160), 1180),               # the NWell edge sets the PMOS
+    (960, (2160, 2640), 810),                # the gate contacts set the PMOS
+])
+def test_rows_around_the_gate_contacts(rules, nmos, row, pmos):
+    frame = make_frame(rules, 480, 3840, nmos)
+    assert frame.gate_rows == row
+    assert frame.p_width_max == pmos
+
+
+@pytest.mark.parametrize("kind, width", [("nmos", 745), ("pmos", 1185)])
+def test_finger_wider_than_its_row_fails(frame, kind, width):
+    cell = read_cdl(CASES / "solver_unequal.cdl")
+    device = next(d for d in cell.devices if d.kind == kind)
+    cell.devices[cell.devices.index(device)] = dataclasses.replace(device, w_nm=width)
+    with pytest.raises(ValueError, match=f"of {width} nm is wider"):
+        build.generate(cell, frame, 30)
+
+
+# COMMAND LINE
+def test_missing_netlist_fails(tmp_path, capsys):
+    assert build.main(["isopitch_fill_1", "--cdl", str(tmp_path / "none.cdl"),
+                       "--plan", "cells/plan.toml", "--out", str(tmp_path), "--tracks", "1"]) == 1
+    assert "none.cdl" in capsys.readouterr().err
+
+
+def test_garbled_plan_fails(tmp_path, capsys):
+    plan = tmp_path / "plan.toml"
+    plan.write_text("[[row]\nname =")
+    assert build.main(["isopitch_fill_1", "--cdl", "cells/isopitch_fill_1.cdl",
+                       "--plan", str(plan), "--out", str(tmp_path), "--tracks", "1"]) == 1
+    assert "plan.toml" in capsys.readouterr().err

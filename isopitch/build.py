@@ -14,6 +14,9 @@ from .route import Pin, Router, diffusion_levels
 from .rules import RuleError, RuleTable
 
 
+REACH = 2                     # columns a net may run past its outermost pins on the first try
+
+
 class Miss(Exception):
     """No layout exists up to the pitch: a listed miss with its measured width."""
 
@@ -160,8 +163,17 @@ def generate(cell, frame, max_tracks, free_tracks=(), conflicts=20000, placement
 def route_placement(frame, cell, placement, pins, tracks, free_tracks, conflicts):
     columns = 2 * placement.slots + 1
     blocked = free_columns(frame, columns, free_tracks)
-    router = Router(frame, columns, pins, cell.ports, blocked, conflicts=conflicts * 5)
-    return router.solve()
+    # a routing close to the pins first; the verdict is the one without that bound
+    for reach in (REACH, None):
+        router = Router(frame, columns, pins, cell.ports, blocked, conflicts=conflicts * 5, reach=reach)
+        try:
+            routing = router.solve()
+        except SolveError:
+            if reach is None:
+                raise
+            continue
+        if routing is not None or reach is None:
+            return routing
 
 
 def constraints(frame, cell, result, free_tracks, width):

@@ -63,7 +63,9 @@ class Router:
     Metal1 pads of neighbouring columns at one level overlap, so they must be one net.
     """
 
-    def __init__(self, frame, columns, pins, ports, free_columns=(), conflicts=50000, seed=1):
+    def __init__(self, frame, columns, pins, ports, free_columns=(), conflicts=50000, seed=1,
+                 reach=None):
+        self.reach = reach
         self.frame = frame
         self.columns = columns
         self.levels = len(frame.levels)
@@ -133,6 +135,19 @@ class Router:
                             if 0 <= side < columns - 1 and (net, side, l) not in self.m1h:
                                 free = {side, side + 1} & self.free_columns
                                 self.m1h[(net, side, l)] = 0 if free else self._var()
+
+        # each net kept within its pins' columns and a margin
+        if self.reach is not None:
+            for net in nets:
+                columns_of = [p.column for p in self.pins if p.net == net]
+                low, high = min(columns_of) - self.reach, max(columns_of) + self.reach
+                for group in (self.m1n, self.m1e, self.m1h, self.m2n, self.m2e, self.m2v, self.via):
+                    for (owner, c, l), var in group.items():
+                        if owner != net or isinstance(var, int):
+                            continue
+                        step = 2 if group is self.m2e else 1 if group is self.m1h else 0
+                        if c < low or c + step > high:
+                            model.Add(var == 0)
 
         # gate contacts take one row
         for index, pin in enumerate(self.pins):

@@ -73,6 +73,11 @@ pins, and each port also sinks one unit at a Metal2 run of one step without a
 riser at either end, which becomes its pin on a track. Wires that carry no
 flow are not drawn.
 
+Each placement is routed first with every net held within two columns of its
+outermost pins, which keeps the wire short. If that is INFEASIBLE or runs out
+of its limit, the placement is routed again without the bound, and that second
+answer is the verdict for the placement.
+
 Inside a slice Metal2 runs in both directions. The plan had horizontal Metal2
 only, but the row of gate contacts in the middle of the slice blocks vertical
 Metal1 next to every gate, so nets between the NMOS and PMOS rows cross it on
@@ -93,7 +98,7 @@ time. At each width the placement is solved; a placement that does not route
 is excluded and the placement is solved again at the same width. The width
 rises only when placement with its exclusions is INFEASIBLE. A solve that runs
 out of conflicts, or 200 placements that do not route, stop the build with the
-cell name and the status. No objective is set, so routes are not shortened.
+cell name and the status. No objective is set, so routes are not the shortest.
 
 ## Results
 
@@ -101,7 +106,7 @@ From `make all` and `signoff run signoff/isopitch.toml` on this tree.
 
 | cell | tracks | area (um2) | goal (um2) | placements tried | wiring (fF) |
 |---|---|---|---|---|---|
-| `isopitch_coldrv_2` | 12 | 22.118 | 18.144 | 2 | 10.34 |
+| `isopitch_coldrv_2` | 12 | 22.118 | 18.144 | 2 | 9.73 |
 | `isopitch_fill_1` | 1 | 1.843 | | | 0.10 |
 | `isopitch_fill_2` | 2 | 3.686 | | | 0.13 |
 | `isopitch_fill_4` | 4 | 7.373 | | | 0.19 |
@@ -128,7 +133,8 @@ of 18.144 um2, which allows 9 tracks at this height.
 
 ## Known limits
 
-- Routes are not shortened, so `isopitch_coldrv_2` carries 10.3 fF of wiring.
+- Routes are bounded in reach but not minimised, so `isopitch_coldrv_2` carries
+  9.7 fF of wiring. TE_B alone reaches five gates across the slice.
 - Diffusion is shared only between fingers of equal width.
 - Metal1 does not run horizontally except in the jogs from gate contacts.
 - A two-input AND at the sizes of sg13g2_and2_1 needs 6 tracks here

@@ -57,5 +57,5 @@ The column driver misses its goal; see `signoff/pending`.
 | `cells/` | CDL, Verilog and the column plan (`plan.toml`) |
 | `lef/` | committed abstracts, equal to what `make lef` rebuilds |
 | `signoff/` | sign-off configuration, the locked limits, the open items |
-| `doc/` | design notes and the design-review table |
+| `doc/` | design notes (`generator.md`) and the design-review table |
 | `tests/` | pytest tests, `cases/`, `fixtures/`, `faults/` |

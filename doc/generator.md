@@ -32,6 +32,11 @@ sign-off accepted for a probe inverter, with the PMOS moved 60 nm up to the
 top of its range so that a second row of gate contacts fits under fingers of
 up to 0.81 um.
 
+Every NMOS source on VSS and every PMOS source on VDD is strapped to its rail
+in its own column, through a tap pad with a Cont to the tap strip and a Via1 to
+the rail. Fill slices carry a tap pad on each track that the column plan does
+not keep free. No tap pad lies in the band of a free track.
+
 ## Column grid
 
 Columns are half a contacted gate pitch apart (Gat.a/2 + Cnt.f + Cnt.a/2 =

@@ -9,7 +9,7 @@ from .frame import make_frame
 from .netlist import NetlistError, read_cdl
 from .place import (SUPPLIES, Placer, SolveError, column_x, fingers_of, slots_for_width,
                     width_for_slots)
-from .plan import Parameters, PlanError, read_plan
+from .plan import PlanError, read_plan
 from .route import Pin, Router, diffusion_levels
 from .rules import RuleError, RuleTable
 

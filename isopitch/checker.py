@@ -1,5 +1,4 @@
 import argparse
-import json
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -8,7 +7,7 @@ import klayout.db as db
 
 from isopitch.gdsread import LayoutError, load_cell
 from isopitch.layers import ACTIV, CONT, DRAWN, GATPOLY, LABELS, METAL1, METAL2, VIA1
-from isopitch.rules import RuleError, RuleTable
+from isopitch.rules import RuleError, RuleTable, load_json
 
 EUCLIDIAN = db.Region.Euclidian
 FAR = 100_000_000  # nm, beyond any slice
@@ -86,14 +85,7 @@ def is_int(value):
 
 def load_constraints(path):
     path = Path(path)
-    try:
-        document = json.loads(path.read_bytes())
-    except FileNotFoundError:
-        raise CheckError(f"{path}: no such constraints file") from None
-    except OSError as error:
-        raise CheckError(f"{path}: cannot be read ({error.strerror})") from None
-    except ValueError as error:
-        raise CheckError(f"{path}: not JSON ({error})") from None
+    document = load_json(path, CheckError, missing="no such constraints file")
 
     def fail(message):
         raise CheckError(f"{path}: {message}")

@@ -1,7 +1,7 @@
 import klayout.db as db
 
 from . import layers
-from .place import SUPPLIES, column_x
+from .place import column_x
 from .route import diffusion_levels
 
 

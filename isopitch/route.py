@@ -107,7 +107,6 @@ class Router:
                 fixed_edges[(pin.column, low)] = pin.net
         self.fixed = fixed
 
-        even = range(0, columns, 2)
         for net in nets:
             for c in range(columns):
                 for l in range(levels):

@@ -37,15 +37,21 @@ def default_path(relative=KIT_FILE):
     return Path(root) / relative
 
 
-def read_object(path, key):
+def load_json(path, error=None, missing="file not found"):
+    """The parsed file, or `error` (RuleError by default) naming the file and the reason."""
+    error = error or RuleError
     try:
-        document = json.loads(path.read_bytes())
+        return json.loads(Path(path).read_bytes())
     except FileNotFoundError:
-        raise RuleError(f"{path}: file not found") from None
-    except OSError as error:
-        raise RuleError(f"{path}: cannot be read ({error.strerror})") from None
-    except ValueError as error:
-        raise RuleError(f"{path}: not JSON ({error})") from None
+        raise error(f"{path}: {missing}") from None
+    except OSError as problem:
+        raise error(f"{path}: cannot be read ({problem.strerror})") from None
+    except ValueError as problem:
+        raise error(f"{path}: not JSON ({problem})") from None
+
+
+def read_object(path, key):
+    document = load_json(path)
 
     rules = document.get(key) if isinstance(document, dict) else None
     if not isinstance(rules, dict):

@@ -8,20 +8,9 @@ from isopitch.build import lower_tracks, make_pins
 from isopitch.frame import make_frame
 from isopitch.netlist import read_cdl
 from isopitch.place import Finger, Placement
-from isopitch.plan import Parameters
-from isopitch.rules import RuleTable
 
 CASES = Path(__file__).parent / "cases"
 
-
-@pytest.fixture(scope="module")
-def rules():
-    return RuleTable.load()
-
-
-@pytest.fixture(scope="module")
-def frame(rules):
-    return make_frame(rules, 480, 3840, Parameters().nmos_width)
 
 
 def finger(name, kind, gate="A", source="VSS", drain="Y", width=740):

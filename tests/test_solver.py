@@ -5,23 +5,12 @@ import pytest
 from isopitch import build
 from isopitch.build import Miss, build_cell, generate
 from isopitch.checker import check
-from isopitch.frame import make_frame
 from isopitch.netlist import read_cdl
 from isopitch.place import SolveError
-from isopitch.plan import Parameters, plan_from_data
-from isopitch.rules import RuleTable
+from isopitch.plan import plan_from_data
 
 CASES = Path(__file__).parent / "cases"
 
-
-@pytest.fixture(scope="module")
-def rules():
-    return RuleTable.load()
-
-
-@pytest.fixture(scope="module")
-def frame(rules):
-    return make_frame(rules, 480, 3840, Parameters().nmos_width)
 
 
 def cell(name):

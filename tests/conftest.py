@@ -1,0 +1,15 @@
+import pytest
+
+from isopitch.frame import make_frame
+from isopitch.plan import Parameters
+from isopitch.rules import RuleTable
+
+
+@pytest.fixture(scope="session")
+def rules():
+    return RuleTable.load()
+
+
+@pytest.fixture(scope="session")
+def frame(rules):
+    return make_frame(rules, 480, 3840, Parameters().nmos_width)

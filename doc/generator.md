@@ -27,10 +27,10 @@ edge.
 | Metal2 tracks | 720, 1200, 1680, 2160, 2640, 3120 | track centres clear of the rails by Mn.b |
 | gate contacts | 1680, and 2160 where the PMOS around is at most 810 wide | Cnt.e and Gat.d from the Activ |
 
-The VDD side is the mirror image. This is the cross-section that the kit's
-sign-off accepted for a probe inverter, with the PMOS moved 60 nm up to the
-top of its range so that a second row of gate contacts fits under fingers of
-up to 0.81 um.
+The VDD side is the mirror image. It follows the cross-section of the probe
+inverter that passed the sign-off when the plan was made, with the PMOS moved
+60 nm up to the top of its range so that a second row of gate contacts fits
+under fingers of up to 0.81 um.
 
 Every NMOS source on VSS and every PMOS source on VDD is strapped to its rail
 in its own column, through a tap pad with a Cont to the tap strip and a Via1 to

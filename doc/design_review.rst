@@ -33,8 +33,9 @@ lvs check also compares the LEF pin order with the CDL port order.
        the rail. A trial placement of dummy slices showed 3 such shorts, and
        ``check_placement`` reported none.
      - No Metal1 of a slice comes within 0.09 um of its top or bottom edge,
-       and no Via1 within 0.11 um. Tap pads sit only at the tap positions of
-       the column plan, and the tiler draws the links across the rails.
+       and no Via1 within 0.11 um. Tap pads sit wholly inside the slice and
+       never in the band of a track that the column plan keeps free. The
+       tiler draws the links across the rails.
      - The edge-clearance and abutment-short checks in
        ``tests/test_checker.py`` and the sign-off abutment check. The routed
        part is open until the routed OpenROAD block is built, with its DRC

@@ -7,7 +7,7 @@ from pathlib import Path
 from . import layout
 from .frame import make_frame
 from .netlist import NetlistError, read_cdl
-from .place import (SUPPLIES, Placer, SolveError, column_x, fingers_of, slots_for_width,
+from .place import (SUPPLIES, Placer, SolveError, band_columns, column_x, fingers_of, slots_for_width,
                     width_for_slots)
 from .plan import PlanError, read_plan
 from .route import Pin, Router, diffusion_levels
@@ -94,15 +94,6 @@ def make_pins(frame, cell, placement):
     return pins
 
 
-def free_columns(frame, columns, free_tracks):
-    reach = frame.band_half + frame.m1_pad_half
-    result = set()
-    for track in free_tracks:
-        centre = frame.track // 2 + track * frame.track
-        result.update(c for c in range(columns) if abs(column_x(frame, c) - centre) < reach)
-    return result
-
-
 def lower_tracks(frame, fingers):
     """Width that holds the longer row with no break."""
     rows = [sum(1 for f in fingers if f.kind == kind) for kind in ("nmos", "pmos")]
@@ -162,7 +153,7 @@ def generate(cell, frame, max_tracks, free_tracks=(), conflicts=20000, placement
 
 def route_placement(frame, cell, placement, pins, tracks, free_tracks, conflicts):
     columns = 2 * placement.slots + 1
-    blocked = free_columns(frame, columns, free_tracks)
+    blocked = band_columns(frame, columns, free_tracks)
     # a routing close to the pins first; the verdict is the one without that bound
     for reach in (REACH, None):
         router = Router(frame, columns, pins, cell.ports, blocked, conflicts=conflicts * 5, reach=reach)
@@ -207,6 +198,8 @@ def build_cell(name, cdl, plan, rules, out_dir, fill_tracks=None):
     cell = read_cdl(cdl, name)
 
     if not cell.devices:
+        if fill_tracks is None:
+            raise ValueError(f"{name} has no devices, so its width must be given in tracks")
         tracks = fill_tracks
         width = tracks * frame.track
         taps = [t for t in range(tracks) if t not in free]

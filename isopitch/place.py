@@ -75,18 +75,24 @@ def column_x(frame, column):
     return frame.x0 + column * frame.half_pitch
 
 
-def banned_slots(frame, slots, free_tracks):
-    """Slots whose gate or diffusion columns fall in the Metal1-free band of a free track."""
-    banned = set()
+def band_columns(frame, columns, free_tracks):
+    """Columns whose Metal1 pad would reach into the Metal1-free band of a free track."""
+    reach = frame.band_half + frame.m1_pad_half
+    result = set()
     for track in free_tracks:
         centre = frame.track // 2 + track * frame.track
-        reach = frame.band_half + frame.m1_pad_half
-        for column in range(2 * slots + 1):
-            if abs(column_x(frame, column) - centre) < reach:
-                if column % 2:
-                    banned.add(column // 2)
-                else:
-                    banned.update({column // 2 - 1, column // 2})
+        result.update(c for c in range(columns) if abs(column_x(frame, c) - centre) < reach)
+    return result
+
+
+def banned_slots(frame, slots, free_tracks):
+    """Slots whose gate or diffusion columns fall in the band of a free track."""
+    banned = set()
+    for column in band_columns(frame, 2 * slots + 1, free_tracks):
+        if column % 2:
+            banned.add(column // 2)
+        else:
+            banned.update({column // 2 - 1, column // 2})
     return {slot for slot in banned if 0 <= slot < slots}
 
 

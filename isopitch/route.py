@@ -139,6 +139,8 @@ class Router:
         if self.reach is not None:
             for net in nets:
                 columns_of = [p.column for p in self.pins if p.net == net]
+                if not columns_of:
+                    continue
                 low, high = min(columns_of) - self.reach, max(columns_of) + self.reach
                 for group in (self.m1n, self.m1e, self.m1h, self.m2n, self.m2e, self.m2v, self.via):
                     for (owner, c, l), var in group.items():
@@ -161,7 +163,6 @@ class Router:
         self._spacing(nets, columns, levels)
         self._local(nets, columns, levels)
         self._connect(nets)
-
 
     # RULES
     def _spacing(self, nets, columns, levels):
@@ -227,9 +228,9 @@ class Router:
                         self._implies(self.m2e[key], self.m2n[(net, c + 2, l)])
 
                     # no lone Metal2, which would be under its minimum area
-                    touching = [self.m2e[(net, d, l)] for d in (c - 2, c) if (net, d, l) in self.m2e]
-                    touching += [self.m2v[(net, c, m)] for m in (l - 1, l) if (net, c, m) in self.m2v]
-                    model.AddBoolOr([self.m2n[key].Not()] + touching)
+                    wires = [self.m2e[(net, d, l)] for d in (c - 2, c) if (net, d, l) in self.m2e]
+                    wires += [self.m2v[(net, c, m)] for m in (l - 1, l) if (net, c, m) in self.m2v]
+                    model.AddBoolOr([self.m2n[key].Not()] + wires)
 
             for (owner, side, l), jog in self.m1h.items():
                 if owner == net and not isinstance(jog, int):
@@ -242,11 +243,10 @@ class Router:
                     node = self.m1n[(net, c, l)]
                     if isinstance(node, int) or (c, l) in self.fixed:
                         continue
-                    touching = [self.via.get((net, c, l), 0)]
-                    touching += [self.m1e.get((net, c, m), 0) for m in (l - 1, l)]
-                    touching += [self.m1h.get((net, d, l), 0) for d in (c - 1, c)]
-                    touching = [t for t in touching if not isinstance(t, int)]
-                    model.AddBoolOr([node.Not()] + touching)
+                    wires = [self.via.get((net, c, l), 0)]
+                    wires += [self.m1e.get((net, c, m), 0) for m in (l - 1, l)]
+                    wires += [self.m1h.get((net, d, l), 0) for d in (c - 1, c)]
+                    model.AddBoolOr([node.Not()] + [w for w in wires if not isinstance(w, int)])
 
     def _connect(self, nets):
         """Single-commodity flow from one pin of each net to its other pins."""

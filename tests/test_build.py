@@ -108,3 +108,9 @@ def test_garbled_plan_fails(tmp_path, capsys):
     assert build.main(["isopitch_fill_1", "--cdl", "cells/isopitch_fill_1.cdl",
                        "--plan", str(plan), "--out", str(tmp_path), "--tracks", "1"]) == 1
     assert "plan.toml" in capsys.readouterr().err
+
+
+def test_fill_without_a_width_fails(tmp_path, capsys):
+    assert build.main(["isopitch_fill_1", "--cdl", "cells/isopitch_fill_1.cdl",
+                       "--plan", "cells/plan.toml", "--out", str(tmp_path)]) == 1
+    assert "width must be given" in capsys.readouterr().err

@@ -1,24 +1,34 @@
 import argparse
 import json
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
+
+from ortools.sat.python import cp_model
 
 from . import layout
 from .frame import make_frame
+from .groups import channel_groups, fingers_of
+from .local import local_results
 from .netlist import NetlistError, read_cdl
-from .place import (SUPPLIES, Placer, SolveError, band_columns, column_x, fingers_of, slots_for_width,
+from .place import (GlobalPlacer, Placement, Span, banned_slots, column_x, compatible, slots_for_width,
                     width_for_slots)
 from .plan import PlanError, read_plan
-from .route import Pin, Router, diffusion_levels
+from .route import SUPPLIES, ChannelRouter, diffusion_levels, inner_nets, make_pins
 from .rules import RuleError, RuleTable
-
-
-REACH = 2                     # columns a net may run past its outermost pins on the first try
+from .solver import SolveError, Tally
 
 
 class Miss(Exception):
     """No layout exists up to the pitch: a listed miss with its measured width."""
+
+
+@dataclass(frozen=True)
+class Limits:
+    local_results: int = 4        # local results a group, mirror images not counted
+    placements: int = 100         # placements tried at one width before the build stops
+    conflicts: int = 20000        # each local and global solve
+    routing_conflicts: int = 100000
 
 
 @dataclass
@@ -29,160 +39,284 @@ class Layout:
     pins: list
     routing: object
     placements_tried: int
+    groups: list
+    tally: object
 
 
-def inner_nets(cell):
-    """Stack nodes: two diffusion terminals, no gate, not a port."""
-    count = {}
-    for device in cell.devices:
-        for net in (device.source, device.drain):
-            count[net] = count.get(net, 0) + device.fingers * device.m
-    gates = {device.gate for device in cell.devices}
-    return {net for net, n in count.items() if n == 2 and net not in gates and net not in cell.ports}
+def local_spans(frame, inner, result):
+    """Columns of the outermost pins of each net in one local result."""
+    spans = {}
+    for pin in make_pins(frame, inner, Placement(result.slots, result.fingers, result.by_finger)):
+        if pin.net in SUPPLIES:
+            continue
+        low, high = spans.get(pin.net, (pin.column, pin.column))
+        spans[pin.net] = (min(low, pin.column), max(high, pin.column))
+    return {net: Span(*value) for net, value in spans.items()}
 
 
-def make_pins(frame, cell, placement):
-    inner = inner_nets(cell)
-
-    pins = []
-    for kind in ("nmos", "pmos"):
-        row = placement.row(kind)
-        supply = "VSS" if kind == "nmos" else "VDD"
-        for k in range(placement.slots + 1):
-            left = row.get(k - 1)
-            right = row.get(k)
-            ends = []
-            if left:
-                ends.append((left[0].ends(left[1])[1], left[0].width))
-            if right:
-                ends.append((right[0].ends(right[1])[0], right[0].width))
-            if not ends:
-                continue
-            net = ends[0][0]
-            width = max(w for _, w in ends)
-            if len(ends) == 2 and net in inner:
-                continue
-            if net in SUPPLIES and net != supply:
-                raise SolveError(f"{net} on a {kind} diffusion")
-            _, levels = diffusion_levels(frame, kind, width)
-            if not levels:
-                raise SolveError(f"a {width} nm {kind} finger reaches no grid level")
-            pins.append(Pin(net=net, column=2 * k, levels=levels, row=kind, width=width,
-                            kind="strap" if net == supply else "diffusion"))
-
-    lower = frame.levels.index(frame.gate_rows[0])
-    upper = frame.levels.index(frame.gate_rows[1]) if len(frame.gate_rows) > 1 else None
-    nrow, prow = placement.row("nmos"), placement.row("pmos")
-
-    def narrow(slot):
-        finger = prow.get(slot)
-        return finger is None or frame.p_top - finger[0].width >= frame.p_narrow_bottom
-
-    for slot in range(placement.slots):
-        nmos, pmos = nrow.get(slot), prow.get(slot)
-        column = 2 * slot + 1
-        gates = []
-        if nmos and pmos and nmos[0].gate != pmos[0].gate:
-            gates = [(nmos[0].gate, lower, ()), (pmos[0].gate, upper, ())]
-        elif nmos or pmos:
-            either = upper is not None and all(narrow(s) for s in (slot - 1, slot, slot + 1))
-            gates = [((nmos or pmos)[0].gate, lower, ((upper,),) if either else ())]
-        for net, level, choices in gates:
-            if net in SUPPLIES:
-                raise SolveError(f"gate tied to {net} needs a tie cell")
-            pins.append(Pin(net=net, column=column, levels=(level,), kind="gate", choices=choices))
-    return pins
+def global_nets(cell, spans):
+    """Nets that need a trunk whatever the placement: ports, nets with pins in two groups, and
+    nets with pins in two columns of every local result of their group."""
+    routed = {port for port in cell.ports if port not in SUPPLIES}
+    options, members, split = {}, {}, {}
+    for (group, _), by_net in spans.items():
+        options[group] = options.get(group, 0) + 1
+        for net, span in by_net.items():
+            members.setdefault(net, set()).add(group)
+            split.setdefault((net, group), []).append(span.high > span.low)
+    for net, groups in members.items():
+        if len(groups) > 1:
+            routed.add(net)
+            continue
+        group = next(iter(groups))
+        found = split[(net, group)]
+        if len(found) == options[group] and all(found):
+            routed.add(net)
+    return routed
 
 
-def lower_tracks(frame, fingers):
-    """Width that holds the longer row with no break."""
-    rows = [sum(1 for f in fingers if f.kind == kind) for kind in ("nmos", "pmos")]
-    return width_for_slots(frame, max(rows)) // frame.track
-
-
-def generate(cell, frame, max_tracks, free_tracks=(), conflicts=20000, placements=200,
-             router=None, log=None):
+def generate(cell, frame, max_tracks, free_tracks=(), limits=Limits(), router=None, log=None):
     """Smallest width with a routed layout; widths rise one track at a time.
 
-    At each width, placements that do not route are excluded one by one, and the
-    width rises only when placement with those exclusions is INFEASIBLE. A solver
-    that runs out of its limit, or placements past their count, stop the build.
+    Local results of every group are found first. At each width the global problem
+    places the groups and sets the levels; a placement whose channel does not route is
+    excluded and the global problem solved again. The width rises only when the global
+    problem is INFEASIBLE; a solve that runs out of conflicts, or placements past their
+    count, stop the build.
     """
-    fingers = fingers_of(cell)
-    for finger in fingers:
+    for finger in fingers_of(cell):
         widest = frame.n_top - frame.n_bottom if finger.kind == "nmos" else frame.p_width_max
         if finger.width > widest:
             raise ValueError(f"{cell.name}: finger {finger.name} of {finger.width} nm is wider than "
                              f"the {finger.kind} row allows ({widest} nm)")
-    tracks = lower_tracks(frame, fingers)
-    route = router or route_placement
+    route = router or route_order
     log = [] if log is None else log
-    proven = set()
+    tally = Tally()
+    inner = inner_nets(cell)
+    groups = channel_groups(cell)
+
+    # LOCAL RESULTS
+    options, spans = {}, {}
+    for group in groups:
+        try:
+            results, _ = local_results(frame, group, inner, limits.local_results, limits.conflicts,
+                                       tally=tally)
+        except SolveError as error:
+            raise SolveError(f"{cell.name}: {error}") from None
+        choices = []
+        for result in results:
+            choices.append((result, False))
+            mirror = result.mirrored()
+            if mirror.key() != result.key():
+                choices.append((mirror, True))
+        options[group.name] = choices
+        for index, (placed, _) in enumerate(choices):
+            spans[(group.name, index)] = local_spans(frame, inner, placed)
+    routed = global_nets(cell, spans)
+
+    # GLOBAL PROBLEM, ONE WIDTH AT A TIME
+    least = sum(min(result.slots for result, _ in options[group.name]) for group in groups)
+    tracks = width_for_slots(frame, least) // frame.track
     while tracks <= max_tracks:
         slots = slots_for_width(frame, tracks * frame.track)
         free = tuple(t for t in free_tracks if t < tracks)
-        if (slots, free) in proven:
-            log.append((tracks, "INFEASIBLE", 0))
-            tracks += 1
-            continue
-        placer = Placer(frame, fingers, slots, free, conflicts=conflicts, inner=inner_nets(cell))
-        for attempt in range(1, placements + 1):
+        banned = banned_slots(frame, slots, free)
+        placer = GlobalPlacer(frame, groups, options, spans, routed, slots, banned, len(frame.levels),
+                              limits.conflicts, tally=tally)
+        for attempt in range(1, limits.placements + 1):
             try:
                 placement = placer.solve()
             except SolveError as error:
                 raise SolveError(f"{cell.name}: {error} at {tracks} tracks") from None
             if placement is None:
-                proven.add((slots, free))
                 log.append((tracks, "INFEASIBLE", attempt - 1))
                 break
-            pins = make_pins(frame, cell, placement)
+            order = [options[name][option][0] for name, (_, option, _) in
+                     sorted(placement.groups.items(), key=lambda item: item[1][0])]
             try:
-                routing = route(frame, cell, placement, pins, tracks, free, conflicts)
+                answer = route(frame, cell, order, slots, banned, inner, limits, tally)
             except SolveError as error:
                 raise SolveError(f"{cell.name}: {error} at {tracks} tracks") from None
-            if routing is not None:
+            if answer is not None:
+                placement, pins, routing = answer
                 log.append((tracks, "OPTIMAL", attempt))
-                return Layout(cell.name, tracks, placement, pins, routing, attempt)
-            placer.exclude(placement)
+                return Layout(cell.name, tracks, placement, pins, routing, attempt, groups, tally)
+            placer.exclude_order(placement)
         else:
-            raise SolveError(f"{cell.name}: UNKNOWN, {placements} placements at {tracks} tracks "
+            raise SolveError(f"{cell.name}: UNKNOWN, {limits.placements} placements at {tracks} tracks "
                              "did not route and the limit on placements ran out")
         tracks += 1
     raise Miss(f"{cell.name}: no layout up to {max_tracks} tracks")
 
 
-def route_placement(frame, cell, placement, pins, tracks, free_tracks, conflicts):
-    columns = 2 * placement.slots + 1
-    blocked = band_columns(frame, columns, free_tracks)
-    # a routing close to the pins first; the verdict is the one without that bound
-    for reach in (REACH, None):
-        router = Router(frame, columns, pins, cell.ports, blocked, conflicts=conflicts * 5, reach=reach)
-        try:
-            routing = router.solve()
-        except SolveError:
-            if reach is None:
-                raise
+def route_order(frame, cell, order, slots, banned, inner, limits, tally=None):
+    """Route groups in a fixed order and with fixed local results, choosing the gaps between
+    them in the channel problem. Returns (placement, pins, routing) or None."""
+    model = cp_model.CpModel()
+    count = len(order)
+    widths = [result.slots for result in order]
+    needs_gap = [0 if compatible(frame, order[i], order[i + 1]) else 1 for i in range(count - 1)]
+    slack = slots - sum(widths) - sum(needs_gap)
+    if slack < 0:
+        return None
+
+    # offsets
+    offsets, starts = [], []
+    least = 0
+    for index, width in enumerate(widths):
+        here = {}
+        for first in range(least, least + slack + 1):
+            if not any(first <= slot < first + width for slot in banned):
+                here[first] = model.NewBoolVar("")
+        if not here:
+            return None
+        model.AddExactlyOne(here.values())
+        offsets.append(here)
+        starts.append(sum(first * var for first, var in here.items()))
+        least += width + (needs_gap[index] if index < count - 1 else 0)
+    abut = []
+    for index in range(count - 1):
+        gap = starts[index + 1] - starts[index] - widths[index]
+        model.Add(gap >= needs_gap[index])
+        if needs_gap[index]:
+            abut.append(0)
             continue
-        if routing is not None or reach is None:
-            return routing
+        touch = model.NewBoolVar("")
+        model.Add(gap == 0).OnlyEnforceIf(touch)
+        model.Add(gap >= 1).OnlyEnforceIf(touch.Not())
+        abut.append(touch)
+
+    # pins of each group, with a version for each way its edges can meet a neighbour
+    pins, places = [], {}
+    for index, result in enumerate(order):
+        left = abut[index - 1] if index > 0 else 0
+        right = abut[index] if index < count - 1 else 0
+        versions = {}
+        for touch_left in ((0, 1) if not isinstance(left, int) else (0,)):
+            for touch_right in ((0, 1) if not isinstance(right, int) else (0,)):
+                neighbours = (order[index - 1] if touch_left else None, order[index + 1] if touch_right else None)
+                literal = and_of(model, [left if touch_left else negate(left),
+                                         right if touch_right else negate(right)])
+                for pin in pins_in_context(frame, inner, result, *neighbours):
+                    versions.setdefault(pin, []).append(literal)
+        for pin, literals in versions.items():
+            present = or_of(model, literals)
+            places[len(pins)] = [(and_of(model, [present, var]), 2 * first)
+                                 for first, var in offsets[index].items()]
+            pins.append(pin)
+
+    router = ChannelRouter(frame, 2 * slots + 1, pins, cell.ports, conflicts=limits.routing_conflicts,
+                           tally=tally, places=places, model=model)
+    answer = router.solve()
+    if answer is None:
+        return None
+    routing, placed_pins = answer
+    fingers, by_finger = {}, {}
+    for index, result in enumerate(order):
+        first = next(f for f, var in offsets[index].items() if router.solver.Value(var))
+        for name, (slot, flipped) in result.fingers.items():
+            fingers[name] = (first + slot, flipped)
+        by_finger.update(result.by_finger)
+    return Placement(slots, fingers, by_finger), placed_pins, routing
+
+
+def negate(literal):
+    return 1 - literal if isinstance(literal, int) else literal.Not()
+
+
+def and_of(model, literals):
+    literals = [l for l in literals if not (isinstance(l, int) and l == 1)]
+    if any(isinstance(l, int) for l in literals):
+        return 0
+    if len(literals) == 1:
+        return literals[0]
+    if not literals:
+        return 1
+    var = model.NewBoolVar("")
+    for literal in literals:
+        model.AddImplication(var, literal)
+    model.AddBoolOr([literal.Not() for literal in literals] + [var])
+    return var
+
+
+def or_of(model, literals):
+    if any(isinstance(l, int) and l == 1 for l in literals):
+        return 1
+    literals = [l for l in literals if not isinstance(l, int)]
+    if not literals:
+        return 0
+    if len(literals) == 1:
+        return literals[0]
+    var = model.NewBoolVar("")
+    for literal in literals:
+        model.AddImplication(literal, var)
+    model.AddBoolOr([var.Not()] + literals)
+    return var
+
+
+def pins_in_context(frame, inner, result, left=None, right=None):
+    """Pins of one local result, with the facing edge fingers of abutting neighbours in place,
+    so that a shared column takes the narrower finger and a gate contact sees its neighbour."""
+    fingers = {name: (slot + 1, flipped) for name, (slot, flipped) in result.fingers.items()}
+    by_finger = dict(result.by_finger)
+    for neighbour, slot, edge in ((left, 0, -1), (right, result.slots + 1, 0)):
+        if neighbour is None:
+            continue
+        for kind in ("nmos", "pmos"):
+            row = neighbour.row(kind)
+            edge_slot = neighbour.slots - 1 if edge == -1 else 0
+            if edge_slot in row:
+                finger, flipped = row[edge_slot]
+                fingers[finger.name] = (slot, flipped)
+                by_finger[finger.name] = finger
+    context = Placement(result.slots + 2, fingers, by_finger)
+    pins = []
+    for pin in make_pins(frame, inner, context):
+        column = pin.column - 2
+        if 0 <= column <= 2 * result.slots:
+            pins.append(replace(pin, column=column, levels=tuple(pin.levels), choices=tuple(pin.choices)))
+    return pins
 
 
 def constraints(frame, cell, result, free_tracks, width):
     nets = {}
+    shared = []
     for pin in result.pins:
         x = column_x(frame, pin.column)
         if pin.kind == "gate":
             level = result.routing.gate_levels[(pin.column, pin.net)]
             nets.setdefault(pin.net, []).append([x, frame.levels[level], "GatPoly"])
         else:
-            _, levels = diffusion_levels(frame, pin.row, pin.width)
-            nets.setdefault(pin.net, []).append([x, frame.levels[levels[0]], "Metal1"])
+            nets.setdefault(pin.net, []).append([x, frame.levels[pin.levels[0]], "Metal1"])
+    for kind in ("nmos", "pmos"):
+        row = result.placement.row(kind)
+        for slot, (finger, flipped) in sorted(row.items()):
+            if slot + 1 in row:
+                net = finger.ends(flipped)[1]
+                narrow = min(finger.width, row[slot + 1][0].width)
+                span = [frame.n_bottom, frame.n_bottom + narrow] if kind == "nmos" \
+                    else [frame.p_top - narrow, frame.p_top]
+                shared.append({"x": column_x(frame, 2 * slot + 2), "row": kind, "net": net,
+                               "gates": [column_x(frame, 2 * slot + 1), column_x(frame, 2 * slot + 3)],
+                               "y": span})
     for supply, y in (("VSS", 0), ("VDD", frame.height)):
         nets.setdefault(supply, []).append([width // 2, y, "Metal2"])
     pins = {port: "Metal2" for port in cell.ports if port not in SUPPLIES}
+    columns = [column_x(frame, c) for c in range(2 * result.placement.slots + 1)]
     return {"cell": cell.name, "track_nm": frame.track, "height_nm": frame.height,
             "free_tracks": sorted(free_tracks), "ports": cell.ports, "pins": pins,
-            "nets": {net: points for net, points in sorted(nets.items())}}
+            "nets": {net: points for net, points in sorted(nets.items())},
+            "levels": list(frame.levels), "columns": columns, "shared": shared}
+
+
+def counts(result):
+    tally = result.tally
+    return {"groups": len(result.groups),
+            "basic_cells": sum(group.basic_cells for group in result.groups),
+            "local_solves": tally.solves.get("local", 0),
+            "global_solves": tally.solves.get("global", 0),
+            "channel_solves": tally.solves.get("channel", 0),
+            "conflicts": sum(tally.conflicts.values())}
 
 
 def build_cell(name, cdl, plan, rules, out_dir, fill_tracks=None):
@@ -207,7 +341,8 @@ def build_cell(name, cdl, plan, rules, out_dir, fill_tracks=None):
         report = {"cell": name, "track_nm": frame.track, "height_nm": frame.height,
                   "free_tracks": free, "ports": cell.ports, "pins": {},
                   "nets": {"VSS": [[width // 2, 0, "Metal2"]],
-                           "VDD": [[width // 2, frame.height, "Metal2"]]}}
+                           "VDD": [[width // 2, frame.height, "Metal2"]]},
+                  "levels": list(frame.levels), "columns": [], "shared": []}
         summary = {"tracks": tracks, "placements_tried": 0}
     else:
         result = generate(cell, frame, allowed, free)
@@ -216,6 +351,7 @@ def build_cell(name, cdl, plan, rules, out_dir, fill_tracks=None):
         layout.draw_slice(canvas, frame, width, result.placement, result.pins, result.routing)
         report = constraints(frame, cell, result, free, width)
         summary = {"tracks": result.tracks, "placements_tried": result.placements_tried}
+        summary.update(counts(result))
 
     canvas.write(out_dir / f"{name}.gds")
     (out_dir / f"{name}.constraints.json").write_text(json.dumps(report, indent=1) + "\n")

@@ -23,6 +23,7 @@ class Frame:
     tap_activ: int          # tap strip reaches this far on each side of the edge
     ptap_psd: int           # ptap implant reaches this far
     psd_side: int           # implants reach past the cell sides
+    psd_pmos_side: int      # the PMOS implant reaches further, to enclose P+ Activ next to the side
     nwell_side: int
     nwell_top: int          # NWell reaches this far past the VDD edge
 
@@ -43,6 +44,7 @@ class Frame:
     cont_space: int
     cont_activ: int         # Activ enclosure of Cont
     gate_length: int
+    gate_activ: int         # poly space to an Activ it does not cross
     endcap: int
     poly_pad_half: int      # poly pad around a gate contact
     m1_pad_half: int        # Metal1 pad of a grid node
@@ -50,6 +52,7 @@ class Frame:
     via: int
     m2_pad_half_x: int
     m2_half: int
+    m2_space: int
     levels: tuple           # Metal2 track centres between the rails
     gate_rows: tuple        # levels that take gate contacts, lowest first
     p_narrow_bottom: int    # least PMOS bottom under the upper gate-contact row
@@ -132,14 +135,15 @@ def make_frame(rules, track, height, n_finger_max):
         rail_half=rail_half, tap_via=(via_bottom, via_top), tap_cont=(pad_bottom, cont_top),
         tap_pad=(pad_bottom, pad_bottom + pad_side), tap_pad_half=pad_side // 2,
         tap_activ=tap_activ, ptap_psd=ptap_psd, psd_side=nm("pSD_c1"),
+        psd_pmos_side=max(nm("pSD_c1"), nm("pSD_c") - (x0 - nm("Cnt_a") // 2 - nm("Cnt_c"))),
         nwell_side=nm("NW_e"), nwell_top=tap_activ + nm("NW_e"),
         n_bottom=n_bottom, n_top=n_top, nwell_bottom=nwell_bottom,
         p_top=p_top, p_bottom_max=p_bottom_max, p_width_max=p_width_max, psd_bottom=psd_bottom, psd_top=psd_top,
         half_pitch=half_pitch, x0=x0, cont=nm("Cnt_a"), cont_space=nm("Cnt_b"),
-        cont_activ=nm("Cnt_c"), gate_length=nm("Gat_a"), endcap=nm("Gat_c"),
+        cont_activ=nm("Cnt_c"), gate_length=nm("Gat_a"), gate_activ=nm("Gat_d"), endcap=nm("Gat_c"),
         poly_pad_half=poly_pad_half, m1_pad_half=m1_pad_half,
         m1_wire_half=(nm("V1_a") + 2 * nm("V1_c")) // 2, via=nm("V1_a"),
-        m2_pad_half_x=m2_pad_half_x, m2_half=m2_half, levels=tuple(levels),
+        m2_pad_half_x=m2_pad_half_x, m2_half=m2_half, m2_space=nm("Mn_b"), levels=tuple(levels),
         gate_rows=tuple(rows), p_narrow_bottom=p_narrow_bottom,
         band_half=(nm("M1_a") + 2 * nm("M1_b")) // 2,
     )

@@ -2,39 +2,9 @@ from dataclasses import dataclass, field
 
 from ortools.sat.python import cp_model
 
-SUPPLIES = ("VDD", "VSS")
-
-
-class SolveError(Exception):
-    """The solver ran out of its limit, so nothing can be said of this width."""
-
-
-def decide(model, conflicts, seed, what):
-    """Solver holding a solution, None when the model is INFEASIBLE, SolveError otherwise."""
-    solver = cp_model.CpSolver()
-    solver.parameters.num_workers = 1
-    solver.parameters.random_seed = seed
-    solver.parameters.max_number_of_conflicts = conflicts
-    status = solver.Solve(model)
-    if status == cp_model.INFEASIBLE:
-        return None
-    if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
-        raise SolveError(f"{what} {solver.StatusName(status)}")
-    return solver
-
-
-@dataclass(frozen=True)
-class Finger:
-    name: str
-    device: str
-    kind: str
-    gate: str
-    source: str
-    drain: str
-    width: int
-
-    def ends(self, flipped):
-        return (self.drain, self.source) if flipped else (self.source, self.drain)
+from .groups import SUPPLIES, Finger, fingers_of  # noqa: F401  (names used by the rest of the package)
+from .local import KINDS, narrow_test
+from .solver import SolveError, decide
 
 
 @dataclass
@@ -42,22 +12,12 @@ class Placement:
     slots: int
     fingers: dict                    # finger name -> (slot, flipped)
     by_finger: dict = field(default_factory=dict)
+    groups: dict = field(default_factory=dict)   # group name -> (first slot, option index, mirrored)
 
     def row(self, kind):
         return {slot: (self.by_finger[name], flipped)
                 for name, (slot, flipped) in self.fingers.items()
                 if self.by_finger[name].kind == kind}
-
-
-def fingers_of(cell):
-    fingers = []
-    for device in cell.devices:
-        width = device.w_nm // device.fingers
-        for index in range(device.fingers * device.m):
-            fingers.append(Finger(
-                name=f"{device.name}.{index}", device=device.name, kind=device.kind,
-                gate=device.gate, source=device.source, drain=device.drain, width=width))
-    return fingers
 
 
 def slots_for_width(frame, width_nm):
@@ -96,121 +56,164 @@ def banned_slots(frame, slots, free_tracks):
     return {slot for slot in banned if 0 <= slot < slots}
 
 
-class Placer:
-    """Device order in one row of N and one row of P gate slots, as a CP-SAT decision problem."""
+def compatible(frame, left, right):
+    """Whether two local results may abut, sharing the diffusion column between them."""
+    narrow = narrow_test(frame)
+    for kind in KINDS:
+        a, b = left.edge(kind, 1, narrow), right.edge(kind, 0, narrow)
+        if a.net is not None and b.net is not None and a.net != b.net:
+            return False
+    if left.edge("pmos", 1, narrow).split and right.wide_edge(0, narrow):
+        return False
+    if right.edge("pmos", 0, narrow).split and left.wide_edge(1, narrow):
+        return False
+    return True
 
-    def __init__(self, frame, fingers, slots, free_tracks=(), conflicts=20000, seed=1, inner=()):
+
+@dataclass(frozen=True)
+class Span:
+    """Columns of one net's outermost pins inside one local result."""
+
+    low: int
+    high: int
+
+
+class GlobalPlacer:
+    """Order, orientation and local result of every group along the slice, as one CP-SAT
+    decision problem.
+
+    Abutting groups share the diffusion column between them, and at no column do more
+    nets pass than there are Metal2 levels. Gaps, levels and risers are left to the
+    channel router, whose verdict excludes an order with its local results.
+    """
+
+    def __init__(self, frame, groups, options, spans, routed, slots, banned=(), levels=6,
+                 conflicts=20000, seed=1, tally=None):
         self.frame = frame
-        self.fingers = fingers
-        self.inner = set(inner)
+        self.groups = groups
+        self.options = options          # group name -> [(result as placed, mirrored)]
+        self.spans = spans              # (group name, option index) -> {net: Span}
+        self.routed = routed            # nets that need a trunk
         self.slots = slots
+        self.levels = levels
         self.conflicts = conflicts
         self.seed = seed
+        self.tally = tally
         self.model = cp_model.CpModel()
-        self.slot = {}
-        self.flip = {}
-        self._build(banned_slots(frame, slots, free_tracks))
+        self.start = {}
+        self.pick = {}
+        self._build(set(banned))
 
     def _build(self, banned):
         model = self.model
-        frame = self.frame
-        allowed = [slot for slot in range(self.slots) if slot not in banned]
-        for finger in self.fingers:
-            self.slot[finger.name] = model.NewIntVarFromDomain(
-                cp_model.Domain.FromValues(allowed), f"slot_{finger.name}")
-            self.flip[finger.name] = model.NewBoolVar(f"flip_{finger.name}")
+        names = [group.name for group in self.groups]
+        width = {}
+        for name in names:
+            options = self.options[name]
+            self.pick[name] = [model.NewBoolVar("") for _ in options]
+            model.AddExactlyOne(self.pick[name])
+            least = min(result.slots for result, _ in options)
+            self.start[name] = model.NewIntVar(0, max(0, self.slots - least), f"start_{name}")
+            width[name] = sum(pick * result.slots for pick, (result, _) in zip(self.pick[name], options))
+            model.Add(self.start[name] + width[name] <= self.slots)
+        width_var = {name: model.NewIntVar(0, self.slots, "") for name in names}
+        end_var = {name: model.NewIntVar(0, self.slots, "") for name in names}
+        for name in names:
+            model.Add(width_var[name] == width[name])
+            model.Add(end_var[name] == self.start[name] + width[name])
+        end = end_var
 
-        rows = {kind: [f for f in self.fingers if f.kind == kind] for kind in ("nmos", "pmos")}
-        for row in rows.values():
-            if row:
-                model.AddAllDifferent([self.slot[f.name] for f in row])
-
-        # fingers of one device are interchangeable
-        by_device = {}
-        for finger in self.fingers:
-            by_device.setdefault(finger.device, []).append(finger)
-        for group in by_device.values():
-            for first, second in zip(group, group[1:]):
-                model.Add(self.slot[first.name] < self.slot[second.name])
-
-        # neighbours in a row share their diffusion
-        for row in rows.values():
-            for left in row:
-                for right in row:
-                    if left is right:
-                        continue
-                    next_to = self._next_to(left, right)
-                    # a narrower finger's gate would pass the wider diffusion closer than Gat.d
-                    if left.width != right.width:
-                        model.Add(next_to == 0)
-                        continue
-                    for flip_left in (0, 1):
-                        for flip_right in (0, 1):
-                            if left.ends(flip_left)[1] != right.ends(flip_right)[0]:
-                                model.AddBoolOr([
-                                    next_to.Not(),
-                                    self._is(self.flip[left.name], flip_left).Not(),
-                                    self._is(self.flip[right.name], flip_right).Not()])
-
-        # the two fingers of an inner stack node share it uncontacted
-        for net in sorted(self.inner):
-            pair = [f for f in self.fingers if net in (f.source, f.drain)]
-            if len(pair) != 2 or pair[0].kind != pair[1].kind:
-                continue
-            first, second = pair
-            one = self._next_to(first, second)
-            other = self._next_to(second, first)
-            model.AddBoolOr([one, other])
-
-        # one poly per slot: equal gates, or a split slot with a narrow PMOS
-        wide = [f for f in rows["pmos"] if frame.p_narrow_bottom is None
-                or frame.p_top - f.width < frame.p_narrow_bottom]
-        for nmos in rows["nmos"]:
-            for pmos in rows["pmos"]:
-                if nmos.gate == pmos.gate:
+        # order as a path through the groups, abutting only between compatible edges
+        arcs = []
+        self.follows = {}
+        for index, name in enumerate(names, start=1):
+            first, last = model.NewBoolVar(""), model.NewBoolVar("")
+            arcs.append((0, index, first))
+            arcs.append((index, 0, last))
+        for a, left in enumerate(names, start=1):
+            for b, right in enumerate(names, start=1):
+                if left == right:
                     continue
-                same = self._same(nmos, pmos)
-                if pmos in wide:
-                    model.Add(same == 0)
+                arc = self.follows[(left, right)] = model.NewBoolVar("")
+                arcs.append((a, b, arc))
+                touch = model.NewBoolVar("")
+                model.AddImplication(touch, arc)
+                model.Add(self.start[right] == end[left]).OnlyEnforceIf(touch)
+                model.Add(self.start[right] >= end[left] + 1).OnlyEnforceIf([arc, touch.Not()])
+                for i, (result_a, _) in enumerate(self.options[left]):
+                    for j, (result_b, _) in enumerate(self.options[right]):
+                        if not compatible(self.frame, result_a, result_b):
+                            model.AddBoolOr([touch.Not(), self.pick[left][i].Not(), self.pick[right][j].Not()])
+        if len(names) > 1:
+            model.AddCircuit(arcs)
+        model.AddNoOverlap([model.NewIntervalVar(self.start[name], width_var[name], end_var[name], "")
+                            for name in names])
+
+        # free tracks fall between groups
+        for slot in sorted(banned):
+            for name in names:
+                after = model.NewBoolVar("")
+                model.Add(self.start[name] >= slot + 1).OnlyEnforceIf(after)
+                model.Add(end[name] <= slot).OnlyEnforceIf(after.Not())
+
+        # a net with pins on both sides of a column has Metal2 there, one net a level
+        columns = 2 * self.slots + 1
+        inside = []
+        for net in sorted(self.routed):
+            lows, highs = [], []
+            for name in names:
+                here = [(pick, self.spans[(name, k)].get(net)) for k, pick in enumerate(self.pick[name])]
+                if not any(span for _, span in here):
                     continue
-                for other in wide:
-                    for step in (-1, 1):
-                        apart = model.NewBoolVar("")
-                        model.Add(self.slot[other.name] == self.slot[pmos.name] + step).OnlyEnforceIf(apart)
-                        model.Add(self.slot[other.name] != self.slot[pmos.name] + step).OnlyEnforceIf(apart.Not())
-                        model.AddBoolOr([same.Not(), apart.Not()])
+                # a group may hold the net in some of its results only
+                present = model.NewBoolVar("")
+                model.Add(sum(pick for pick, span in here if span) == present)
+                low = model.NewIntVar(0, columns, "")
+                high = model.NewIntVar(0, columns, "")
+                model.Add(low == 2 * self.start[name] + sum(pick * span.low for pick, span in here if span)
+                          ).OnlyEnforceIf(present)
+                model.Add(high == 2 * self.start[name] + sum(pick * span.high for pick, span in here if span)
+                          ).OnlyEnforceIf(present)
+                model.Add(low == columns).OnlyEnforceIf(present.Not())
+                model.Add(high == 0).OnlyEnforceIf(present.Not())
+                lows.append(low)
+                highs.append(high)
+            lo = model.NewIntVar(0, columns, f"lo_{net}")
+            hi = model.NewIntVar(0, columns, f"hi_{net}")
+            model.AddMinEquality(lo, lows)
+            model.AddMaxEquality(hi, highs)
+            size = model.NewIntVar(0, columns, "")
+            model.AddMaxEquality(size, [hi - lo - 1, 0])
+            first = model.NewIntVar(1, columns + 1, "")
+            model.Add(first == lo + 1)
+            last = model.NewIntVar(1, 2 * columns + 1, "")
+            model.Add(last == first + size)
+            inside.append(model.NewIntervalVar(first, size, last, ""))
+        if inside:
+            model.AddCumulative(inside, [1] * len(inside), self.levels)
 
-    def _is(self, var, value):
-        return var if value else var.Not()
-
-    def _next_to(self, left, right):
-        var = self.model.NewBoolVar(f"next_{left.name}_{right.name}")
-        self.model.Add(self.slot[right.name] == self.slot[left.name] + 1).OnlyEnforceIf(var)
-        self.model.Add(self.slot[right.name] != self.slot[left.name] + 1).OnlyEnforceIf(var.Not())
-        return var
-
-    def _same(self, first, second):
-        var = self.model.NewBoolVar(f"same_{first.name}_{second.name}")
-        self.model.Add(self.slot[first.name] == self.slot[second.name]).OnlyEnforceIf(var)
-        self.model.Add(self.slot[first.name] != self.slot[second.name]).OnlyEnforceIf(var.Not())
-        return var
-
-    def exclude(self, placement):
-        """Forbid one placement, so the next solve gives another."""
-        literals = []
-        for name, (slot, flipped) in placement.fingers.items():
-            at = self.model.NewBoolVar("")
-            self.model.Add(self.slot[name] == slot).OnlyEnforceIf(at)
-            self.model.Add(self.slot[name] != slot).OnlyEnforceIf(at.Not())
-            literals.append(at.Not())
-            literals.append(self._is(self.flip[name], flipped).Not())
+    def exclude_order(self, placement):
+        """Forbid an order of the groups with their local results, whatever the gaps between them."""
+        names = [name for name, _ in sorted(placement.groups.items(), key=lambda item: item[1][0])]
+        literals = [self.pick[name][option].Not() for name, (_, option, _) in placement.groups.items()]
+        literals += [self.follows[pair].Not() for pair in zip(names, names[1:])]
         self.model.AddBoolOr(literals)
 
     def solve(self):
         """A placement, None when none exists, or SolveError when the limit ran out."""
-        solver = decide(self.model, self.conflicts, self.seed, "placement")
+        solver = decide(self.model, self.conflicts, self.seed, "placement", self.tally, "global")
         if solver is None:
             return None
-        fingers = {f.name: (solver.Value(self.slot[f.name]), solver.Value(self.flip[f.name]))
-                   for f in self.fingers}
-        return Placement(self.slots, fingers, {f.name: f for f in self.fingers})
+        fingers = {}
+        by_finger = {}
+        chosen = {}
+        for group in self.groups:
+            name = group.name
+            option = next(k for k, pick in enumerate(self.pick[name]) if solver.Value(pick))
+            local, mirrored = self.options[name][option]
+            first = solver.Value(self.start[name])
+            for finger, (slot, flipped) in local.fingers.items():
+                fingers[finger] = (first + slot, flipped)
+            by_finger.update(local.by_finger)
+            chosen[name] = (first, option, mirrored)
+        return Placement(self.slots, fingers, by_finger, chosen)

@@ -1,34 +1,41 @@
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 from ortools.sat.python import cp_model
 
-from .place import SUPPLIES, SolveError, decide
+from .groups import SUPPLIES
+from .solver import SolveError, decide
+
+REACH = 4                         # columns a trunk may run past its outermost pins
 
 
-@dataclass
+@dataclass(frozen=True)
 class Pin:
     net: str
     column: int
     levels: tuple                     # grid levels the pin's Metal1 covers
     kind: str                         # "diffusion", "gate" or "strap"
     row: str = None
-    width: int = 0
-    choices: tuple = ()               # other level sets the router may take instead
+    width: int = 0                    # finger width whose contacts the column takes
+    choices: tuple = ()               # other level sets a gate contact may take instead
 
     @property
     def options(self):
         return (self.levels,) + tuple(self.choices)
 
+    @property
+    def via_levels(self):
+        return tuple(sorted({level for option in self.options for level in option}))
+
 
 @dataclass
 class Routing:
-    m1_nodes: dict = field(default_factory=dict)   # (column, level) -> net
-    m1_edges: dict = field(default_factory=dict)   # (column, level) -> net, level to level + 1
-    m1_jogs: dict = field(default_factory=dict)    # (column, level) -> net, column to column + 1
-    m2_edges: dict = field(default_factory=dict)   # (column, level) -> net, column to column + 2
-    m2_risers: dict = field(default_factory=dict)  # (column, level) -> net, level to level + 1
-    vias: dict = field(default_factory=dict)       # (column, level) -> net
-    pins: dict = field(default_factory=dict)       # port -> (column, level) of its Metal2 pin
+    levels: dict = field(default_factory=dict)     # net -> level of its lower trunk, which holds a port's pin
+    trunks: dict = field(default_factory=dict)     # net -> [(level, first column, last column)]
+    doglegs: dict = field(default_factory=dict)    # net -> (column, low level, high level)
+    vias: dict = field(default_factory=dict)       # pin index -> (column, level) of its Via1
+    risers: dict = field(default_factory=dict)     # pin index -> (column, low level, high level)
+    metal1: dict = field(default_factory=dict)     # pin index -> Metal1 (column, level) cells it adds
+    pins: dict = field(default_factory=dict)       # port -> (x nm, level) of its Metal2 pin
     gate_levels: dict = field(default_factory=dict)  # (column, net) -> level of the gate contact
 
 
@@ -53,318 +60,467 @@ def diffusion_levels(frame, kind, width):
     return cuts, tuple(levels)
 
 
-class Router:
-    """Wiring of one slice on the column grid, as a CP-SAT decision problem.
+def inner_nets(cell):
+    """Stack nodes: two diffusion terminals, no gate, not a port."""
+    count = {}
+    for device in cell.devices:
+        for net in (device.source, device.drain):
+            count[net] = count.get(net, 0) + device.fingers * device.m
+    gates = {device.gate for device in cell.devices}
+    return {net for net, n in count.items() if n == 2 and net not in gates and net not in cell.ports}
 
-    Columns alternate between diffusion (even) and gate (odd). Metal1 is drawn at
-    the pins, runs vertically in diffusion columns, and a gate contact reaches the
-    next diffusion column by a short jog. Via1 and Metal2 sit on diffusion columns
-    only, one contacted gate pitch apart, where Metal2 pads of two nets clear Mn.b.
-    Metal1 pads of neighbouring columns at one level overlap, so they must be one net.
+
+def make_pins(frame, inner, placement):
+    """Contacted diffusion columns, rail straps and gate contacts of a placement."""
+    pins = []
+    for kind in ("nmos", "pmos"):
+        row = placement.row(kind)
+        supply = "VSS" if kind == "nmos" else "VDD"
+        for k in range(placement.slots + 1):
+            left = row.get(k - 1)
+            right = row.get(k)
+            ends = []
+            if left:
+                ends.append((left[0].ends(left[1])[1], left[0].width))
+            if right:
+                ends.append((right[0].ends(right[1])[0], right[0].width))
+            if not ends:
+                continue
+            net = ends[0][0]
+            if len(ends) == 2 and ends[1][0] != net:
+                raise SolveError(f"nets {net} and {ends[1][0]} meet in one diffusion")
+            if len(ends) == 2 and net in inner:
+                continue
+            # a shared column is contacted within the narrower finger
+            width = min(w for _, w in ends)
+            if net in SUPPLIES and net != supply:
+                raise SolveError(f"{net} on a {kind} diffusion")
+            _, levels = diffusion_levels(frame, kind, width)
+            if not levels:
+                raise SolveError(f"a {width} nm {kind} finger reaches no grid level")
+            pins.append(Pin(net=net, column=2 * k, levels=levels, row=kind, width=width,
+                            kind="strap" if net == supply else "diffusion"))
+
+    lower = frame.levels.index(frame.gate_rows[0])
+    upper = frame.levels.index(frame.gate_rows[1]) if len(frame.gate_rows) > 1 else None
+    nrow, prow = placement.row("nmos"), placement.row("pmos")
+
+    def narrow(slot):
+        finger = prow.get(slot)
+        return finger is None or frame.p_top - finger[0].width >= frame.p_narrow_bottom
+
+    for slot in range(placement.slots):
+        nmos, pmos = nrow.get(slot), prow.get(slot)
+        column = 2 * slot + 1
+        gates = []
+        if nmos and pmos and nmos[0].gate != pmos[0].gate:
+            gates = [(nmos[0].gate, lower, ()), (pmos[0].gate, upper, ())]
+        elif nmos or pmos:
+            either = upper is not None and all(narrow(s) for s in (slot - 1, slot, slot + 1))
+            gates = [((nmos or pmos)[0].gate, lower, ((upper,),) if either else ())]
+        for net, level, choices in gates:
+            if net in SUPPLIES:
+                raise SolveError(f"gate tied to {net} needs a tie cell")
+            pins.append(Pin(net=net, column=column, levels=(level,), kind="gate", choices=choices))
+    return pins
+
+
+def routed_nets(pins, ports):
+    """Nets that need a trunk: more than one pin, or a port."""
+    count = {}
+    for pin in pins:
+        if pin.net not in SUPPLIES:
+            count[pin.net] = count.get(pin.net, 0) + 1
+    return {net for net, n in count.items() if n > 1} | {p for p in ports if p not in SUPPLIES}
+
+
+def via_level(pin, level):
+    """Level of the pin's Via1 when its net's trunk runs on `level`."""
+    choices = pin.via_levels
+    if level in choices:
+        return level
+    return max(choices) if level > max(choices) else min(choices)
+
+
+class ChannelRouter:
+    """Trunks on the Metal2 levels and risers at the pins, as a CP-SAT decision problem.
+
+    A routed net has a trunk on one level, and may have a second trunk on a higher
+    level joined to the first by a riser in any column (a dogleg). Each pin takes a
+    Via1 at its level nearest the trunk it joins, and a vertical Metal2 riser joins the
+    via to that trunk. A diffusion pin takes its via in its own column; a gate contact
+    takes it there too, or at the end of a Metal1 jog into either neighbouring
+    diffusion column.
+
+    Metal2 of two nets in one column or in neighbouring columns, half a contacted
+    pitch apart, must not share a level. The top of one riser must not stand under
+    the foot of another one level up in the same or a neighbouring column. Via1 cuts
+    in neighbouring columns must not share a level, and a jog must not meet the Metal1
+    of another net.
     """
 
-    def __init__(self, frame, columns, pins, ports, free_columns=(), conflicts=50000, seed=1,
-                 reach=None):
-        self.reach = reach
+    def __init__(self, frame, columns, pins, ports, conflicts=100000, seed=1, reach=REACH, tally=None,
+                 doglegs=True, places=None, model=None):
         self.frame = frame
         self.columns = columns
-        self.levels = len(frame.levels)
         self.pins = pins
+        # pin index -> [(literal, column shift)]: where the pin may stand, one at most
+        self.places = places or {index: [(1, 0)] for index in range(len(pins))}
         self.ports = [p for p in ports if p not in SUPPLIES]
-        self.free_columns = set(free_columns)
         self.conflicts = conflicts
         self.seed = seed
-        self.model = cp_model.CpModel()
-        self.m1n, self.m1e, self.m1h, self.m2n, self.m2e, self.m2v, self.via = ({} for _ in range(7))
-        self.choose = {}
-        self.port_sinks = {}
+        self.reach = reach
+        self.tally = tally
+        self.doglegs = doglegs
+        self.levels = len(frame.levels)
+        self.model = model or cp_model.CpModel()
+        self.nets = sorted(routed_nets(pins, self.ports))
+        self.signal = [(index, pin) for index, pin in enumerate(pins) if pin.net in self.nets]
+        for net in self.ports:
+            if not any(pin.net == net for _, pin in self.signal):
+                raise SolveError(f"port {net} has no pin in the slice")
         self._build()
 
-    # VARIABLES
-    def _var(self):
-        return self.model.NewBoolVar("")
+    # HELPERS
+    def _and(self, *literals):
+        literals = [l for l in literals if not (isinstance(l, int) and l == 1)]
+        if any(isinstance(l, int) for l in literals):
+            return 0
+        if len(literals) == 1:
+            return literals[0]
+        var = self.model.NewBoolVar("")
+        for literal in literals:
+            self.model.AddImplication(var, literal)
+        self.model.AddBoolOr([l.Not() for l in literals] + [var])
+        return var
+
+    def _span(self, low, high, name):
+        lo = self.model.NewIntVar(low, high, f"lo_{name}")
+        hi = self.model.NewIntVar(low, high, f"hi_{name}")
+        covers = {}
+        for column in range(low, high + 1):
+            left, right, cover = (self.model.NewBoolVar("") for _ in range(3))
+            self.model.Add(lo <= column).OnlyEnforceIf(left)
+            self.model.Add(lo > column).OnlyEnforceIf(left.Not())
+            self.model.Add(hi >= column).OnlyEnforceIf(right)
+            self.model.Add(hi < column).OnlyEnforceIf(right.Not())
+            self.model.AddBoolOr([left.Not(), right.Not(), cover])
+            covers[column] = cover
+        return lo, hi, covers
+
+    # MODEL
+    def _options(self, pin):
+        """Ways for a pin to reach Metal2: (via column, via level, Metal1 cells it adds, pad level).
+
+        A contact may run its Metal1 up or down its own column to any level, and a gate
+        contact may instead jog at its pad level into a neighbouring diffusion column."""
+        options = []
+        if pin.kind == "gate":
+            for pad in pin.via_levels:
+                for level in range(self.levels):
+                    low, high = sorted((pad, level))
+                    cells = {(pin.column, k) for k in range(low, high + 1)}
+                    options.append((pin.column, level, frozenset(cells), pad))
+                for column in (pin.column - 1, pin.column + 1):
+                    options.append((column, pad, frozenset({(pin.column, pad), (column, pad)}), pad))
+        else:
+            for level in range(self.levels):
+                reach = min(pin.levels, key=lambda own: abs(own - level))
+                low, high = sorted((reach, level))
+                cells = {(pin.column, k) for k in range(low, high + 1) if k not in pin.levels}
+                options.append((pin.column, level, frozenset(cells), None))
+        return options
 
     def _build(self):
         model = self.model
-        columns, levels = self.columns, self.levels
-        nets = sorted({p.net for p in self.pins if p.net not in SUPPLIES} | set(self.ports))
-        self.nets = nets
+        levels = range(self.levels)
+        self.metal, self.metal1 = {}, {}
+        self.tops, self.feet, self.vias = {}, {}, {}
+        self.trunk = {}               # (net, 0 or 1) -> (level literals, lo, hi, present)
+        self.dogleg = {}
+        self.option, self.attach = {}, {}
+        self.bounds = {}
 
-        fixed = {}
-        fixed_edges = {}
-        optional = set()
-        contacts = {(p.net, p.column, level) for p in self.pins if p.kind == "gate"
-                    for option in p.options for level in option}
-        for pin in self.pins:
-            if pin.choices:
-                optional.update((pin.net, pin.column, level) for option in pin.options for level in option)
-                continue
-            for level in pin.levels:
-                owner = fixed.setdefault((pin.column, level), pin.net)
-                if owner != pin.net:
-                    raise SolveError(f"pins of {owner} and {pin.net} overlap at column {pin.column}")
-            for low in pin.levels[:-1]:
-                fixed_edges[(pin.column, low)] = pin.net
-        self.fixed = fixed
-
-        for net in nets:
-            for c in range(columns):
-                for l in range(levels):
-                    key = (net, c, l)
-                    open_m1 = c not in self.free_columns
-                    if (c, l) in fixed:
-                        self.m1n[key] = int(fixed[(c, l)] == net)
-                    elif c % 2 == 0 and open_m1 or key in optional and open_m1:
-                        self.m1n[key] = self._var()
-                    else:
-                        self.m1n[key] = 0
-                    if c % 2 == 0:
-                        self.m2n[key] = self._var()
-                        self.via[key] = self._var() if open_m1 else 0
-                        if l + 1 < levels:
-                            owner = fixed_edges.get((c, l))
-                            self.m1e[key] = (int(owner == net) if owner is not None
-                                             else self._var() if open_m1 else 0)
-                            self.m2v[key] = self._var()
-                        if c + 2 < columns:
-                            self.m2e[key] = self._var()
-                    if c % 2 == 1 and key in contacts:
-                        # jogs from a gate contact to either diffusion column
-                        for side in (c - 1, c):
-                            if 0 <= side < columns - 1 and (net, side, l) not in self.m1h:
-                                free = {side, side + 1} & self.free_columns
-                                self.m1h[(net, side, l)] = 0 if free else self._var()
-
-        # each net kept within its pins' columns and a margin
-        if self.reach is not None:
-            for net in nets:
-                columns_of = [p.column for p in self.pins if p.net == net]
-                if not columns_of:
-                    continue
-                low, high = min(columns_of) - self.reach, max(columns_of) + self.reach
-                for group in (self.m1n, self.m1e, self.m1h, self.m2n, self.m2e, self.m2v, self.via):
-                    for (owner, c, l), var in group.items():
-                        if owner != net or isinstance(var, int):
-                            continue
-                        step = 2 if group is self.m2e else 1 if group is self.m1h else 0
-                        if c < low or c + step > high:
-                            model.Add(var == 0)
-
-        # gate contacts take one row
+        # fixed Metal1 of every pin that is not routed here
+        routed = {index for index, _ in self.signal}
         for index, pin in enumerate(self.pins):
-            if pin.choices:
-                picks = [self._var() for _ in pin.options]
-                model.AddExactlyOne(picks)
-                for pick, option in zip(picks, pin.options):
-                    for level in option:
-                        self._implies(pick, self.m1n[(pin.net, pin.column, level)])
-                self.choose[index] = picks
+            for placed, shift in self.places[index]:
+                if pin.kind != "gate":
+                    for level in pin.levels:
+                        self.metal1.setdefault((pin.net, pin.column + shift, level), []).append(placed)
+                elif index not in routed:
+                    self.metal1.setdefault((pin.net, pin.column + shift, pin.levels[0]), []).append(placed)
 
-        self._spacing(nets, columns, levels)
-        self._local(nets, columns, levels)
-        self._connect(nets)
+        for index, pin in self.signal:
+            self.option[index] = []
+            for placed, shift in self.places[index]:
+                options = [(column + shift, via, frozenset((c + shift, k) for c, k in cells), pad)
+                           for column, via, cells, pad in self._options(pin)
+                           if 0 <= column + shift < self.columns]
+                picks = [model.NewBoolVar("") for _ in options]
+                model.Add(sum(picks) == placed)
+                self.option[index].extend(zip(options, picks))
+            for (column, level, cells, _), pick in self.option[index]:
+                for cell in cells:
+                    self.metal1.setdefault((pin.net,) + cell, []).append(pick)
 
-    # RULES
-    def _spacing(self, nets, columns, levels):
-        model = self.model
-        owners = nets + sorted({n for n in self.fixed.values() if n in SUPPLIES})
-
-        def m1(net, c, l):
-            if net in SUPPLIES:
-                return [1] if self.fixed.get((c, l)) == net else []
-            value = self.m1n[(net, c, l)]
-            return [] if isinstance(value, int) and value == 0 else [value]
-
-        for c in range(columns):
-            for l in range(levels):
-                model.Add(sum(t for net in owners for t in m1(net, c, l)) <= 1)
-                if c % 2 == 0:
-                    model.Add(sum(self.m2n[(net, c, l)] for net in nets) <= 1)
-                if c + 1 < columns:
-                    for net in owners:
-                        mine = m1(net, c, l)
-                        others = [t for other in owners if other != net for t in m1(other, c + 1, l)]
-                        if mine and others:
-                            model.Add(sum(mine) + sum(others) <= 1)
-
-    def _local(self, nets, columns, levels):
-        model = self.model
-
-        # riser ends carry a via endcap, so risers of two nets one level apart clash
-        touching = {}
-        for net in nets:
-            for c in range(0, columns, 2):
-                for l in range(levels):
-                    risers = [self.m2v[(net, c, m)] for m in (l - 1, l) if (net, c, m) in self.m2v]
-                    var = self._var()
-                    for riser in risers:
-                        model.AddImplication(riser, var)
-                    model.AddBoolOr([var.Not()] + risers)
-                    touching[(net, c, l)] = var
-        self.touching = touching
-        for c in range(0, columns, 2):
-            for l in range(levels - 1):
-                for net in nets:
-                    for other in nets:
-                        if other != net:
-                            model.AddBoolOr([touching[(net, c, l)].Not(), touching[(other, c, l + 1)].Not()])
-                    # of one net, they are joined into one riser
-                    model.AddBoolOr([touching[(net, c, l)].Not(), touching[(net, c, l + 1)].Not(),
-                                     self.m2v[(net, c, l)]])
-        for net in nets:
-            for c in range(0, columns, 2):
-                for l in range(levels):
-                    key = (net, c, l)
-                    self._implies(self.via[key], self.m1n[key])
-                    self._implies(self.via[key], self.m2n[key])
-                    if l + 1 < levels:
-                        self._implies(self.m2v[key], self.m2n[key])
-                        self._implies(self.m2v[key], self.m2n[(net, c, l + 1)])
-                        if not isinstance(self.m1e[key], int):
-                            self._implies(self.m1e[key], self.m1n[key])
-                            self._implies(self.m1e[key], self.m1n[(net, c, l + 1)])
-                    if key in self.m2e:
-                        self._implies(self.m2e[key], self.m2n[key])
-                        self._implies(self.m2e[key], self.m2n[(net, c + 2, l)])
-
-                    # no lone Metal2, which would be under its minimum area
-                    wires = [self.m2e[(net, d, l)] for d in (c - 2, c) if (net, d, l) in self.m2e]
-                    wires += [self.m2v[(net, c, m)] for m in (l - 1, l) if (net, c, m) in self.m2v]
-                    model.AddBoolOr([self.m2n[key].Not()] + wires)
-
-            for (owner, side, l), jog in self.m1h.items():
-                if owner == net and not isinstance(jog, int):
-                    self._implies(jog, self.m1n[(net, side, l)])
-                    self._implies(jog, self.m1n[(net, side + 1, l)])
-
-            # no lone Metal1 pad off a pin
-            for c in range(0, self.columns, 2):
-                for l in range(levels):
-                    node = self.m1n[(net, c, l)]
-                    if isinstance(node, int) or (c, l) in self.fixed:
-                        continue
-                    wires = [self.via.get((net, c, l), 0)]
-                    wires += [self.m1e.get((net, c, m), 0) for m in (l - 1, l)]
-                    wires += [self.m1h.get((net, d, l), 0) for d in (c - 1, c)]
-                    model.AddBoolOr([node.Not()] + [w for w in wires if not isinstance(w, int)])
-
-    def _connect(self, nets):
-        """Single-commodity flow from one pin of each net to its other pins."""
-        model = self.model
-        for net in nets:
-            indexed = [(i, p) for i, p in enumerate(self.pins) if p.net == net]
-            if not indexed:
-                raise SolveError(f"net {net} has no pin in the slice")
-            is_port = net in self.ports
-            demand = len(indexed) - 1 + (1 if is_port else 0)
-            if demand == 0:
-                continue
-
-            arcs = []
-            for (owner, c, l), used in self.m1e.items():
-                if owner == net:
-                    arcs.append((("m1", c, l), ("m1", c, l + 1), used))
-            for (owner, c, l), used in self.m1h.items():
-                if owner == net:
-                    arcs.append((("m1", c, l), ("m1", c + 1, l), used))
-            for (owner, c, l), used in self.m2e.items():
-                if owner == net:
-                    arcs.append((("m2", c, l), ("m2", c + 2, l), used))
-            for (owner, c, l), used in self.m2v.items():
-                if owner == net:
-                    arcs.append((("m2", c, l), ("m2", c, l + 1), used))
-            for (owner, c, l), used in self.via.items():
-                if owner == net:
-                    arcs.append((("m1", c, l), ("m2", c, l), used))
-
-            balance = {}
-            for tail, head, used in arcs:
-                if isinstance(used, int) and used == 0:
+        for net in self.nets:
+            mine = [(index, pin) for index, pin in self.signal if pin.net == net]
+            columns = [option[0] for index, _ in mine for option, _ in self.option[index]]
+            low = max(0, min(columns) - self.reach)
+            high = min(self.columns - 1, max(columns) + self.reach)
+            self.bounds[net] = (low, high)
+            bend = model.NewBoolVar(f"dogleg_{net}") if self.doglegs else 0
+            for which, present in ((0, 1), (1, bend)):
+                if isinstance(present, int) and present == 0:
                     continue
-                forward = model.NewIntVar(0, demand, "")
-                backward = model.NewIntVar(0, demand, "")
-                if not isinstance(used, int):
-                    model.Add(forward + backward <= demand * used)
-                    # every wire drawn carries flow, so nothing dangles
-                    model.Add(forward + backward >= 1).OnlyEnforceIf(used)
-                balance.setdefault(tail, []).append((forward, backward))
-                balance.setdefault(head, []).append((backward, forward))
+                on = [model.NewBoolVar(f"level_{net}_{which}_{l}") for l in levels]
+                model.Add(sum(on) == present)
+                lo, hi, covers = self._span(low, high, f"{net}_{which}")
+                model.Add(hi - lo >= 2)
+                self.trunk[(net, which)] = (on, lo, hi, present)
+                for column, cover in covers.items():
+                    for level in levels:
+                        self._metal(net, column, level, self._and(cover, on[level]))
+            if not isinstance(bend, int):
+                self._dogleg(net, bend, low, high)
 
-            # supply and demand at each pin, on whichever row it takes
-            terms = {}
-            indexed.sort(key=lambda item: bool(item[1].choices))
-            for rank, (index, pin) in enumerate(indexed):
-                amount = demand if rank == 0 else -1
-                picks = self.choose.get(index, [1])
-                for pick, option in zip(picks, pin.options):
-                    terms.setdefault(("m1", pin.column, option[0]), []).append((amount, pick))
-
-            port_sink = {}
-            if is_port:
-                # the port's pin: one Metal2 step along a level, which spans a track
-                for (owner, c, l), used in self.m2e.items():
-                    if owner == net:
-                        var = self._var()
-                        model.AddImplication(var, used)
-                        # no riser at either end, so the pin is a plain run along its track
-                        model.AddImplication(var, self.touching[(net, c, l)].Not())
-                        model.AddImplication(var, self.touching[(net, c + 2, l)].Not())
-                        port_sink[("m2", c, l)] = var
-                model.AddExactlyOne(port_sink.values())
-                self.port_sinks[net] = port_sink
-
-            for node in terms:
-                if node not in balance:
-                    raise SolveError(f"pin of {net} at {node} has no wire to leave by")
-            for node, pairs in balance.items():
-                out = sum(f for f, _ in pairs)
-                into = sum(b for _, b in pairs)
-                given = sum(amount * pick for amount, pick in terms.get(node, []))
-                sink = port_sink.get(node, 0)
-                model.Add(out - into == given - sink)
-
-    def _implies(self, literal, target):
-        if isinstance(literal, int):
-            if literal:
-                if isinstance(target, int):
-                    if not target:
-                        raise SolveError("a fixed wire needs a node that is not there")
+            # each pin joins one trunk
+            for index, pin in mine:
+                if isinstance(bend, int):
+                    self.attach[index] = [(0, 1)]
                 else:
-                    self.model.Add(target == 1)
-            return
-        if isinstance(target, int):
-            if not target:
-                self.model.Add(literal == 0)
-        else:
-            self.model.AddImplication(literal, target)
+                    upper = model.NewBoolVar("")
+                    model.AddImplication(upper, bend)
+                    self.attach[index] = [(0, upper.Not()), (1, upper)]
+                for which, joined in self.attach[index]:
+                    on, lo, hi, _ = self.trunk[(net, which)]
+                    for (column, via, _, _), pick in self.option[index]:
+                        where = self._and(pick, joined)
+                        enforce = [] if isinstance(where, int) else [where]
+                        model.Add(lo <= column).OnlyEnforceIf(enforce)
+                        model.Add(hi >= column).OnlyEnforceIf(enforce)
+                        for level in levels:
+                            literal = self._and(where, on[level])
+                            if not isinstance(literal, int):
+                                self._pin_metal(index, pin, column, via, level, literal)
+
+        self._windows(self.metal)
+        self._windows(self.metal1)
+        self._ends()
+        self._cuts()
+        self._landings()
+
+    def _metal(self, net, column, level, literal):
+        if not isinstance(literal, int) or literal:
+            self.metal.setdefault((net, column, level), []).append(literal)
+
+    def _pin_metal(self, index, pin, column, via, level, literal):
+        low, high = sorted((via, level))
+        for covered in range(low, high + 1):
+            self._metal(pin.net, column, covered, literal)
+        self.vias.setdefault((column, via), []).append((index, literal))
+        if low != high:
+            self.feet.setdefault((column, low), []).append((pin.net, literal))
+            self.tops.setdefault((column, high), []).append((pin.net, literal))
+
+    def _dogleg(self, net, bend, low, high):
+        """The riser that joins the lower trunk to the upper one, in a column of its own choice."""
+        model = self.model
+        lower_on, lower_lo, lower_hi, _ = self.trunk[(net, 0)]
+        upper_on, upper_lo, upper_hi, _ = self.trunk[(net, 1)]
+        lower = sum(level * var for level, var in enumerate(lower_on))
+        upper = sum(level * var for level, var in enumerate(upper_on))
+        model.Add(upper >= lower + 1).OnlyEnforceIf(bend)
+        at = {column: model.NewBoolVar("") for column in range(low, high + 1)}
+        model.Add(sum(at.values()) == bend)
+        column_var = model.NewIntVar(low, high, "")
+        model.Add(column_var == sum(column * var for column, var in at.items()))
+        for bound in (lower_lo, upper_lo):
+            model.Add(bound <= column_var).OnlyEnforceIf(bend)
+        for bound in (lower_hi, upper_hi):
+            model.Add(bound >= column_var).OnlyEnforceIf(bend)
+        between = []
+        for level in range(self.levels):
+            var = model.NewBoolVar("")
+            model.Add(lower <= level).OnlyEnforceIf(var)
+            model.Add(upper >= level).OnlyEnforceIf(var)
+            above = model.NewBoolVar("")
+            model.Add(lower > level).OnlyEnforceIf(above)
+            model.Add(lower <= level).OnlyEnforceIf(above.Not())
+            below = model.NewBoolVar("")
+            model.Add(upper < level).OnlyEnforceIf(below)
+            model.Add(upper >= level).OnlyEnforceIf(below.Not())
+            model.AddBoolOr([bend.Not(), above, below, var])
+            model.AddImplication(var, bend)
+            between.append(var)
+        self.dogleg[net] = at
+        for column, here in at.items():
+            for level in range(self.levels):
+                self._metal(net, column, level, self._and(here, between[level]))
+                self.feet.setdefault((column, level), []).append((net, self._and(here, lower_on[level])))
+                self.tops.setdefault((column, level), []).append((net, self._and(here, upper_on[level])))
+
+    def _windows(self, metal):
+        """One net in each window of two neighbouring columns on a level."""
+        model = self.model
+        by_window = {}
+        for (net, column, level), sources in metal.items():
+            for window in (column - 1, column):
+                by_window.setdefault((window, level), {}).setdefault(net, []).extend(sources)
+        for (window, level), nets in sorted(by_window.items()):
+            if len(nets) < 2:
+                continue
+            present = []
+            fixed = 0
+            for net, sources in sorted(nets.items()):
+                if any(isinstance(source, int) and source for source in sources):
+                    fixed += 1
+                    present.append(1)
+                    continue
+                var = model.NewBoolVar("")
+                for source in sources:
+                    model.AddImplication(source, var)
+                present.append(var)
+            if fixed > 1:
+                raise SolveError(f"fixed Metal1 of two nets meet at column {window} level {level}")
+            model.Add(sum(present) <= 1)
+
+    def _ends(self):
+        """The top of a riser under the foot of another one level up. One net's own pair in one
+        column is closed up when drawn, so only other nets count there."""
+        model = self.model
+
+        def indicator(entries):
+            by_net = {}
+            for net, literal in entries:
+                if isinstance(literal, int):
+                    continue
+                var = by_net.get(net)
+                if var is None:
+                    var = by_net[net] = model.NewBoolVar("")
+                model.AddImplication(literal, var)
+            return by_net
+
+        tops = {key: indicator(entries) for key, entries in self.tops.items()}
+        feet = {key: indicator(entries) for key, entries in self.feet.items()}
+        for (column, level), top in tops.items():
+            for other in (column - 1, column, column + 1):
+                foot = feet.get((other, level + 1))
+                if not top or not foot:
+                    continue
+                if other != column:
+                    model.Add(sum(top.values()) + sum(foot.values()) <= 1)
+                    continue
+                for net, var in top.items():
+                    others = [v for n, v in foot.items() if n != net]
+                    if others:
+                        model.Add(var + sum(others) <= 1)
+
+    def _cuts(self):
+        """Via1 cuts in neighbouring columns never share a level."""
+        model = self.model
+        for (column, level), cuts in self.vias.items():
+            for index, cut in cuts:
+                for second, other in self.vias.get((column + 1, level), []):
+                    if second != index:
+                        model.AddBoolOr([cut.Not(), other.Not()])
+
+    def _landings(self):
+        """Each port's Metal2 pin: a track centre on its lower trunk with no riser of the port close by."""
+        model = self.model
+        frame = self.frame
+        margin = frame.m2_half + frame.m2_pad_half_x
+        self.land = {}
+        for net in self.ports:
+            low = frame.x0 + self.bounds[net][0] * frame.half_pitch
+            high = frame.x0 + self.bounds[net][1] * frame.half_pitch
+            _, lo, hi, _ = self.trunk[(net, 0)]
+            picks = []
+            x = frame.track // 2
+            while x <= high:
+                if x < low:
+                    x += frame.track
+                    continue
+                pick = model.NewBoolVar("")
+                left = max(c for c in range(self.columns) if frame.x0 + c * frame.half_pitch <= x)
+                right = min(c for c in range(self.columns) if frame.x0 + c * frame.half_pitch >= x)
+                model.Add(lo <= left).OnlyEnforceIf(pick)
+                model.Add(hi >= right).OnlyEnforceIf(pick)
+                near = {c for c in range(self.columns) if abs(frame.x0 + c * frame.half_pitch - x) < margin}
+                for column, here in self.dogleg.get(net, {}).items():
+                    if column in near:
+                        model.AddImplication(pick, here.Not())
+                for index, pin in self.signal:
+                    if pin.net != net:
+                        continue
+                    for which, joined in self.attach[index]:
+                        on = self.trunk[(net, which)][0]
+                        for (column, via, _, _), option in self.option[index]:
+                            if column not in near:
+                                continue
+                            for level in range(self.levels):
+                                if via != level:
+                                    literal = self._and(option, joined, on[level])
+                                    if not isinstance(literal, int):
+                                        model.AddBoolOr([pick.Not(), literal.Not()])
+                picks.append((x, pick))
+                x += frame.track
+            if not picks:
+                raise SolveError(f"port {net} has no track centre within reach")
+            model.AddExactlyOne(pick for _, pick in picks)
+            self.land[net] = picks
 
     # SOLVE
     def solve(self):
-        """A routing, None when none exists, or SolveError when the limit ran out."""
-        solver = decide(self.model, self.conflicts, self.seed, "routing")
+        """(routing, pins in place), None when none exists, or SolveError when the limit ran out."""
+        solver = decide(self.model, self.conflicts, self.seed, "routing", self.tally, "channel")
+        self.solver = solver
         return None if solver is None else self._read(solver)
 
     def _read(self, solver):
+        """The routing, and the pins that stand in the slice with their columns in it."""
+        def value(literal):
+            return literal if isinstance(literal, int) else solver.Value(literal)
 
-        def value(var):
-            return var if isinstance(var, int) else solver.Value(var)
+        active, number = [], {}
+        for index, pin in enumerate(self.pins):
+            shift = next((shift for placed, shift in self.places[index] if value(placed)), None)
+            if shift is not None:
+                number[index] = len(active)
+                active.append(replace(pin, column=pin.column + shift))
 
         routing = Routing()
-        for target, group in ((routing.m1_nodes, self.m1n), (routing.m1_edges, self.m1e),
-                              (routing.m1_jogs, self.m1h), (routing.m2_edges, self.m2e),
-                              (routing.m2_risers, self.m2v), (routing.vias, self.via)):
-            for (net, c, l), var in group.items():
-                if value(var):
-                    target[(c, l)] = net
-        for index, pin in enumerate(self.pins):
-            if pin.kind != "gate":
+        for (net, which), (on, lo, hi, present) in self.trunk.items():
+            if not value(present):
                 continue
-            picks = self.choose.get(index, [1])
-            for pick, option in zip(picks, pin.options):
-                if value(pick):
-                    routing.gate_levels[(pin.column, pin.net)] = option[0]
-        for net, sinks in self.port_sinks.items():
-            for (_, c, l), var in sinks.items():
-                if solver.Value(var):
-                    routing.pins[net] = (c, l)
-        return routing
+            level = next(l for l, var in enumerate(on) if solver.Value(var))
+            routing.trunks.setdefault(net, []).append((level, solver.Value(lo), solver.Value(hi)))
+            if which == 0:
+                routing.levels[net] = level
+        for net, at in self.dogleg.items():
+            for column, here in at.items():
+                if solver.Value(here):
+                    levels = sorted(level for level, _, _ in routing.trunks[net])
+                    routing.doglegs[net] = (column, levels[0], levels[-1])
+        for index, pin in self.signal:
+            if index not in number:
+                continue
+            which = next(w for w, joined in self.attach[index] if value(joined))
+            level = next(l for l, var in enumerate(self.trunk[(pin.net, which)][0]) if solver.Value(var))
+            (column, via, cells, pad), _ = next(item for item in self.option[index] if value(item[1]))
+            placed = active[number[index]]
+            routing.vias[number[index]] = (column, via)
+            routing.metal1[number[index]] = sorted(cells)
+            if via != level:
+                routing.risers[number[index]] = (column, min(via, level), max(via, level))
+            if pin.kind == "gate":
+                routing.gate_levels[(placed.column, pin.net)] = pad
+        # gate contacts of nets with no trunk keep their first row
+        for pin in active:
+            if pin.kind == "gate" and (pin.column, pin.net) not in routing.gate_levels:
+                routing.gate_levels[(pin.column, pin.net)] = pin.levels[0]
+        for net, picks in self.land.items():
+            x = next(x for x, pick in picks if solver.Value(pick))
+            routing.pins[net] = (x, routing.levels[net])
+        return routing, active

@@ -4,38 +4,10 @@ from pathlib import Path
 import pytest
 
 from isopitch import build
-from isopitch.build import lower_tracks, make_pins
 from isopitch.frame import make_frame
 from isopitch.netlist import read_cdl
-from isopitch.place import Finger, Placement
 
 CASES = Path(__file__).parent / "cases"
-
-
-
-def finger(name, kind, gate="A", source="VSS", drain="Y", width=740):
-    return Finger(name, name, kind, gate, source, drain, width)
-
-
-# LOWER BOUND
-@pytest.mark.parametrize("nmos, pmos", [(5, 2), (2, 5)])
-def test_lower_bound_follows_the_longer_row(frame, nmos, pmos):
-    fingers = ([finger(f"n{i}", "nmos") for i in range(nmos)]
-               + [finger(f"p{i}", "pmos", source="VDD") for i in range(pmos)])
-    # 5 slots: 2 * 255 + 5 * 510 = 3060 nm, so 7 tracks
-    assert lower_tracks(frame, fingers) == 7
-
-
-# PINS
-@pytest.mark.parametrize("widths", [(740, 420), (420, 740)])
-def test_shared_column_takes_the_wider_finger(frame, widths):
-    first = finger("a", "nmos", drain="Y", width=widths[0])
-    second = finger("b", "nmos", gate="B", source="Y", drain="VSS", width=widths[1])
-    cell = read_cdl(CASES / "solver_unequal.cdl")
-    placement = Placement(2, {"a": (0, 0), "b": (1, 0)}, {"a": first, "b": second})
-    shared = [p for p in make_pins(frame, cell, placement) if p.column == 2]
-    assert [p.width for p in shared] == [740]
-    assert shared[0].levels == (0, 1)
 
 
 # FRAME LIMITS
@@ -108,6 +80,12 @@ def test_garbled_plan_fails(tmp_path, capsys):
     assert build.main(["isopitch_fill_1", "--cdl", "cells/isopitch_fill_1.cdl",
                        "--plan", str(plan), "--out", str(tmp_path), "--tracks", "1"]) == 1
     assert "plan.toml" in capsys.readouterr().err
+
+
+def test_garbled_netlist_fails(tmp_path, capsys):
+    assert build.main(["netlist_garbled", "--cdl", str(CASES / "netlist_garbled.cdl"),
+                       "--plan", "cells/plan.toml", "--out", str(tmp_path)]) == 1
+    assert "netlist_garbled.cdl" in capsys.readouterr().err
 
 
 def test_fill_without_a_width_fails(tmp_path, capsys):

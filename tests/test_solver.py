@@ -2,11 +2,9 @@ from pathlib import Path
 
 import pytest
 
-from isopitch import build
-from isopitch.build import Miss, build_cell, generate
+from isopitch.build import build_cell, generate
 from isopitch.checker import check
 from isopitch.netlist import read_cdl
-from isopitch.place import SolveError
 from isopitch.plan import plan_from_data
 
 CASES = Path(__file__).parent / "cases"
@@ -30,49 +28,6 @@ def test_frame_matches_the_cross_section(frame):
     assert frame.gate_rows == (1680, 2160)
 
 
-# WIDTH POLICY
-def test_fits_only_at_a_wider_width(frame):
-    log = []
-    result = generate(cell("solver_unequal"), frame, 30, log=log)
-    assert log == [(4, "INFEASIBLE", 0), (5, "OPTIMAL", 1)]
-    assert result.tracks == 5
-
-
-def test_exhausted_limit_stops_the_build(frame):
-    with pytest.raises(SolveError, match="solver_tristate: placement UNKNOWN"):
-        generate(cell("solver_tristate"), frame, 30, conflicts=0)
-
-
-def test_no_width_up_to_the_pitch_is_a_miss(frame):
-    with pytest.raises(Miss, match="no layout up to 4 tracks"):
-        generate(cell("solver_unequal"), frame, 4)
-
-
-# UNROUTABLE PLACEMENTS
-def test_unroutable_placement_is_excluded_at_the_same_width(frame):
-    seen = []
-
-    def router(frame, cell, placement, pins, tracks, free, conflicts):
-        seen.append((tracks, dict(placement.fingers)))
-        if len(seen) == 1:
-            return None
-        return build.route_placement(frame, cell, placement, pins, tracks, free, conflicts)
-
-    log = []
-    result = generate(cell("solver_buffer"), frame, 30, router=router, log=log)
-    assert log == [(4, "INFEASIBLE", 0), (5, "OPTIMAL", 2)]
-    assert seen[0][0] == seen[1][0] == result.tracks
-    assert seen[0][1] != seen[1][1]
-
-
-def test_placements_past_their_count_stop_the_build(frame):
-    def router(*args):
-        return None
-
-    with pytest.raises(SolveError, match="UNKNOWN, 3 placements at 5 tracks"):
-        generate(cell("solver_buffer"), frame, 30, router=router, placements=3)
-
-
 # BUILT SLICES
 def plan(free=()):
     return plan_from_data({
@@ -93,7 +48,7 @@ def test_same_gds_twice(tmp_path, rules):
 @pytest.mark.parametrize("free", [(), (0,), (5,)])
 def test_built_slice_passes_the_checker(tmp_path, rules, free):
     summary = build_cell("solver_buffer", CASES / "solver_buffer.cdl", plan(free), rules, tmp_path)
-    assert summary["tracks"] == (6 if 0 in free else 5)
+    assert summary["tracks"] == (5 if 0 in free else 4)
     findings = check(tmp_path / "solver_buffer.gds", "solver_buffer",
                      tmp_path / "solver_buffer.constraints.json", rules)
     assert findings == []

@@ -13,7 +13,7 @@ SHELL := /bin/bash
 timed = @start=$$SECONDS; $(2); status=$$?; echo "=== $(1) took $$((SECONDS - start)) s"; exit $$status
 LEF := $(CELLS:%=$(BUILD)/lef/%.lef) $(BUILD)/lef/isopitch_site.lef
 
-.PHONY: all cells lef views check test layout-check repeat signoff pending fault-rules fault-writer clean
+.PHONY: all cells lef views check test layout-check repeat signoff pending bench fault-rules fault-writer clean
 
 all: cells lef
 
@@ -66,6 +66,11 @@ signoff: all pending
 pending:
 	@echo "open items (signoff/pending):"
 	@grep -v -E '^\s*(#|$$)' signoff/pending | sed 's/^/  /'
+
+# BENCH
+# Kit cells through the generator, the checker and the kit decks; not part of check.
+bench:
+	$(call timed,bench,$(PYTHON) -m isopitch.bench --out $(BUILD)/bench)
 
 # FAULT BUILDS
 fault-rules:

@@ -1,0 +1,169 @@
+import os
+from datetime import datetime, timezone
+from pathlib import Path
+
+import pytest
+
+from isopitch.bench import (KIT_CDL, KIT_CELLS, BenchError, CellRun, Netlist, bench_netlists, cell_verdict,
+                            checker_verdict, failure_state, kit_lef_path, kit_widths, load_signoff_report,
+                            parse_summary, read_subckts, report_table)
+
+CASES = Path(__file__).parent / "cases"
+
+
+# KIT WIDTHS
+
+def test_widths_in_sites():
+    widths = kit_widths(CASES / "lef_bench_sizes.lef")
+    assert widths == {"narrow_1": 3, "wide_2": 10}
+
+
+def test_width_one_grid_step_past_a_site_fails():
+    with pytest.raises(BenchError, match="narrow_1 is 1.445 um wide, not a whole number of 0.48 um sites"):
+        kit_widths(CASES / "lef_bench_off_site.lef")
+
+
+def test_lef_without_site_definition_fails(tmp_path):
+    text = (CASES / "lef_bench_sizes.lef").read_text().replace("SITE  CoreSite", "SITE  OtherSite")
+    lef = tmp_path / "no_site.lef"
+    lef.write_text(text.replace("END  CoreSite", "END  OtherSite"))
+    with pytest.raises(BenchError, match="no SITE CoreSite definition"):
+        kit_widths(lef)
+
+
+@pytest.mark.skipif(not os.environ.get("PDK_ROOT"), reason="PDK_ROOT is not set")
+def test_kit_lef_widths():
+    widths = kit_widths(kit_lef_path())
+    assert widths["sg13g2_inv_1"] == 3
+    assert widths["sg13g2_ebufn_2"] == 10
+    assert widths["sg13g2_dfrbp_1"] == 29
+    assert all(cell in widths for cell in KIT_CELLS)
+
+
+def test_cell_without_macro_has_no_kit_width():
+    run = CellRun(Netlist("bench_tffr_1", CASES / "bench_tffr_1.cdl", 30),
+                  summary={"tracks": "14", "placements_tried": "3"}, state="14", checker="PASS")
+    table = report_table([run], kit_widths(CASES / "lef_bench_sizes.lef"),
+                         datetime(2026, 1, 1, tzinfo=timezone.utc), "abc1234", 1)
+    row = next(line for line in table.splitlines() if "bench_tffr_1" in line)
+    assert row.split(" | ")[1:5] == ["30", "", "14", ""]
+
+
+# NETLISTS
+
+def test_transistor_counts():
+    counts = read_subckts(KIT_CDL)
+    assert counts["sg13g2_inv_1"] == 2
+    assert counts["sg13g2_ebufn_2"] == 8
+
+
+def test_bench_netlist_with_two_subckts_fails(tmp_path):
+    (tmp_path / "bench_two.cdl").write_text(".SUBCKT one A Y\n.ENDS\n.SUBCKT two A Y\n.ENDS\n")
+    with pytest.raises(BenchError, match="holds 2 .SUBCKT"):
+        bench_netlists(KIT_CDL, tmp_path)
+
+
+# BUILD OUTPUT
+
+def test_summary_keeps_every_pair():
+    pairs = parse_summary("tracks=5 placements_tried=2 conflicts=140 cell=sg13g2_nand2_1 width_um=2.4\n")
+    assert pairs == {"tracks": "5", "placements_tried": "2", "conflicts": "140",
+                     "cell": "sg13g2_nand2_1", "width_um": "2.4"}
+
+
+@pytest.mark.parametrize("stdout", [
+    "",
+    "tracks=5 placements_tried",
+    "tracks= cell=sg13g2_inv_1",
+    "tracks=five cell=sg13g2_inv_1",
+    "tracks=0 cell=sg13g2_inv_1",
+    "tracks=5 tracks=6",
+    "placements_tried=2 cell=sg13g2_inv_1",
+    "tracks=4 placements_tried=1 cell=sg13g2_inv_1 width_um=1.92 area_um2=7.3728 done",
+])
+def test_garbled_summary_fails(stdout):
+    with pytest.raises(BenchError):
+        parse_summary(stdout)
+
+
+def test_failure_states():
+    assert failure_state("sg13g2_dfrbp_1: UNKNOWN, 200 placements at 31 tracks did not route") == "UNKNOWN"
+    assert failure_state("sg13g2_dfrbp_1: no layout up to 30 tracks") == "no layout"
+    assert failure_state(None) == "crash"
+
+
+def test_checker_verdicts():
+    assert checker_verdict(0, "CHECK PASS sg13g2_inv_1\n") == "PASS"
+    assert checker_verdict(1, "M1_b at (0.1, 0.2) um: too close\nCHECK FAIL sg13g2_inv_1 (3 findings)\n") == "FAIL (3)"
+    assert checker_verdict(2, "") == "ERROR"
+
+
+# SIGN-OFF REPORT
+
+def signoff_report():
+    no_file = "layout of sg13g2_nor2_1: there is no file build/bench/sg13g2_nor2_1/sg13g2_nor2_1.gds"
+    return {"verdict": "FAIL", "checks": {
+        "drc": {"status": "fail", "items": [
+            {"name": "sg13g2_nor2_1", "status": "error", "text": no_file},
+            {"name": "sg13g2_inv_1/pSD.c", "status": "fail",
+             "text": "KLayout: 1 of 'Min. pSD enclosure of P+Activ in NWell = 0.18' at (0.037, 2.63)"},
+            {"name": "sg13g2_inv_1/M1.b", "status": "fail", "text": "KLayout: 2 of 'Min. Metal1 space'"},
+            {"name": "sg13g2_nand2_1", "status": "pass", "text": "no violation"},
+        ]},
+        "lvs": {"status": "error", "items": [
+            {"name": "sg13g2_inv_1", "status": "pass", "text": "2 devices and 4 ports match"},
+            {"name": "sg13g2_inv_1/port_order", "status": "fail", "text": "the .subckt line has Y A VDD VSS"},
+            {"name": "sg13g2_nand2_1", "status": "pass", "text": "4 devices and 5 ports match"},
+            {"name": "sg13g2_nand2_1/port_order", "status": "pass", "text": "as the configuration's ports"},
+            {"name": "sg13g2_nor2_1", "status": "error", "text": no_file},
+        ]},
+    }}
+
+
+def test_cell_verdicts():
+    report = signoff_report()
+    assert str(cell_verdict(report, "drc", "sg13g2_nand2_1")) == "PASS"
+    assert str(cell_verdict(report, "drc", "sg13g2_inv_1")) == "FAIL (pSD.c, M1.b)"
+    assert str(cell_verdict(report, "lvs", "sg13g2_inv_1")) == "FAIL (port_order)"
+    assert str(cell_verdict(report, "lvs", "sg13g2_nand2_1")) == "PASS"
+
+
+def test_missing_layout_is_no_drc_failure():
+    report = signoff_report()
+    assert cell_verdict(report, "drc", "sg13g2_nor2_1").state == "no layout"
+    assert cell_verdict(report, "lvs", "sg13g2_nor2_1").state == "no layout"
+
+
+def test_cell_name_is_no_prefix_match():
+    assert cell_verdict(signoff_report(), "drc", "sg13g2_inv").state == "not judged"
+
+
+def test_check_that_could_not_run():
+    report = {"checks": {"drc": {"status": "error", "items": [
+        {"name": "run", "status": "error", "text": "signoff itself failed"}]}}}
+    verdict = cell_verdict(report, "drc", "sg13g2_inv_1")
+    assert (verdict.state, verdict.text) == ("ERROR", "signoff itself failed")
+
+
+@pytest.mark.parametrize("report", [
+    {},
+    {"checks": {"lvs": {"items": []}}},
+    {"checks": {"drc": {"items": "none"}}},
+    {"checks": {"drc": {"items": [{"name": "sg13g2_inv_1"}]}}},
+    {"checks": {"drc": {"items": [{"name": "sg13g2_inv_1", "status": "waived"}]}}},
+    [],
+])
+def test_garbled_report_fails(report):
+    with pytest.raises(BenchError):
+        cell_verdict(report, "drc", "sg13g2_inv_1")
+
+
+def test_missing_or_unreadable_report_fails(tmp_path):
+    with pytest.raises(BenchError, match="signoff wrote no report"):
+        load_signoff_report(tmp_path / "report.json")
+    (tmp_path / "report.json").write_text('{"verdict": "FAIL", "checks": ')
+    with pytest.raises(BenchError, match="cannot be read"):
+        load_signoff_report(tmp_path / "report.json")
+    (tmp_path / "report.json").write_text('{"verdict": "FAIL"}')
+    with pytest.raises(BenchError, match="no checks object"):
+        load_signoff_report(tmp_path / "report.json")

@@ -6,7 +6,8 @@ from pathlib import Path
 import klayout.db as db
 
 from isopitch.gdsread import LayoutError, load_cell
-from isopitch.layers import ACTIV, CONT, DRAWN, GATPOLY, LABELS, METAL1, METAL2, VIA1
+from isopitch.layers import (ACTIV, CONT, DRAWN, GATPOLY, LABELS, METAL1, METAL2, NWELL, PSD,
+                             VIA1)
 from isopitch.rules import RuleError, RuleTable, load_json
 
 EUCLIDIAN = db.Region.Euclidian
@@ -14,6 +15,10 @@ FAR = 100_000_000  # nm, beyond any slice
 
 PROBE_LAYERS = {"Activ": ACTIV, "GatPoly": GATPOLY, "Metal1": METAL1, "Metal2": METAL2}
 SUPPLIES = ("VDD", "VSS")
+ROWS = ("nmos", "pmos")
+GRID_KEYS = ("levels", "columns", "shared")
+SHARED_KEYS = ("x", "row", "net", "gates", "y")
+TAP_REACH = 300  # nm, a Via1 centred this close to a rail edge is a tap via
 
 LENGTHS = (
     "Act_a", "Act_b",
@@ -22,6 +27,7 @@ LENGTHS = (
     "M1_a", "M1_b", "M1_c", "M1_c1",
     "V1_a", "V1_b", "V1_c", "V1_c1",
     "Mn_a", "Mn_b", "Mn_c", "Mn_c1",
+    "pSD_c",
 )
 AREAS = ("M1_d", "Mn_d")
 
@@ -69,6 +75,17 @@ def load_limits(rules=None):
 
 
 @dataclass(frozen=True)
+class Shared:
+    """Two neighbouring fingers of one row on one diffusion, as the generator placed them."""
+
+    x: int
+    row: str
+    net: str
+    gates: tuple  # x of the left and right gate
+    y: tuple      # low and high y of the narrower finger
+
+
+@dataclass(frozen=True)
 class Constraints:
     cell: str
     track_nm: int
@@ -77,10 +94,22 @@ class Constraints:
     ports: tuple
     pins: dict
     nets: dict
+    levels: tuple
+    columns: tuple
+    shared: tuple
 
 
 def is_int(value):
     return isinstance(value, int) and not isinstance(value, bool)
+
+
+def is_rising(values):
+    return (isinstance(values, list) and all(is_int(value) for value in values)
+            and all(first < second for first, second in zip(values, values[1:])))
+
+
+def is_pair(values):
+    return isinstance(values, list) and len(values) == 2 and is_rising(values)
 
 
 def load_constraints(path):
@@ -92,10 +121,13 @@ def load_constraints(path):
 
     if not isinstance(document, dict):
         fail("not a JSON object")
-    keys = ("cell", "track_nm", "height_nm", "free_tracks", "ports", "pins", "nets")
+    keys = ("cell", "track_nm", "height_nm", "free_tracks", "ports", "pins", "nets") + GRID_KEYS
     missing = [key for key in keys if key not in document]
     if missing:
-        fail(f"missing {', '.join(missing)}")
+        message = f"missing {', '.join(missing)}"
+        if set(GRID_KEYS) <= set(missing):
+            message += " (written by a generator without the routing grid, so rebuild the slice)"
+        fail(message)
 
     # scalars
     cell = document["cell"]
@@ -140,8 +172,48 @@ def load_constraints(path):
                 fail(f"net {net}: probe {point!r} is on unknown layer {point[2]!r}")
             probes[net].append((point[0], point[1], point[2]))
 
-    return Constraints(cell, document["track_nm"], document["height_nm"], tuple(free_tracks),
-                       tuple(ports), dict(pins), probes)
+    # routing grid
+    height = document["height_nm"]
+    levels = document["levels"]
+    if not is_rising(levels) or not levels:
+        fail("levels is not a rising list of y in nm")
+    if levels[0] <= 0 or levels[-1] >= height:
+        fail(f"levels {levels} are not all inside the cell height of {height} nm")
+    columns = document["columns"]
+    if not is_rising(columns):
+        fail("columns is not a rising list of x in nm")
+    if columns and columns[0] < 0:
+        fail(f"column {columns[0]} is left of the cell")
+
+    # shared diffusions
+    entries = document["shared"]
+    if not isinstance(entries, list):
+        fail("shared is not a list")
+    shared = []
+    for index, entry in enumerate(entries):
+        where = f"shared entry {index}"
+        if not isinstance(entry, dict):
+            fail(f"{where} is not an object")
+        absent = [key for key in SHARED_KEYS if key not in entry]
+        if absent:
+            fail(f"{where} has no {', '.join(absent)}")
+        x, row, net, gates, span = (entry[key] for key in SHARED_KEYS)
+        if not is_int(x) or x not in columns:
+            fail(f"{where}: x {x!r} is not one of the columns")
+        if row not in ROWS:
+            fail(f"{where}: row {row!r} is neither nmos nor pmos")
+        if not isinstance(net, str) or not net:
+            fail(f"{where}: net {net!r} is not a name")
+        if (not is_pair(gates) or not gates[0] < x < gates[1]
+                or any(gate not in columns for gate in gates)):
+            fail(f"{where}: gates {gates!r} are not two columns either side of x {x}")
+        if not is_pair(span) or span[0] < 0 or span[1] > height:
+            fail(f"{where}: y {span!r} is not [low, high] in nm inside the cell")
+        shared.append(Shared(x, row, net, tuple(gates), tuple(span)))
+
+    return Constraints(cell, document["track_nm"], height, tuple(free_tracks),
+                       tuple(ports), dict(pins), probes, tuple(levels), tuple(columns),
+                       tuple(shared))
 
 
 # CONNECTIVITY
@@ -336,6 +408,11 @@ def rule_findings(view, limits):
     found += enclosure(metal2, via1, "Metal2", "Via1", "Mn_c", limits)
     found += endcaps(metal2, via1, "Metal2", "Via1", "Mn_c1", limits)
     found += small_areas(metal2, "Metal2", "Mn_d", limits)
+
+    # pSD
+    # Activ in NWell that no pSD touches is an N+ tap, so it is left out as in the kit deck.
+    p_activ = (activ & view.region(NWELL)).interacting(view.region(PSD))
+    found += enclosure(view.region(PSD), p_activ, "pSD", "P+ Activ in NWell", "pSD_c", limits)
     return found
 
 
@@ -504,6 +581,222 @@ def net_findings(view, constraints, conductors):
     return found
 
 
+# ROUTING GRID
+
+def at_grid(doubled, grid):
+    """Whether a centre, given as twice its coordinate in nm, is one of the grid values."""
+    return doubled % 2 == 0 and doubled // 2 in grid
+
+
+def via_grid_findings(view, constraints):
+    height = constraints.height_nm
+    columns, levels = set(constraints.columns), set(constraints.levels)
+    taps = columns | set(track_centres(constraints.track_nm, view.box.width()))
+    found = []
+    for polygon in view.region(VIA1).each():
+        box = polygon.bbox()
+        x2, y2 = box.left + box.right, box.bottom + box.top
+        where = f"({um(x2 / 2)}, {um(y2 / 2)}) um"
+        if min(abs(y2), abs(y2 - 2 * height)) <= 2 * TAP_REACH:
+            if not at_grid(x2, taps):
+                found.append(finding("grid", box.center(),
+                                     f"tap Via1 at {where} is on neither a track centre nor"
+                                     " a column"))
+        elif not (at_grid(x2, columns) and at_grid(y2, levels)):
+            found.append(finding("grid", box.center(),
+                                 f"Via1 at {where} is not on a column and a level"))
+    return found
+
+
+def full_spans(polygon, band, horizontal):
+    """Stretches of a band in which the polygon covers the band from side to side."""
+    holes = [hole.bbox() for hole in (db.Region(band) - db.Region(polygon)).each()]
+    if horizontal:
+        start, end = band.left, band.right
+        blocked = sorted((hole.left, hole.right) for hole in holes)
+    else:
+        start, end = band.bottom, band.top
+        blocked = sorted((hole.bottom, hole.top) for hole in holes)
+    spans = []
+    for low, high in blocked:
+        if low > start:
+            spans.append((start, low))
+        start = max(start, high)
+    if end > start:
+        spans.append((start, end))
+    return spans
+
+
+def grid_pieces(polygon, constraints, half):
+    """Every trunk centred on a level and every riser centred on a column that fit in the polygon."""
+    box = polygon.bbox()
+    pieces = db.Region()
+    for y in constraints.levels:
+        if box.bottom <= y - half and y + half <= box.top:
+            band = db.Box(box.left, y - half, box.right, y + half)
+            for left, right in full_spans(polygon, band, True):
+                pieces.insert(db.Box(left, y - half, right, y + half))
+    for x in constraints.columns:
+        if box.left <= x - half and x + half <= box.right:
+            band = db.Box(x - half, box.bottom, x + half, box.top)
+            for bottom, top in full_spans(polygon, band, False):
+                pieces.insert(db.Box(x - half, bottom, x + half, top))
+    return pieces
+
+
+def edge_grid_findings(polygon, constraints, offsets):
+    # Closing a gap moves no edge and turns none around, so every edge of a merged polygon is
+    # still the edge of a trunk or a riser: half a width or a pad reach from a level or column.
+    found = []
+    seen = set()
+    for edge in polygon.each_edge():
+        dx, dy = edge.dx(), edge.dy()
+        if dx and dy:
+            key = ("slanted", edge.p1.x, edge.p1.y)
+            message = "Metal2 edge is neither horizontal nor vertical"
+        elif dy == 0:
+            side, sign = ("top", 1) if dx > 0 else ("bottom", -1)
+            coordinate = edge.p1.y
+            if any(coordinate == level + sign * offset
+                   for level in constraints.levels for offset in offsets):
+                continue
+            key = (side, coordinate)
+            away = "above" if sign > 0 else "below"
+            message = (f"Metal2 {side} edge at y {um(coordinate)} um is not"
+                       f" {' or '.join(um(offset) for offset in offsets)} um {away} a level")
+        else:
+            side, sign = ("left", -1) if dy > 0 else ("right", 1)
+            coordinate = edge.p1.x
+            if any(coordinate == column + sign * offset
+                   for column in constraints.columns for offset in offsets):
+                continue
+            key = (side, coordinate)
+            away = "right of" if sign > 0 else "left of"
+            message = (f"Metal2 {side} edge at x {um(coordinate)} um is not"
+                       f" {' or '.join(um(offset) for offset in offsets)} um {away} a column")
+        if key not in seen:
+            seen.add(key)
+            found.append(finding("grid", edge.bbox().center(), message))
+    return found
+
+
+def metal2_grid_findings(view, constraints, limits):
+    height, width = constraints.height_nm, view.box.width()
+    half = max(limits["Mn_a"], limits["V1_a"] + 2 * limits["Mn_c"]) // 2
+    reach = half_up(limits["V1_a"]) + limits["Mn_c1"]
+    gap = half_up(limits["Mn_b"])
+    found = []
+    for polygon in view.region(METAL2).each():
+        box = polygon.bbox()
+
+        # rails
+        if box.bottom <= 0 <= box.top or box.bottom <= height <= box.top:
+            if not polygon.is_box() or box.left > 0 or box.right < width:
+                found.append(finding("grid", box.center(),
+                                     "Metal2 on a rail is not one box across the cell"))
+            continue
+
+        # Pieces of one net that stand closer than Mn_b are joined, so the polygon must be the
+        # closing of the trunks and risers found in it, with nothing left over.
+        joined = grid_pieces(polygon, constraints, half).sized(gap).sized(-gap)
+        found += polygon_findings("grid", db.Region(polygon) - joined,
+                                  "Metal2 is part of no trunk centred on a level"
+                                  " and no riser centred on a column")
+        found += edge_grid_findings(polygon, constraints, (half, reach))
+    return found
+
+
+def grid_findings(view, constraints, limits):
+    # Fill slices have no columns and nothing routed.
+    if not constraints.columns:
+        return []
+    return via_grid_findings(view, constraints) + metal2_grid_findings(view, constraints, limits)
+
+
+# SHARED DIFFUSIONS
+
+def shared_findings(view, constraints, limits):
+    activ = view.region(ACTIV)
+    poly = view.region(GATPOLY)
+    cont = view.region(CONT)
+    found = []
+    for entry in constraints.shared:
+        found += shared_entry_findings(entry, activ, poly, cont, limits)
+    return found
+
+
+def polygon_at(region, point):
+    for polygon in region.each():
+        if polygon.bbox().contains(point) and polygon.inside(point):
+            return polygon
+    return None
+
+
+def shared_entry_findings(entry, activ, poly, cont, limits):
+    left, right = entry.gates
+    low, high = entry.y
+    middle = (low + high) // 2
+    where = f"{entry.row} diffusion of {entry.net} shared at x {um(entry.x)} um"
+    found = []
+
+    # one diffusion from gate to gate
+    span = db.Region(db.Box(left, low, right, high))
+    if not (span - activ).is_empty():
+        found.append(finding("shared", db.Point(entry.x, middle),
+                             f"{where}: Activ does not fill x {um(left)} to {um(right)} um"
+                             f" over y {um(low)} to {um(high)} um"))
+    diffusion = activ.overlapping(span)
+    if diffusion.is_empty():
+        return found
+
+    # contacts within the narrower finger
+    pitch = min(entry.x - left, right - entry.x)
+    inner = (low + limits["Cnt_c"], high - limits["Cnt_c"])
+    for cut in cont.overlapping(diffusion).each():
+        box = cut.bbox()
+        if abs(box.left + box.right - 2 * entry.x) >= pitch:
+            continue
+        if box.bottom < inner[0] or box.top > inner[1]:
+            found.append(finding("shared", box.center(),
+                                 f"{where}: Cont spans y {um(box.bottom)} to {um(box.top)} um,"
+                                 f" outside {um(inner[0])} to {um(inner[1])} um"
+                                 " (the narrower finger less Cnt_c)"))
+
+    # Activ under each gate poly only in the gate's own channel
+    channels = []
+    for gate in entry.gates:
+        point = db.Point(gate, middle)
+        strip = polygon_at(poly, point)
+        if strip is None:
+            found.append(finding("shared", point, f"{where}: no GatPoly at gate x {um(gate)} um"))
+            continue
+        under = diffusion & db.Region(strip)
+        channel = polygon_at(under, point)
+        if channel is None:
+            found.append(finding("shared", point,
+                                 f"{where}: no channel under the gate at x {um(gate)} um"))
+            continue
+        box = channel.bbox()
+        if not channel.is_box():
+            found.append(finding("shared", box.center(),
+                                 f"{where}: the channel at x {um(gate)} um is not a box"))
+        band = db.Region(db.Box(-FAR, box.bottom, FAR, box.top))
+        found += polygon_findings("shared", under - band,
+                                  f"{where}: Activ under the gate poly at x {um(gate)} um"
+                                  " beyond its channel")
+        channels.append((box.bottom, box.top))
+
+    if len(channels) == 2:
+        covers = all(bottom <= low and top >= high for bottom, top in channels)
+        if not covers or (low, high) not in channels:
+            spans = " and ".join(f"{um(bottom)} to {um(top)}" for bottom, top in channels)
+            found.append(finding("shared", db.Point(entry.x, middle),
+                                 f"{where}: the channels span y {spans} um, but one must span"
+                                 f" the narrower finger at {um(low)} to {um(high)} um"
+                                 " and the other cover it"))
+    return found
+
+
 def constraints_for(path, cell):
     constraints = load_constraints(path)
     if constraints.cell != cell:
@@ -519,6 +812,8 @@ def check_view(view, constraints, limits):
     found += free_track_findings(view, constraints, limits)
     found += pin_findings(view, constraints, conductors, limits)
     found += net_findings(view, constraints, conductors)
+    found += grid_findings(view, constraints, limits)
+    found += shared_findings(view, constraints, limits)
     return found
 
 

@@ -10,10 +10,11 @@ from isopitch import checker
 from isopitch.checker import CheckError, check, check_abutment
 from isopitch.gdsread import load_cell
 from isopitch.layers import (ACTIV, BOUNDARY, CONT, GATPOLY, METAL1, METAL1_LABEL, METAL2,
-                             METAL2_LABEL, VIA1)
+                             METAL2_LABEL, NWELL, PSD, VIA1)
 from isopitch.rules import RuleTable, default_path
 
 ROOT = Path(__file__).resolve().parent.parent
+LEVELS = [720, 1200, 1680, 2160, 2640, 3120]
 
 
 # REFERENCE SLICE
@@ -61,6 +62,7 @@ def constraints(cell="ref", **changes):
             "G": [[975, 700, "GatPoly"], [1135, 1120, "Metal1"]],
             "D": [[1120, 700, "Activ"]],
         },
+        "levels": LEVELS, "columns": [], "shared": [],
     }
     document.update(changes)
     return document
@@ -472,6 +474,188 @@ def test_supply_to_other_supply_is_a_short(tmp_path, table):
     assert rules_of(check_abutment([cell], table)) == {"abutment"}
 
 
+# ROUTING GRID
+# The grid reference puts the reference on columns 255 nm apart, with pin A as a trunk on
+# level 1680 and an unlabelled net of a trunk on level 2640 and a riser on column 975.
+
+COLUMNS = [210, 465, 720, 975, 1230]
+
+
+def grid_reference():
+    shapes, labels = reference()
+    replace(shapes, METAL2, (300, 1580, 1040, 1780), (65, 1580, 1120, 1780))
+    shapes[METAL2] += [
+        (65, 2540, 1120, 2740),    # trunk on level 2640
+        (875, 2015, 1075, 2785),   # riser on column 975, levels 2160 to 2640
+    ]
+    return shapes, labels
+
+
+def run_grid(tmp_path, table, shapes, labels, **changes):
+    document = constraints(columns=COLUMNS, **changes)
+    return run(tmp_path, table, shapes, labels, document)
+
+
+def test_grid_reference_passes(tmp_path, table):
+    assert run_grid(tmp_path, table, *grid_reference()) == []
+
+
+def test_grid_skipped_without_columns(tmp_path, table):
+    # The plain reference is off the columns, which only matters once there are columns.
+    shapes, labels = reference()
+    assert run(tmp_path, table, shapes, labels) == []
+    assert rules_of(run_grid(tmp_path, table, shapes, labels)) == {"grid"}
+
+
+def via_off_column(shapes, step):
+    replace(shapes, VIA1, (625, 1585, 815, 1775), (625 - step, 1585, 815 - step, 1775))
+    replace(shapes, METAL1, (615, 570, 825, 1825), (615 - step, 570, 825 - step, 1825))
+
+
+def trunk_off_level(shapes, step):
+    replace(shapes, METAL2, (65, 2540, 1120, 2740), (65, 2540 + step, 1120, 2740 + step))
+
+
+def riser_off_column(shapes, step):
+    replace(shapes, METAL2, (875, 2015, 1075, 2785), (875 + step, 2015, 1075 + step, 2785))
+
+
+def trunk_end_past_pad(shapes, step):
+    replace(shapes, METAL2, (65, 2540, 1120, 2740), (65, 2540, 1120 + step, 2740))
+
+
+def tap_via_off_track(shapes, step):
+    shapes[VIA1].append((1105 + step, 110, 1295 + step, 300))
+    shapes[METAL1].append((925 + step, 100, 1355 + step, 310))
+
+
+GRID_CASES = [via_off_column, trunk_off_level, riser_off_column, trunk_end_past_pad,
+              tap_via_off_track]
+
+
+@pytest.mark.parametrize("change", GRID_CASES, ids=[case.__name__ for case in GRID_CASES])
+@pytest.mark.parametrize("step, expected", [(0, set()), (5, {"grid"})])
+def test_grid(tmp_path, table, change, step, expected):
+    shapes, labels = grid_reference()
+    change(shapes, step)
+    assert rules_of(run_grid(tmp_path, table, shapes, labels)) == expected
+
+
+def test_grid_joined_risers_pass(tmp_path, table):
+    # A riser on column 1230 stands 55 nm from the one on column 975, so the gap between
+    # them is filled where both run, as the generator closes gaps below Mn_b.
+    shapes, labels = grid_reference()
+    shapes[METAL2] += [(1130, 2495, 1330, 3265), (1075, 2495, 1130, 2785)]
+    assert run_grid(tmp_path, table, shapes, labels) == []
+
+
+def test_grid_rail_with_metal_attached(tmp_path, table):
+    shapes, labels = grid_reference()
+    shapes[METAL2].append((1130, 200, 1330, 1000))
+    found = run_grid(tmp_path, table, shapes, labels)
+    assert rules_of(found) == {"grid"}
+    assert any("rail" in item.message for item in found)
+
+
+# SHARED DIFFUSION
+# A wide finger on gate column 465 shares column 720 with a narrower one on gate column 975.
+# Above the narrower finger the wide Activ steps back to Gat_d from the narrower gate's poly.
+
+SHARED = {"x": 720, "row": "nmos", "net": "S", "gates": [465, 975], "y": [2100, 2700]}
+
+
+def shared_changes(**changes):
+    entry = dict(SHARED)
+    for key, value in changes.items():
+        if value is None:
+            del entry[key]
+        else:
+            entry[key] = value
+    return {"columns": COLUMNS, "shared": [entry]}
+
+
+def shared_reference(wide_top=(60, 2700, 840, 3000), narrow=(570, 2100, 1380, 2700),
+                     cut=(640, 2470, 800, 2630)):
+    shapes, labels = grid_reference()
+    shapes[ACTIV] += [(60, 2100, 870, 2700), wide_top, narrow]
+    shapes[GATPOLY] += [(400, 1920, 530, 3180), (910, 1920, 1040, 2880)]
+    shapes[CONT].append(cut)
+    shapes[METAL1].append((620, 2300, 820, 2800))
+    return shapes, labels
+
+
+def run_shared(tmp_path, table, shapes, labels):
+    document = constraints(**shared_changes())
+    return run(tmp_path, table, shapes, labels, document)
+
+
+def test_shared_passes(tmp_path, table):
+    assert run_shared(tmp_path, table, *shared_reference()) == []
+
+
+@pytest.mark.parametrize("step, expected", [(0, set()), (5, {"shared"})])
+def test_shared_contact_within_narrower_finger(tmp_path, table, step, expected):
+    shapes, labels = shared_reference(cut=(640, 2470 + step, 800, 2630 + step))
+    assert rules_of(run_shared(tmp_path, table, shapes, labels)) == expected
+
+
+@pytest.mark.parametrize("step, expected", [(0, set()), (5, {"Act_b", "Gat_d", "shared"})])
+def test_shared_activ_break(tmp_path, table, step, expected):
+    # Cut loose, the narrower finger's end is 35 nm from its own poly, so Gat_d reports too.
+    shapes, labels = shared_reference(narrow=(870 + step, 2100, 1380, 2700))
+    assert rules_of(run_shared(tmp_path, table, shapes, labels)) == expected
+
+
+@pytest.mark.parametrize("step, expected", [(0, set()), (5, {"Gat_d"})])
+def test_shared_step_back(tmp_path, table, step, expected):
+    # Gat_d alone reports a step back that falls short.
+    shapes, labels = shared_reference(wide_top=(60, 2700, 840 + step, 3000))
+    assert rules_of(run_shared(tmp_path, table, shapes, labels)) == expected
+
+
+def test_shared_activ_under_narrower_endcap(tmp_path, table):
+    shapes, labels = shared_reference(wide_top=(60, 2700, 950, 3000))
+    found = [item for item in run_shared(tmp_path, table, shapes, labels)
+             if item.rule == "shared"]
+    messages = " ".join(item.message for item in found)
+    assert "channel at x 0.975 um is not a box" in messages
+    assert "but one must span the narrower finger at 2.1 to 2.7 um" in messages
+
+
+def test_shared_gate_missing(tmp_path, table):
+    shapes, labels = shared_reference()
+    shapes[GATPOLY].remove((910, 1920, 1040, 2880))
+    found = run_shared(tmp_path, table, shapes, labels)
+    assert "shared" in rules_of(found)
+    assert any("no GatPoly at gate x 0.975 um" in item.message for item in found)
+
+
+# PSD ENCLOSURE
+
+def p_finger(shapes, psd):
+    shapes[ACTIV].append((1000, 2400, 1300, 2800))
+    shapes[NWELL] = [(700, 2100, 1700, 3100)]
+    shapes[PSD] = [psd]
+
+
+@pytest.mark.parametrize("psd, expected", [
+    ((820, 2220, 1480, 2980), set()),
+    ((825, 2220, 1480, 2980), {"pSD_c"}),
+    ((820, 2220, 1480, 2975), {"pSD_c"}),
+    ((1100, 2220, 1480, 2980), {"pSD_c"}),
+])
+def test_psd_enclosure(tmp_path, table, psd, expected):
+    shapes, labels = reference()
+    p_finger(shapes, psd)
+    assert rules_of(run(tmp_path, table, shapes, labels)) == expected
+
+
+def test_activ_in_nwell_without_psd_is_a_tap(tmp_path, table):
+    shapes, labels = reference()
+    p_finger(shapes, (0, 3400, 100, 3500))
+    assert run(tmp_path, table, shapes, labels) == []
+
+
 # INPUTS THAT STOP THE CHECK
 
 def test_missing_gds(tmp_path, table):
@@ -527,6 +711,21 @@ def test_garbled_constraints(tmp_path, table, text, message):
 
 
 @pytest.mark.parametrize("changes, message", [
+    ({"levels": [720, "1200"]}, "levels is not"),
+    ({"levels": []}, "levels is not"),
+    ({"levels": [1200, 720]}, "levels is not"),
+    ({"levels": [720, 3840]}, "inside the cell height"),
+    ({"columns": [255.0, 510]}, "columns is not"),
+    ({"columns": [-255, 0]}, "left of the cell"),
+    ({"shared": {}}, "shared is not a list"),
+    ({"shared": [[720, "nmos"]]}, "shared entry 0 is not an object"),
+    (shared_changes(y=None), "shared entry 0 has no y"),
+    (shared_changes(row="both"), "row 'both'"),
+    (shared_changes(x=700), "x 700 is not one of the columns"),
+    (shared_changes(gates=[720, 975]), "gates"),
+    (shared_changes(net=""), "net '' is not a name"),
+    (shared_changes(y=[2700, 2100]), "y \\[2700, 2100\\]"),
+    (shared_changes(y=[2100.0, 2700]), "y "),
     ({"nets": {"A": [[720, 1680, "Metal3"]]}}, "unknown layer 'Metal3'"),
     ({"pins": {"A": "Poly"}}, "unknown layer 'Poly'"),
     ({"pins": {"Q": "Metal2"}}, "pin Q is not one of the ports"),
@@ -541,6 +740,22 @@ def test_bad_constraint_values(tmp_path, table, changes, message):
     gds = write_gds(tmp_path / "ref.gds", "ref", *reference())
     path = tmp_path / "ref.json"
     path.write_text(json.dumps(constraints(**changes)))
+    with pytest.raises(CheckError, match=message):
+        check(gds, "ref", path, table)
+
+
+@pytest.mark.parametrize("keys, message", [
+    (["levels"], "missing levels$"),
+    (["shared"], "missing shared$"),
+    (["levels", "columns", "shared"], "missing levels, columns, shared .*rebuild the slice"),
+])
+def test_constraints_without_grid_keys(tmp_path, table, keys, message):
+    gds = write_gds(tmp_path / "ref.gds", "ref", *reference())
+    document = constraints()
+    for key in keys:
+        del document[key]
+    path = tmp_path / "ref.json"
+    path.write_text(json.dumps(document))
     with pytest.raises(CheckError, match=message):
         check(gds, "ref", path, table)
 

@@ -264,3 +264,88 @@ later, and one changed the solver policy.
        ``test_placements_past_their_count_stop_the_build`` in
        ``tests/test_solver.py``. In the build of ``isopitch_coldrv_2`` the
        first placement at 12 tracks did not route and the second did.
+
+Review of the generator revision
+--------------------------------
+
+The first generator built ``isopitch_coldrv_2`` and no larger cell, so the plan
+was revised to a two-level generator on the basic cell. A second review of the
+revision added DR-17 to DR-21. The generator built for them is described in the
+design notes of the slice generator.
+
+.. list-table:: Findings of the generator revision
+   :header-rows: 1
+   :widths: 6 9 8 27 27 23
+
+   * - ID
+     - Kind
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-17
+     - ordinary
+     - high
+     - Cut only at the supplies, the probe flip-flop had one channel-connected
+       group of 7 NMOS and 7 PMOS, a local problem larger than the
+       sg13g2_mux2_1 that the first generator could not lay out.
+     - A group with more than four fingers in a row is cut at its
+       transmission gates, which become groups of their own. A group that is
+       still larger spans neighbouring basic cells that share a diffusion.
+     - ``test_group_just_past_four_fingers_spans_two_basic_cells``,
+       ``test_large_group_is_cut_at_its_transmission_gate`` and
+       ``test_small_group_keeps_its_transmission_gate`` in
+       ``tests/test_generator.py``. In the generator benchmark sg13g2_dfrbp_1
+       falls into ten groups, none over four fingers a row, and gets no
+       layout (see the benchmark table). Open for the flip-flop slices.
+   * - DR-18
+     - ordinary, limits
+     - high
+     - With one local result a basic cell, a latch core whose clock pair
+       leaves two columns in opposite orders is INFEASIBLE at every width.
+     - Up to four local results a group under exclusion cuts of the earlier
+       ones and their mirror images. The width rises only when the global
+       problem is INFEASIBLE with every counted local result, and 100 orders
+       that do not route stop the build as UNKNOWN. A net may change level
+       once at a dogleg in any column, which breaks a vertical-constraint
+       cycle.
+     - ``test_cell_routes_only_with_its_second_local_result``,
+       ``test_width_rises_when_every_counted_local_result_fails``,
+       ``test_vertical_constraint_cycle_has_no_single_trunk_routing``,
+       ``test_vertical_constraint_cycle_routes_with_a_dogleg``,
+       ``test_orders_past_their_count_stop_the_build`` and
+       ``test_exhausted_limit_stops_the_build`` in
+       ``tests/test_generator.py``.
+   * - DR-19
+     - ordinary
+     - medium
+     - The flanking gate contacts of an uncontacted series node stand inside
+       the 0.52 um band of a free track, so the track is never free. Gate
+       contacts and free tracks block horizontal Metal1 between the rows.
+     - A free track takes the slots whose gate or diffusion columns fall in
+       its band, and the area goals count it. Routing capacity is the six
+       Metal2 levels. Metal1 is drawn only at the contacts, up or down a
+       contact's own column, and in jogs of a gate contact.
+     - The free-track checks in ``tests/test_checker.py``, and
+       ``isopitch_coldrv_2`` at 12 tracks, one of them the free track at the
+       left edge (results in the design notes of the slice generator).
+   * - DR-20
+     - budgets
+     - high
+     - The first release at both corners is 660 characterisation runs,
+       about 12.7 min on 2 cores, against a 12-minute line.
+     - One five-load deck of the extracted toggle flip-flop is timed at the
+       slow corner when the characteriser is built, and the runs a cell gets
+       are set from it.
+     - Open. The characteriser, with ``isopitch_hitlatch_1``.
+   * - DR-21
+     - budgets
+     - medium
+     - The enable gate's 9.072 um2 allows 4 tracks at 3.84 um, but a
+       two-input AND needs 6 tracks (11.06 um2).
+     - A planned miss at the default height. The study weighs the 7-track
+       height.
+     - ``test_two_input_and_needs_six_tracks`` in ``tests/test_solver.py``
+       measures it again with the two-level generator (INFEASIBLE at 5
+       tracks, 6 tracks). The pending row of ``isopitch_enable_1`` stays, and
+       the study is open.

@@ -25,9 +25,9 @@ class Miss(Exception):
 
 @dataclass(frozen=True)
 class Limits:
-    local_results: int = 4        # local results a group, mirror images not counted
+    local_results: int = 4        # local results a group at each width, mirror images not counted
     placements: int = 100         # placements tried at one width before the build stops
-    conflicts: int = 20000        # each local and global solve
+    conflicts: int = 100000       # each local and global solve
     routing_conflicts: int = 100000
 
 
@@ -75,6 +75,18 @@ def global_nets(cell, spans):
     return routed
 
 
+def crossing_nets(cell):
+    """Nets that join an NMOS and a PMOS diffusion and drive no gate. Such a net crosses the
+    row of gate contacts at an empty gate column or at an end of the row."""
+    rows = {}
+    for device in cell.devices:
+        for net in (device.source, device.drain):
+            rows.setdefault(net, set()).add(device.kind)
+    gates = {device.gate for device in cell.devices}
+    return {net for net, kinds in rows.items()
+            if len(kinds) == 2 and net not in gates and net not in SUPPLIES}
+
+
 def generate(cell, frame, max_tracks, free_tracks=(), limits=Limits(), router=None, log=None):
     """Smallest width with a routed layout; widths rise one track at a time.
 
@@ -113,16 +125,18 @@ def generate(cell, frame, max_tracks, free_tracks=(), limits=Limits(), router=No
         for index, (placed, _) in enumerate(choices):
             spans[(group.name, index)] = local_spans(frame, inner, placed)
     routed = global_nets(cell, spans)
+    # the formulation keeps an empty slot for every crossing net beyond one at each row end
+    crossings = max(0, len(crossing_nets(cell)) - 2)
 
     # GLOBAL PROBLEM, ONE WIDTH AT A TIME
-    least = sum(min(result.slots for result, _ in options[group.name]) for group in groups)
+    least = sum(min(result.slots for result, _ in options[group.name]) for group in groups) + crossings
     tracks = width_for_slots(frame, least) // frame.track
     while tracks <= max_tracks:
         slots = slots_for_width(frame, tracks * frame.track)
         free = tuple(t for t in free_tracks if t < tracks)
         banned = banned_slots(frame, slots, free)
         placer = GlobalPlacer(frame, groups, options, spans, routed, slots, banned, len(frame.levels),
-                              limits.conflicts, tally=tally)
+                              limits.conflicts, tally=tally, empty=crossings)
         for attempt in range(1, limits.placements + 1):
             try:
                 placement = placer.solve()

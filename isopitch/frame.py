@@ -49,6 +49,7 @@ class Frame:
     poly_pad_half: int      # poly pad around a gate contact
     m1_pad_half: int        # Metal1 pad of a grid node
     m1_wire_half: int
+    m1_space: int
     via: int
     m2_pad_half_x: int
     m2_half: int
@@ -142,7 +143,7 @@ def make_frame(rules, track, height, n_finger_max):
         half_pitch=half_pitch, x0=x0, cont=nm("Cnt_a"), cont_space=nm("Cnt_b"),
         cont_activ=nm("Cnt_c"), gate_length=nm("Gat_a"), gate_activ=nm("Gat_d"), endcap=nm("Gat_c"),
         poly_pad_half=poly_pad_half, m1_pad_half=m1_pad_half,
-        m1_wire_half=(nm("V1_a") + 2 * nm("V1_c")) // 2, via=nm("V1_a"),
+        m1_wire_half=(nm("V1_a") + 2 * nm("V1_c")) // 2, m1_space=nm("M1_b"), via=nm("V1_a"),
         m2_pad_half_x=m2_pad_half_x, m2_half=m2_half, m2_space=nm("Mn_b"), levels=tuple(levels),
         gate_rows=tuple(rows), p_narrow_bottom=p_narrow_bottom,
         band_half=(nm("M1_a") + 2 * nm("M1_b")) // 2,

@@ -183,7 +183,8 @@ class LocalPlacer:
 
 
 def local_results(frame, group, inner, count, conflicts, spare=1, tally=None):
-    """Up to `count` local results at the least width that has one and at `spare` slots more.
+    """Up to `count` local results at the least width that has one, and up to `count` more
+    at each of the `spare` widths above it, where an inner gap lets a net cross the row.
 
     Each result is found under exclusion cuts of the ones before and of their mirror
     images, since the global problem turns every basic cell both ways. Returns the
@@ -195,18 +196,16 @@ def local_results(frame, group, inner, count, conflicts, spare=1, tally=None):
     solves = 0
     least = None
     slots = rows
-    while slots <= total + rows and len(results) < count:
+    while slots <= total + rows:
         placer = LocalPlacer(frame, group, slots, inner, conflicts, tally=tally)
-        for earlier in results:
-            if earlier.slots == slots:
-                placer.exclude(earlier.fingers)
-                placer.exclude(earlier.mirrored().fingers)
-        while len(results) < count:
+        found = 0
+        while found < count:
             solves += 1
             result = placer.solve()
             if result is None:
                 break
             results.append(result)
+            found += 1
             placer.exclude(result.fingers)
             placer.exclude(result.mirrored().fingers)
         if results and least is None:

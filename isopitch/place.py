@@ -88,7 +88,7 @@ class GlobalPlacer:
     """
 
     def __init__(self, frame, groups, options, spans, routed, slots, banned=(), levels=6,
-                 conflicts=20000, seed=1, tally=None):
+                 conflicts=20000, seed=1, tally=None, empty=0):
         self.frame = frame
         self.groups = groups
         self.options = options          # group name -> [(result as placed, mirrored)]
@@ -99,6 +99,7 @@ class GlobalPlacer:
         self.conflicts = conflicts
         self.seed = seed
         self.tally = tally
+        self.empty = empty            # empty slots the slice must keep
         self.model = cp_model.CpModel()
         self.start = {}
         self.pick = {}
@@ -116,6 +117,7 @@ class GlobalPlacer:
             self.start[name] = model.NewIntVar(0, max(0, self.slots - least), f"start_{name}")
             width[name] = sum(pick * result.slots for pick, (result, _) in zip(self.pick[name], options))
             model.Add(self.start[name] + width[name] <= self.slots)
+        model.Add(sum(width.values()) + self.empty <= self.slots)
         width_var = {name: model.NewIntVar(0, self.slots, "") for name in names}
         end_var = {name: model.NewIntVar(0, self.slots, "") for name in names}
         for name in names:
@@ -125,6 +127,7 @@ class GlobalPlacer:
 
         # order as a path through the groups, abutting only between compatible edges
         arcs = []
+        touches = []
         self.follows = {}
         for index, name in enumerate(names, start=1):
             first, last = model.NewBoolVar(""), model.NewBoolVar("")
@@ -137,6 +140,7 @@ class GlobalPlacer:
                 arc = self.follows[(left, right)] = model.NewBoolVar("")
                 arcs.append((a, b, arc))
                 touch = model.NewBoolVar("")
+                touches.append(touch)
                 model.AddImplication(touch, arc)
                 model.Add(self.start[right] == end[left]).OnlyEnforceIf(touch)
                 model.Add(self.start[right] >= end[left] + 1).OnlyEnforceIf([arc, touch.Not()])
@@ -146,6 +150,8 @@ class GlobalPlacer:
                             model.AddBoolOr([touch.Not(), self.pick[left][i].Not(), self.pick[right][j].Not()])
         if len(names) > 1:
             model.AddCircuit(arcs)
+            # every junction that does not abut costs a slot
+            model.Add(sum(width_var.values()) + len(names) - 1 - sum(touches) <= self.slots)
         model.AddNoOverlap([model.NewIntervalVar(self.start[name], width_var[name], end_var[name], "")
                             for name in names])
 

@@ -213,7 +213,8 @@ class ChannelRouter:
         """Ways for a pin to reach Metal2: (via column, via level, Metal1 cells it adds, pad level).
 
         A contact may run its Metal1 up or down its own column to any level, and a gate
-        contact may instead jog at its pad level into a neighbouring diffusion column."""
+        contact may instead jog at its pad level into a neighbouring diffusion column and
+        run up or down that column."""
         options = []
         if pin.kind == "gate":
             for pad in pin.via_levels:
@@ -222,7 +223,10 @@ class ChannelRouter:
                     cells = {(pin.column, k) for k in range(low, high + 1)}
                     options.append((pin.column, level, frozenset(cells), pad))
                 for column in (pin.column - 1, pin.column + 1):
-                    options.append((column, pad, frozenset({(pin.column, pad), (column, pad)}), pad))
+                    for level in range(self.levels):
+                        low, high = sorted((pad, level))
+                        cells = {(pin.column, pad)} | {(column, k) for k in range(low, high + 1)}
+                        options.append((column, level, frozenset(cells), pad))
         else:
             for level in range(self.levels):
                 reach = min(pin.levels, key=lambda own: abs(own - level))
@@ -240,6 +244,7 @@ class ChannelRouter:
         self.dogleg = {}
         self.option, self.attach = {}, {}
         self.bounds = {}
+        self.through = {}             # (pin index, level, shift) -> picks that run Metal1 through it
 
         # fixed Metal1 of every pin that is not routed here
         routed = {index for index, _ in self.signal}
@@ -258,11 +263,20 @@ class ChannelRouter:
                            for column, via, cells, pad in self._options(pin)
                            if 0 <= column + shift < self.columns]
                 picks = [model.NewBoolVar("") for _ in options]
-                model.Add(sum(picks) == placed)
+                joins = self._joins(index, pin, placed, shift)
+                model.Add(sum(picks) + sum(pick for _, pick in joins) == placed)
                 self.option[index].extend(zip(options, picks))
+                self.option[index].extend(joins)
             for (column, level, cells, _), pick in self.option[index]:
                 for cell in cells:
                     self.metal1.setdefault((pin.net,) + cell, []).append(pick)
+            for placed, shift in self.places[index]:
+                own = pin.column + shift
+                for (column, level, cells, _), pick in self.option[index]:
+                    for cell_column, cell_level in cells:
+                        if cell_column == own and pin.kind != "gate":
+                            self.through.setdefault((index, cell_level, shift), []).append(pick)
+        self._bars()
 
         for net in self.nets:
             mine = [(index, pin) for index, pin in self.signal if pin.net == net]
@@ -296,6 +310,8 @@ class ChannelRouter:
                 for which, joined in self.attach[index]:
                     on, lo, hi, _ = self.trunk[(net, which)]
                     for (column, via, _, _), pick in self.option[index]:
+                        if via is None:
+                            continue
                         where = self._and(pick, joined)
                         enforce = [] if isinstance(where, int) else [where]
                         model.Add(lo <= column).OnlyEnforceIf(enforce)
@@ -310,6 +326,69 @@ class ChannelRouter:
         self._ends()
         self._cuts()
         self._landings()
+
+    def _joins(self, index, pin, placed, shift):
+        """A gate contact may jog into a neighbouring diffusion contact of its own net in its
+        own group and run to it in Metal1, with no via of its own."""
+        joins = []
+        if pin.kind != "gate":
+            return joins
+        shifts = {s for _, s in self.places[index]}
+        for other, target in enumerate(self.pins):
+            if (target.kind != "diffusion" or target.net != pin.net
+                    or abs(target.column - pin.column) != 1
+                    or {s for _, s in self.places[other]} != shifts):
+                continue
+            present = next(literal for literal, s in self.places[other] if s == shift)
+            if isinstance(present, int) and not present:
+                continue
+            column = target.column + shift
+            for pad in pin.via_levels:
+                reach = min(target.levels, key=lambda own: abs(own - pad))
+                low, high = sorted((pad, reach))
+                cells = {(pin.column + shift, pad)} | {(column, k) for k in range(low, high + 1)}
+                pick = self.model.NewBoolVar("")
+                if not isinstance(present, int):
+                    self.model.AddImplication(pick, present)
+                joins.append(((column, None, frozenset(cells), pad), pick))
+                for k in range(low, high + 1):
+                    self.through.setdefault((other, k, shift), []).append(pick)
+        return joins
+
+    def _blocked(self, pin):
+        """Levels off a contact whose pads would stand closer than M1.b to its Metal1 bar,
+        which reaches past its own pads where the cuts sit off the levels."""
+        frame = self.frame
+        cuts, _ = diffusion_levels(frame, pin.row, pin.width)
+        reach = frame.m1_pad_half - frame.cont // 2
+        low = min(cut[0] for cut in cuts) - reach - frame.m1_space
+        high = max(cut[1] for cut in cuts) + reach + frame.m1_space
+        return [level for level, y in enumerate(frame.levels)
+                if level not in pin.levels and y - frame.m1_pad_half < high and y + frame.m1_pad_half > low]
+
+    def _bars(self):
+        """Each blocked level of a contact holds Metal1 of its own, unless the contact's net
+        runs a wire through it from the bar."""
+        model = self.model
+        for index, pin in enumerate(self.pins):
+            if pin.kind == "gate":
+                continue
+            for level in self._blocked(pin):
+                for placed, shift in self.places[index]:
+                    runs = self.through.get((index, level, shift), [])
+                    if not runs:
+                        block = placed
+                    else:
+                        block = model.NewBoolVar("")
+                        run = model.NewBoolVar("")
+                        for pick in runs:
+                            model.AddImplication(pick, run)
+                        model.AddBoolOr(runs + [run.Not()])
+                        model.Add(block >= placed - run)
+                        model.AddImplication(block, run.Not())
+                        if not isinstance(placed, int):
+                            model.AddImplication(block, placed)
+                    self.metal1.setdefault((f"#{index}", pin.column + shift, level), []).append(block)
 
     def _metal(self, net, column, level, literal):
         if not isinstance(literal, int) or literal:
@@ -457,7 +536,7 @@ class ChannelRouter:
                     for which, joined in self.attach[index]:
                         on = self.trunk[(net, which)][0]
                         for (column, via, _, _), option in self.option[index]:
-                            if column not in near:
+                            if column not in near or via is None:
                                 continue
                             for level in range(self.levels):
                                 if via != level:
@@ -510,12 +589,14 @@ class ChannelRouter:
             level = next(l for l, var in enumerate(self.trunk[(pin.net, which)][0]) if solver.Value(var))
             (column, via, cells, pad), _ = next(item for item in self.option[index] if value(item[1]))
             placed = active[number[index]]
-            routing.vias[number[index]] = (column, via)
             routing.metal1[number[index]] = sorted(cells)
-            if via != level:
-                routing.risers[number[index]] = (column, min(via, level), max(via, level))
             if pin.kind == "gate":
                 routing.gate_levels[(placed.column, pin.net)] = pad
+            if via is None:
+                continue
+            routing.vias[number[index]] = (column, via)
+            if via != level:
+                routing.risers[number[index]] = (column, min(via, level), max(via, level))
         # gate contacts of nets with no trunk keep their first row
         for pin in active:
             if pin.kind == "gate" and (pin.column, pin.net) not in routing.gate_levels:

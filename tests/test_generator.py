@@ -58,10 +58,11 @@ def test_local_results_are_not_mirror_images_of_each_other(frame):
 
 
 def test_local_results_stop_at_their_count(frame):
+    # one result at the least width and one at the spare width above it
     buffer = cell("solver_buffer")
     group = channel_groups(buffer)[0]
     results, _ = local_results(frame, group, inner_nets(buffer), 1, 20000)
-    assert len(results) == 1
+    assert [result.slots for result in results] == [1, 2]
 
 
 # PINS AND EDGES
@@ -161,12 +162,12 @@ def test_orders_past_their_count_stop_the_build(frame):
 
 
 def second_result_only(frame, cell_):
-    """A channel that routes only orders that use no first local result of any group."""
+    """A channel that routes only orders that use no first local result, at any width, of any group."""
     inner = inner_nets(cell_)
     first = set()
     for group in channel_groups(cell_):
-        result = local_results(frame, group, inner, 1, 20000)[0][0]
-        first.update({result.key(), result.mirrored().key()})
+        for result in local_results(frame, group, inner, 1, Limits().conflicts)[0]:
+            first.update({result.key(), result.mirrored().key()})
     seen = []
 
     def router(frame_, cell__, order, *rest):

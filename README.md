@@ -1,11 +1,14 @@
 # isopitch
 
 isopitch generates pitch-matched slices for IHP SG13G2 counter columns. A
-hand-written transistor netlist (CDL) is placed and routed by CP-SAT decision
-problems into a one-row slice whose width is a whole number of 0.48 um tracks,
-drawn with klayout.db from the kit's own rule values, and shipped with its LEF
-and Verilog views. Slices keep free the Metal1 tracks that the column plan
-gives to column nets, so they tile into a column of exactly the pixel pitch.
+hand-written transistor netlist (CDL) is split into channel-connected groups,
+each group is ordered in its own slots, and one global CP-SAT decision problem
+orders the groups along a one-row slice whose width is a whole number of
+0.48 um tracks. A channel router places the gaps and routes every net on Metal2
+trunks and risers. The slice is drawn with klayout.db from the kit's own rule
+values and shipped with its LEF and Verilog views. Slices keep free the Metal1
+tracks that the column plan gives to column nets, so they tile into a column of
+exactly the pixel pitch.
 
 ## Fresh machine
 
@@ -18,6 +21,11 @@ The first command builds the default library into `build/` (GDS and constraint
 files in `build/gds`, abstracts in `build/lef`). The second runs the tests, the
 independent layout checker, a repeat build that must give the same GDS bytes,
 and the sign-off. `.ci/run` runs both.
+
+`make bench` runs the generator on the kit's own netlists, with the checker and
+the kit's DRC and LVS on every layout, and writes `build/bench/report.md`. It
+takes several minutes and is not part of CI. The kit netlists are benchmark
+inputs only, and no layout made from them enters the library.
 
 The machine must have the kit under `$PDK_ROOT/ihp-sg13g2` and the sign-off
 command `signoff` on the PATH; the project needs it and does not ship it. Only
@@ -53,9 +61,9 @@ The column driver misses its goal; see `signoff/pending`.
 
 | folder | contents |
 |---|---|
-| `isopitch/` | rule table, column plan, netlist reader, placer, router, geometry, checker, LEF writer |
+| `isopitch/` | rule table, column plan, netlist reader, groups, local and global placement, channel router, geometry, checker, LEF writer, benchmark |
 | `cells/` | CDL, Verilog and the column plan (`plan.toml`) |
 | `lef/` | committed abstracts, equal to what `make lef` rebuilds |
-| `signoff/` | sign-off configuration, the locked limits, the open items |
+| `signoff/` | sign-off configuration, the locked limits, the open items, and the benchmark's own configuration (`bench.toml`, DRC and LVS only) |
 | `doc/` | design notes (`generator.md`) and the design-review table |
 | `tests/` | pytest tests, `cases/`, `fixtures/`, `faults/` |

@@ -1,10 +1,12 @@
 # Slice generator
 
-A slice is built in four steps: the CDL is read into a device graph, CP-SAT
-places the fingers in two rows of gate slots, CP-SAT routes the nets on a grid
-of the same columns, and klayout.db draws the result from the rule table. The
-independent checker then reads the GDS back, and the LEF is written from the
-GDS.
+A slice is built in two levels. The CDL is split into channel-connected groups,
+and each group is ordered in its own slots by a small CP-SAT problem that offers
+several local results. One global CP-SAT problem then picks a local result for
+every group, orients it and orders the groups along the slice. A channel router
+places the gaps between the groups and routes every net on trunks and risers,
+and klayout.db draws the result from the rule table. The independent checker
+reads the GDS back, and the LEF is written from the GDS.
 
 ## Cross-section
 
@@ -24,13 +26,13 @@ edge.
 | NMOS Activ | 650 to 650 + w | pSD.j from the ptap implant |
 | NWell and PMOS pSD | from 1700 | NW.d above the widest NMOS |
 | PMOS Activ | 3190 - w to 3190 | pSD.i under the pSD edge, which keeps pSD.d1 from the ntap |
-| Metal2 tracks | 720, 1200, 1680, 2160, 2640, 3120 | track centres clear of the rails by Mn.b |
+| Metal2 levels | 720, 1200, 1680, 2160, 2640, 3120 | track centres clear of the rails by Mn.b |
 | gate contacts | 1680, and 2160 where the PMOS around is at most 810 wide | Cnt.e and Gat.d from the Activ |
 
-The VDD side is the mirror image. It follows the cross-section of the probe
-inverter that passed the sign-off when the plan was made, with the PMOS moved
-60 nm up to the top of its range so that a second row of gate contacts fits
-under fingers of up to 0.81 um.
+The VDD side is the mirror image. The PMOS implant reaches 75 nm past the cell
+sides, so that it encloses a PMOS finger in the first or last slot by pSD.c
+(180 nm less the 105 nm from the cell edge to the Activ). The ptap implant
+reaches pSD.c1 (30 nm) past the sides.
 
 Every NMOS source on VSS and every PMOS source on VDD is strapped to its rail
 in its own column, through a tap pad with a Cont to the tap strip and a Via1 to
@@ -45,48 +47,79 @@ columns hold diffusion contacts, odd columns hold gates. An empty gate slot
 between two diffusions leaves exactly Act.b between them. The slice is the
 smallest whole number of tracks that holds the slots.
 
-## Placement
+Two neighbouring fingers of one row share the diffusion column between them.
+Their widths may differ. The shared column is then contacted within the
+narrower finger, and the wider finger's Activ steps back to Gat.d from the
+narrower finger's poly where that poly has no Activ under it.
 
-One CP-SAT decision problem for each width, with these constraints:
+## Groups and basic cells
 
-- every finger has a slot and an orientation, and fingers of one row differ
-  in slot;
-- neighbours in a row share their diffusion net and have equal widths,
-  because a narrower finger's gate would pass the wider diffusion closer than
-  Gat.d;
-- the two fingers of a stack node are neighbours, and the node stays
-  uncontacted;
-- an NMOS and a PMOS in one slot share the gate net, or the slot is split:
-  NMOS gate contact on the lower row, PMOS gate contact on the upper, which
+Fingers are joined where they share a source or drain net other than a supply.
+Each connected set is a channel-connected group: a static gate, a clocked
+inverter, or a transmission gate with the node it drives. A group with more
+than four fingers in a row (a compute section) is cut at its transmission
+gates, which become groups of their own, so the devices on either side of a
+gate fall apart. A group that is still larger spans neighbouring basic cells
+that share a diffusion, and is ordered as one local problem.
+
+## Local results
+
+The fingers of each group are placed in the group's own slots by a CP-SAT
+decision problem:
+
+- fingers of one row differ in slot, and neighbours in a row share their
+  diffusion net;
+- the two fingers of an uncontacted stack node are neighbours;
+- an NMOS and a PMOS in one slot share the gate net, or the slot is split
+  (NMOS gate contact on the lower row, PMOS gate contact on the upper), which
   needs PMOS of at most 810 nm in the slot and both neighbours;
-- no finger touches the Metal1-free band of a free track.
+- both edge slots hold a finger, so every gap belongs to the global problem.
 
-## Routing
+The width starts at the longer row and rises until a result exists. Results are
+then collected under exclusion cuts of the ones before and of their mirror
+images, up to the count, at that width and one slot wider.
 
-The routing grid has the same columns and the six Metal2 tracks as levels.
+## Global problem
 
-| layer | where | rule behind it |
+One CP-SAT decision problem picks a local result and an orientation for every
+group and orders the groups as a path (AddCircuit). Two groups that follow each
+other either abut, sharing the diffusion column between them, which needs equal
+facing nets in each row where both have a finger and no split gate beside a wide
+PMOS, or leave a gap slot. The group widths plus one slot for each junction that
+does not abut must fit the slots of the width. No group covers a slot whose
+gate or diffusion column falls in the band of a free track. At no column do
+more nets pass between their outermost pins than there are Metal2 levels.
+
+## Channel
+
+The channel router takes the order and the local results and decides the gaps
+between the groups together with the routing, so its verdict holds for every
+gap arrangement of that order. An edge pin has one version for an open edge and
+one for an abutted edge, where the shared column takes the narrower finger and
+a gate contact sees its neighbour's PMOS.
+
+Every routed net (more than one pin, or a port) has a trunk on one Metal2 level
+and may have a second trunk on a higher level, joined to the first by a riser in
+any column (a dogleg). Each pin joins one trunk through a Via1 and a riser in its
+via column.
+
+| layer | use | rule behind it |
 |---|---|---|
-| Metal1 | pins, vertical runs in diffusion columns, and a jog from a gate contact to the next diffusion column | pads of neighbouring columns at one level overlap, so they must be one net (M1.b) |
-| Via1 | diffusion columns only | |
-| Metal2 | diffusion columns only, along a level or up a column | one contacted gate pitch clears Mn.b between nets |
-| Metal2 riser ends | | two nets one level apart in one column would be 190 nm apart (Mn.b), and one net's are joined |
-| Metal2 pieces | at least one step | Mn.d |
+| Metal1 | contacts, runs up or down a contact's own column, jogs of a gate contact into a neighbouring diffusion column | pads of neighbouring columns at one level overlap, so they must be one net (M1.b) |
+| Via1 | on any grid point, on a diffusion contact or stacked on a gate contact | cuts in neighbouring columns never share a level (V1.b) |
+| Metal2 | trunks along levels, risers and doglegs up columns | two nets in one column or neighbouring columns never share a level (Mn.b) |
+| Metal2 riser ends | | the top of a riser under the foot of another one level up, in the same or a neighbouring column, is 190 nm apart (Mn.b) |
+| Metal2 trunks | at least two columns long | Mn.d |
 
-Connectivity is a single-commodity flow from one pin of each net to its other
-pins, and each port also sinks one unit at a Metal2 run of one step without a
-riser at either end, which becomes its pin on a track. Wires that carry no
-flow are not drawn.
+Pieces of one net that stand closer than Mn.b are closed up when drawn. A port's
+Metal2 pin is a track centre on its lower trunk with no riser of the port within
+a via landing of it. Trunks reach at most four columns past their net's
+outermost pins.
 
-Each placement is routed first with every net held within two columns of its
-outermost pins, which keeps the wire short. If that is INFEASIBLE or runs out
-of its limit, the placement is routed again without the bound, and that second
-answer is the verdict for the placement.
-
-Inside a slice Metal2 runs in both directions. The plan had horizontal Metal2
-only, but the row of gate contacts in the middle of the slice blocks vertical
-Metal1 next to every gate, so nets between the NMOS and PMOS rows cross it on
-Metal2.
+Two rules shape most layouts. Every gate contact holds Metal2 at its contact row
+in one of three columns, so in a row with a gate in every slot no other net can
+cross the gate row between two gates. A net from an NMOS drain to a PMOS drain
+therefore crosses at a gate of its own, at a gap, or at the end of the row.
 
 ## Solver policy
 
@@ -94,53 +127,49 @@ Metal2.
 |---|---|
 | workers | 1 |
 | seed | 1 |
-| conflicts, placement | 20,000 |
-| conflicts, routing | 100,000 |
-| placements tried at one width | 200 |
+| local results a group | 4, mirror images not counted |
+| conflicts, each local and global solve | 100,000 |
+| conflicts, each channel solve | 100,000 |
+| placements (orders with their local results) tried at one width | 100 |
 
-The width starts at the slot count of the longer row and rises one track at a
-time. At each width the placement is solved; a placement that does not route
-is excluded and the placement is solved again at the same width. The width
-rises only when placement with its exclusions is INFEASIBLE. A solve that runs
-out of conflicts, or 200 placements that do not route, stop the build with the
-cell name and the status. No objective is set, so routes are not the shortest.
+Every step is a decision problem with no objective. The width starts at the
+sum of the groups' least widths and rises one track at a time. At each width
+the global problem is solved, and an order whose channel does not route is
+excluded and the global problem solved again. The width rises only when the
+global problem is INFEASIBLE with every local result that the count allows. A
+solve that runs out of conflicts, or 100 orders that do not route, stop the
+build with the cell name and the status. The build prints the groups, basic
+cells, solves and conflicts it used.
 
 ## Results
 
-From `make all` and `signoff run signoff/isopitch.toml` on this tree.
+From `make all` and `signoff run signoff/isopitch.toml` on this tree
+(commit 94cb170, 8 cores).
 
-| cell | tracks | area (um2) | goal (um2) | placements tried | wiring (fF) |
-|---|---|---|---|---|---|
-| `isopitch_coldrv_2` | 12 | 22.118 | 18.144 | 2 | 9.73 |
-| `isopitch_fill_1` | 1 | 1.843 | | | 0.10 |
-| `isopitch_fill_2` | 2 | 3.686 | | | 0.13 |
-| `isopitch_fill_4` | 4 | 7.373 | | | 0.19 |
+| cell | tracks | area (um2) | goal (um2) | groups | orders tried | wall time (s) |
+|---|---|---|---|---|---|---|
+| `isopitch_coldrv_2` | 12 | 22.118 | 18.144 | 3 | 9 | 21 |
+| `isopitch_fill_1` | 1 | 1.843 | | | | |
+| `isopitch_fill_2` | 2 | 3.686 | | | | |
+| `isopitch_fill_4` | 4 | 7.373 | | | | |
 
-The first placement of `isopitch_coldrv_2` at 12 tracks did not route, and
-the second did, which is the case of an unroutable placement from the second
-review in a real cell.
+`isopitch_coldrv_2` is 12 tracks, as with the first generator, and 21 s against
+99 s. Its PMOS row holds eight fingers (three TE_B and A_N stacks of 0.75 um and
+the two input inverters). Three stacks leave Z at one end of the stack group, so
+only one inverter can abut it, and the row needs one break. The free track at
+the left edge takes slot 0. That is ten slots, and 11 tracks hold nine. Two
+other drawings were tried at 11 tracks with the same drive:
 
-The width of `isopitch_coldrv_2` is spent as follows:
-
-- 8 PMOS fingers: 3 stack fingers of TE_B and A_N (0.75 um each) and the two
-  input inverters. Fingers of 0.75 um let the TE_B gates share slots with the
-  NMOS enable gates. With the kit's two fingers of 1.12 um these slots could
-  not be split, and the enable gates would need slots of their own.
-- 1 slot of diffusion break, because the inverters' PMOS chain (EN to VDD to
-  A_N) cannot join the stack chain (VDD to Z).
-- 1 slot for the free track at the left edge, which the column plan gives to
-  a column net (one feedthrough per basic cell).
-- 0.51 um of edge clearance, half of Act.b and the contact enclosure on each
-  side, and rounding up to whole tracks.
-
-Without the free track the slice is 11 tracks (20.28 um2), still over the goal
-of 18.144 um2, which allows 9 tracks at this height.
+- the same netlist with 16 local results a group: the global problem is
+  INFEASIBLE at 11 tracks;
+- two PMOS stacks of 1.12 um with the NMOS stacks offset by one slot, so that
+  no slot is split and both ends of the PMOS row are VDD: 128 orders with 32
+  local results a group, none routes, because Z has no gate of its own and
+  every diffusion column of the row lies between two gate contacts.
 
 ## Known limits
 
-- Routes are bounded in reach but not minimised, so `isopitch_coldrv_2` carries
-  9.7 fF of wiring. TE_B alone reaches five gates across the slice.
-- Diffusion is shared only between fingers of equal width.
+- Routes are bounded in reach but not minimised.
 - Metal1 does not run horizontally except in the jogs from gate contacts.
 - A two-input AND at the sizes of sg13g2_and2_1 needs 6 tracks here
   (`tests/cases/case3_and2.cdl`), which puts its area of 11.06 um2 over the

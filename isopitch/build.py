@@ -14,7 +14,7 @@ from .netlist import NetlistError, read_cdl
 from .place import (GlobalPlacer, Placement, Span, banned_slots, column_x, compatible, slots_for_width,
                     width_for_slots)
 from .plan import PlanError, read_plan
-from .route import SUPPLIES, ChannelRouter, diffusion_levels, inner_nets, make_pins
+from .route import SUPPLIES, ChannelRouter, inner_nets, make_pins
 from .rules import RuleError, RuleTable
 from .solver import SolveError, Tally
 

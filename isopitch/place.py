@@ -2,9 +2,8 @@ from dataclasses import dataclass, field
 
 from ortools.sat.python import cp_model
 
-from .groups import SUPPLIES, Finger, fingers_of  # noqa: F401  (names used by the rest of the package)
 from .local import KINDS, narrow_test
-from .solver import SolveError, decide
+from .solver import decide
 
 
 @dataclass

@@ -77,7 +77,8 @@ decision problem:
 
 The width starts at the longer row and rises until a result exists. Results are
 then collected under exclusion cuts of the ones before and of their mirror
-images, up to the count, at that width and one slot wider.
+images, up to the count at that width and up to the count again one slot wider,
+where an inner gap lets a net cross the row.
 
 ## Global problem
 
@@ -90,6 +91,13 @@ does not abut must fit the slots of the width. No group covers a slot whose
 gate or diffusion column falls in the band of a free track. At no column do
 more nets pass between their outermost pins than there are Metal2 levels.
 
+A net that joins an NMOS and a PMOS diffusion and drives no gate (an output such
+as Z or Q) crosses the row of gate contacts at an empty gate column or at an end
+of the row, because every gate contact holds the contact row in its own column
+or a neighbouring one. The formulation therefore keeps one empty slot for every
+such net beyond two. This is a rule of the formulation, not a proof: a crossing
+beside a gate contact on the upper row is not counted.
+
 ## Channel
 
 The channel router takes the order and the local results and decides the gaps
@@ -101,11 +109,14 @@ a gate contact sees its neighbour's PMOS.
 Every routed net (more than one pin, or a port) has a trunk on one Metal2 level
 and may have a second trunk on a higher level, joined to the first by a riser in
 any column (a dogleg). Each pin joins one trunk through a Via1 and a riser in its
-via column.
+via column. A gate contact beside a diffusion contact of its own net, in its own
+group, may instead jog into that column and join the contact in Metal1, with no
+via of its own.
 
 | layer | use | rule behind it |
 |---|---|---|
-| Metal1 | contacts, runs up or down a contact's own column, jogs of a gate contact into a neighbouring diffusion column | pads of neighbouring columns at one level overlap, so they must be one net (M1.b) |
+| Metal1 | contacts, runs up or down a contact's own column, jogs of a gate contact into a neighbouring diffusion column and runs up or down that column | pads of neighbouring columns at one level overlap, so they must be one net (M1.b) |
+| Metal1 near a contact bar | | a bar whose cuts sit off the levels reaches within M1.b of the next level's pad, so that level is blocked unless the contact's own net runs through it |
 | Via1 | on any grid point, on a diffusion contact or stacked on a gate contact | cuts in neighbouring columns never share a level (V1.b) |
 | Metal2 | trunks along levels, risers and doglegs up columns | two nets in one column or neighbouring columns never share a level (Mn.b) |
 | Metal2 riser ends | | the top of a riser under the foot of another one level up, in the same or a neighbouring column, is 190 nm apart (Mn.b) |
@@ -127,7 +138,7 @@ therefore crosses at a gate of its own, at a gap, or at the end of the row.
 |---|---|
 | workers | 1 |
 | seed | 1 |
-| local results a group | 4, mirror images not counted |
+| local results a group | 4 at the least width and 4 one slot wider, mirror images not counted |
 | conflicts, each local and global solve | 100,000 |
 | conflicts, each channel solve | 100,000 |
 | placements (orders with their local results) tried at one width | 100 |
@@ -143,22 +154,22 @@ cells, solves and conflicts it used.
 
 ## Results
 
-From `make all` and `signoff run signoff/isopitch.toml` on this tree
-(commit 94cb170, 8 cores).
+From `make all` and `signoff run signoff/isopitch.toml` on commit 5ae7c73 (8 cores).
+The sign-off passes drc, abutment, lvs, pex, lef, original, rebuilt and faults.
 
-| cell | tracks | area (um2) | goal (um2) | groups | orders tried | wall time (s) |
+| cell | tracks | area (um2) | goal (um2) | groups | orders tried | wiring (fF) |
 |---|---|---|---|---|---|---|
-| `isopitch_coldrv_2` | 12 | 22.118 | 18.144 | 3 | 9 | 21 |
-| `isopitch_fill_1` | 1 | 1.843 | | | | |
-| `isopitch_fill_2` | 2 | 3.686 | | | | |
-| `isopitch_fill_4` | 4 | 7.373 | | | | |
+| `isopitch_coldrv_2` | 12 | 22.118 | 18.144 | 3 | 2 | 8.89 |
+| `isopitch_fill_1` | 1 | 1.843 | | | | 0.10 |
+| `isopitch_fill_2` | 2 | 3.686 | | | | 0.13 |
+| `isopitch_fill_4` | 4 | 7.373 | | | | 0.19 |
 
-`isopitch_coldrv_2` is 12 tracks, as with the first generator, and 21 s against
-99 s. Its PMOS row holds eight fingers (three TE_B and A_N stacks of 0.75 um and
-the two input inverters). Three stacks leave Z at one end of the stack group, so
-only one inverter can abut it, and the row needs one break. The free track at
-the left edge takes slot 0. That is ten slots, and 11 tracks hold nine. Two
-other drawings were tried at 11 tracks with the same drive:
+`isopitch_coldrv_2` is 12 tracks, as with the first generator, and builds in
+about 6 s against 99 s. Its PMOS row holds eight fingers (three TE_B and A_N
+stacks of 0.75 um and the two input inverters). Three stacks leave Z at one end
+of the stack group, so only one inverter can abut it, and the row needs one
+break. The free track at the left edge takes slot 0. That is ten slots, and 11
+tracks hold nine. Two other drawings were tried at 11 tracks with the same drive:
 
 - the same netlist with 16 local results a group: the global problem is
   INFEASIBLE at 11 tracks;
@@ -166,6 +177,59 @@ other drawings were tried at 11 tracks with the same drive:
   no slot is split and both ends of the PMOS row are VDD: 128 orders with 32
   local results a group, none routes, because Z has no gate of its own and
   every diffusion column of the row lies between two gate contacts.
+
+## Benchmark
+
+`make bench` builds the kit's netlists with the generator, runs the checker on
+every layout and the kit's DRC and LVS through `signoff/bench.toml`, and writes
+`build/bench/report.md`. Widths are in tracks of 0.48 um against the kit's sites
+of 0.48 um, at a height of 3.84 um against the kit's 3.78 um.
+
+Before, with the first generator (commit 3cdf1d4 in a copy of the tree, run of
+2026-12-20 02:13 UTC, 8 cores, 3 builds at once):
+
+| netlist | transistors | kit width | tracks | checker | kit DRC | kit LVS | placements | wall time (s) |
+|---|---|---|---|---|---|---|---|---|
+| sg13g2_inv_1 | 2 | 3 | 4 | pass | fail (pSD.c) | pass | 1 | 1.3 |
+| sg13g2_nand2_1 | 4 | 4 | 5 | pass | fail (pSD.c) | pass | 1 | 1.6 |
+| sg13g2_nor2_1 | 4 | 4 | 5 | pass | fail (pSD.c) | pass | 1 | 1.4 |
+| sg13g2_a21oi_1 | 6 | 5 | 6 | pass | fail (pSD.c) | pass | 2 | 1.8 |
+| sg13g2_xor2_1 | 10 | 8 | 9 | fail (1) | fail (pSD.c, M1.b) | pass | 1 | 8.8 |
+| sg13g2_ebufn_2 | 8 | 10 | 11 | pass | fail (pSD.c) | pass | 194 | 88.7 |
+| sg13g2_mux2_1 | 12 | 10 | UNKNOWN at 11 | | | | 200 | 64.6 |
+| sg13g2_dlhq_1 | 18 | 17 | UNKNOWN at 15 | | | | 200 | 146.1 |
+| sg13g2_dfrbp_1 | 34 | 29 | UNKNOWN at 21 (placement) | | | | | 5.0 |
+
+After, with the two-level generator (commit 5ae7c73, run of 2026-12-20 02:31 UTC,
+8 cores, 4 builds at once). Orders are those tried at the final width; the
+solves and conflicts are over the whole build.
+
+| netlist | kit width | tracks | checker | kit DRC | kit LVS | groups | orders | local, global, channel solves | conflicts | wall time (s) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| sg13g2_inv_1 | 3 | 4 | pass | pass | pass | 1 | 1 | 7, 6, 5 | 175 | 2.1 |
+| sg13g2_nand2_1 | 4 | 4 | pass | pass | pass | 1 | 2 | 7, 2, 2 | 294 | 1.5 |
+| sg13g2_nor2_1 | 4 | 4 | pass | pass | pass | 1 | 2 | 7, 2, 2 | 280 | 2.0 |
+| sg13g2_a21oi_1 | 5 | 6 | pass | pass | pass | 1 | 1 | 7, 6, 5 | 1,160 | 4.1 |
+| sg13g2_xor2_1 | 8 | 9 | pass | pass | pass | 2 | 1 | 14, 51, 49 | 19,659 | 35.1 |
+| sg13g2_ebufn_2 | 10 | UNKNOWN at 11 | | | | | 100 | | | 201.0 |
+| sg13g2_mux2_1 | 10 | 11 | pass | pass | pass | 3 | 37 | 24, 70, 69 | 36,022 | 91.6 |
+| sg13g2_dlhq_1 | 17 | UNKNOWN at 14 | | | | | 100 | | | 101.8 |
+| sg13g2_dfrbp_1 | 29 | UNKNOWN at 23 (global) | | | | | | | | 71.9 |
+
+Every layout of the two-level generator passes the kit's DRC and LVS. The pSD.c
+faults of the first generator came from PMOS fingers in the first slot, which
+`isopitch_coldrv_2` never had because its free track keeps that slot empty. Three
+netlists get no layout:
+
+- sg13g2_ebufn_2, which the first generator laid out at 11 tracks. Its 1.12 um
+  PMOS cannot share a slot with an NMOS of another gate, so the stacks are
+  offset and Z, which has no gate, must cross at the one gap.
+- sg13g2_dlhq_1. At 18 tracks none of 60 orders routes either. Where the latch
+  core meets three inverters, every net from an NMOS drain to a PMOS drain
+  needs a trunk on level 0 or 1, and only those two levels serve the NMOS side
+  once the gate vias hold level 2.
+- sg13g2_dfrbp_1. The global problem proves 21 and 22 tracks INFEASIBLE and
+  runs out of conflicts at 23 tracks.
 
 ## Known limits
 

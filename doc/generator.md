@@ -233,6 +233,12 @@ netlists get no layout:
 
 ## Known limits
 
+- A net has at most two trunks, and a pin's riser stands in its own via
+  column. The first generator's grid router could build a net from any number
+  of horizontal pieces, and it laid out sg13g2_ebufn_2 at 11 tracks, where this
+  channel finds no route in 300 orders with 16 local results a group.
+- Groups take whole slots in both rows, so an NMOS-only finger of one group
+  never shares a slot with a PMOS-only finger of another.
 - Routes are bounded in reach but not minimised.
 - Metal1 does not run horizontally except in the jogs from gate contacts.
 - A two-input AND at the sizes of sg13g2_and2_1 needs 6 tracks here

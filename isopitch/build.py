@@ -16,7 +16,7 @@ from .place import (GlobalPlacer, Placement, Span, banned_slots, column_x, compa
 from .plan import PlanError, read_plan
 from .route import SUPPLIES, ChannelRouter, inner_nets, make_pins
 from .rules import RuleError, RuleTable
-from .solver import SolveError, Tally
+from .solver import SolveError, Tally, and_of, negate, or_of
 
 
 class Miss(Exception):
@@ -232,40 +232,6 @@ def route_order(frame, cell, order, slots, banned, inner, limits, tally=None):
             fingers[name] = (first + slot, flipped)
         by_finger.update(result.by_finger)
     return Placement(slots, fingers, by_finger), placed_pins, routing
-
-
-def negate(literal):
-    return 1 - literal if isinstance(literal, int) else literal.Not()
-
-
-def and_of(model, literals):
-    literals = [l for l in literals if not (isinstance(l, int) and l == 1)]
-    if any(isinstance(l, int) for l in literals):
-        return 0
-    if len(literals) == 1:
-        return literals[0]
-    if not literals:
-        return 1
-    var = model.NewBoolVar("")
-    for literal in literals:
-        model.AddImplication(var, literal)
-    model.AddBoolOr([literal.Not() for literal in literals] + [var])
-    return var
-
-
-def or_of(model, literals):
-    if any(isinstance(l, int) and l == 1 for l in literals):
-        return 1
-    literals = [l for l in literals if not isinstance(l, int)]
-    if not literals:
-        return 0
-    if len(literals) == 1:
-        return literals[0]
-    var = model.NewBoolVar("")
-    for literal in literals:
-        model.AddImplication(literal, var)
-    model.AddBoolOr([var.Not()] + literals)
-    return var
 
 
 def pins_in_context(frame, inner, result, left=None, right=None):

@@ -31,7 +31,7 @@ class LocalResult:
         return {slot: (self.by_finger[name], flipped) for name, (slot, flipped) in self.fingers.items()
                 if self.by_finger[name].kind == kind}
 
-    def edge(self, kind, side, narrow):
+    def edge(self, kind, side):
         """Facing net, width and split flag of the edge slot on one side (0 left, 1 right)."""
         slot = 0 if side == 0 else self.slots - 1
         row = self.row(kind)

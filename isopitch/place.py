@@ -59,12 +59,12 @@ def compatible(frame, left, right):
     """Whether two local results may abut, sharing the diffusion column between them."""
     narrow = narrow_test(frame)
     for kind in KINDS:
-        a, b = left.edge(kind, 1, narrow), right.edge(kind, 0, narrow)
+        a, b = left.edge(kind, 1), right.edge(kind, 0)
         if a.net is not None and b.net is not None and a.net != b.net:
             return False
-    if left.edge("pmos", 1, narrow).split and right.wide_edge(0, narrow):
+    if left.edge("pmos", 1).split and right.wide_edge(0, narrow):
         return False
-    if right.edge("pmos", 0, narrow).split and left.wide_edge(1, narrow):
+    if right.edge("pmos", 0).split and left.wide_edge(1, narrow):
         return False
     return True
 

@@ -3,7 +3,7 @@ from dataclasses import dataclass, field, replace
 from ortools.sat.python import cp_model
 
 from .groups import SUPPLIES
-from .solver import SolveError, decide
+from .solver import SolveError, and_of, decide
 
 REACH = 4                         # columns a trunk may run past its outermost pins
 
@@ -183,16 +183,7 @@ class ChannelRouter:
 
     # HELPERS
     def _and(self, *literals):
-        literals = [l for l in literals if not (isinstance(l, int) and l == 1)]
-        if any(isinstance(l, int) for l in literals):
-            return 0
-        if len(literals) == 1:
-            return literals[0]
-        var = self.model.NewBoolVar("")
-        for literal in literals:
-            self.model.AddImplication(var, literal)
-        self.model.AddBoolOr([l.Not() for l in literals] + [var])
-        return var
+        return and_of(self.model, literals)
 
     def _span(self, low, high, name):
         lo = self.model.NewIntVar(low, high, f"lo_{name}")

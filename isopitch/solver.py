@@ -31,3 +31,37 @@ def decide(model, conflicts, seed, what, tally=None, step=None):
     if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
         raise SolveError(f"{what} {solver.StatusName(status)}")
     return solver
+
+
+def negate(literal):
+    return 1 - literal if isinstance(literal, int) else literal.Not()
+
+
+def and_of(model, literals):
+    literals = [l for l in literals if not (isinstance(l, int) and l == 1)]
+    if any(isinstance(l, int) for l in literals):
+        return 0
+    if len(literals) == 1:
+        return literals[0]
+    if not literals:
+        return 1
+    var = model.NewBoolVar("")
+    for literal in literals:
+        model.AddImplication(var, literal)
+    model.AddBoolOr([literal.Not() for literal in literals] + [var])
+    return var
+
+
+def or_of(model, literals):
+    if any(isinstance(l, int) and l == 1 for l in literals):
+        return 1
+    literals = [l for l in literals if not isinstance(l, int)]
+    if not literals:
+        return 0
+    if len(literals) == 1:
+        return literals[0]
+    var = model.NewBoolVar("")
+    for literal in literals:
+        model.AddImplication(literal, var)
+    model.AddBoolOr([var.Not()] + literals)
+    return var

@@ -104,7 +104,7 @@ def test_abutment_needs_equal_facing_nets(frame, order):
     groups = channel_groups(buffer)
     results = [local_results(frame, group, inner_nets(buffer), 1, 20000)[0][0] for group in groups]
     left, right = results[order[0]], results[order[1]]
-    facing = [(left.edge(kind, 1, None).net, right.edge(kind, 0, None).net) for kind in ("nmos", "pmos")]
+    facing = [(left.edge(kind, 1).net, right.edge(kind, 0).net) for kind in ("nmos", "pmos")]
     expected = all(a is None or b is None or a == b for a, b in facing)
     assert compatible(frame, left, right) == expected
 

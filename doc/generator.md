@@ -171,12 +171,13 @@ of the stack group, so only one inverter can abut it, and the row needs one
 break. The free track at the left edge takes slot 0. That is ten slots, and 11
 tracks hold nine. Two other drawings were tried at 11 tracks with the same drive:
 
-- the same netlist with 16 local results a group: the global problem is
+- the same netlist with 16 local results at each width: the global problem is
   INFEASIBLE at 11 tracks;
 - two PMOS stacks of 1.12 um with the NMOS stacks offset by one slot, so that
-  no slot is split and both ends of the PMOS row are VDD: 128 orders with 32
-  local results a group, none routes, because Z has no gate of its own and
-  every diffusion column of the row lies between two gate contacts.
+  no slot is split and both ends of the PMOS row are VDD: with 16 local results
+  at each width the global problem offers 128 orders at 11 tracks, none routes,
+  and 11 tracks is INFEASIBLE. Z has no gate of its own, and every diffusion
+  column of the row lies between two gate contacts.
 
 ## Benchmark
 

@@ -91,8 +91,9 @@ def generate(cell, frame, max_tracks, free_tracks=(), limits=Limits(), router=No
     """Smallest width with a routed layout; widths rise one track at a time.
 
     Local results of every group are found first. At each width the global problem
-    places the groups and sets the levels; a placement whose channel does not route is
-    excluded and the global problem solved again. The width rises only when the global
+    orders the groups with their local results, and the channel router places the gaps
+    and routes; an order that does not route is excluded and the global problem solved
+    again. The width rises only when the global
     problem is INFEASIBLE; a solve that runs out of conflicts, or placements past their
     count, stop the build.
     """
@@ -254,7 +255,7 @@ def pins_in_context(frame, inner, result, left=None, right=None):
     for pin in make_pins(frame, inner, context):
         column = pin.column - 2
         if 0 <= column <= 2 * result.slots:
-            pins.append(replace(pin, column=column, levels=tuple(pin.levels), choices=tuple(pin.choices)))
+            pins.append(replace(pin, column=column))
     return pins
 
 

@@ -134,23 +134,15 @@ def routed_nets(pins, ports):
     return {net for net, n in count.items() if n > 1} | {p for p in ports if p not in SUPPLIES}
 
 
-def via_level(pin, level):
-    """Level of the pin's Via1 when its net's trunk runs on `level`."""
-    choices = pin.via_levels
-    if level in choices:
-        return level
-    return max(choices) if level > max(choices) else min(choices)
-
-
 class ChannelRouter:
     """Trunks on the Metal2 levels and risers at the pins, as a CP-SAT decision problem.
 
     A routed net has a trunk on one level, and may have a second trunk on a higher
     level joined to the first by a riser in any column (a dogleg). Each pin takes a
-    Via1 at its level nearest the trunk it joins, and a vertical Metal2 riser joins the
-    via to that trunk. A diffusion pin takes its via in its own column; a gate contact
-    takes it there too, or at the end of a Metal1 jog into either neighbouring
-    diffusion column.
+    Via1 and a vertical Metal2 riser from the via to the trunk it joins. A contact may
+    run its Metal1 up or down its own column to the via, and a gate contact may jog
+    into either neighbouring diffusion column and run there, or join a neighbouring
+    contact of its own net in Metal1 with no via.
 
     Metal2 of two nets in one column or in neighbouring columns, half a contacted
     pitch apart, must not share a level. The top of one riser must not stand under
@@ -258,15 +250,14 @@ class ChannelRouter:
                 model.Add(sum(picks) + sum(pick for _, pick in joins) == placed)
                 self.option[index].extend(zip(options, picks))
                 self.option[index].extend(joins)
+                if pin.kind != "gate":
+                    for (_, _, cells, _), pick in zip(options, picks):
+                        for cell_column, cell_level in cells:
+                            if cell_column == pin.column + shift:
+                                self.through.setdefault((index, cell_level, shift), []).append(pick)
             for (column, level, cells, _), pick in self.option[index]:
                 for cell in cells:
                     self.metal1.setdefault((pin.net,) + cell, []).append(pick)
-            for placed, shift in self.places[index]:
-                own = pin.column + shift
-                for (column, level, cells, _), pick in self.option[index]:
-                    for cell_column, cell_level in cells:
-                        if cell_column == own and pin.kind != "gate":
-                            self.through.setdefault((index, cell_level, shift), []).append(pick)
         self._bars()
 
         for net in self.nets:

@@ -22,10 +22,10 @@ module isopitch_hitlatch_1 (D, GATE, Q);
 	specify
 		(D => Q) = (0.1540, 0.2224);
 		(posedge GATE => (Q +: D)) = (0.1378, 0.2629);
-		$setuphold (negedge GATE, posedge D, 0.0918, -0.0811);
-		$setuphold (negedge GATE, negedge D, 0.1182, -0.1113);
+		$setuphold (negedge GATE, posedge D, 0.0938, -0.0781);
+		$setuphold (negedge GATE, negedge D, 0.1250, -0.1094);
 `ifndef YOSYS
-		$width (posedge GATE, 0.1545);
+		$width (posedge GATE, 0.1641);
 `endif
 	endspecify
 

@@ -12,7 +12,7 @@ from .spice import Deck, Runner, SpiceError, ramp, read_corners
 # TABLES
 SLEWS = (0.02, 0.08, 0.25, 0.6, 1.5)        # ns, input transition from 20 to 80 %
 LOADS = (0.001, 0.006, 0.02, 0.06, 0.2)     # pF
-CONSTRAINT_SLEWS = (0.02, 0.25, 1.5)        # ns
+CONSTRAINT_SLEWS = (0.02, 0.6)              # ns
 CAPACITANCE_SLEW = 0.08                     # ns
 
 # THRESHOLDS
@@ -28,8 +28,10 @@ PULL_LEAD = 0.5   # ns from letting the output go to the enabling edge
 RUN_BUDGET = {"sequential": 100, "combinational": 30}
 SEARCH_RANGE = (-1.0, 1.0)   # ns, setup and hold offsets
 PULSE_RANGE = (0.0, 1.5)     # ns, pulse widths
-SEARCH_RESOLUTION = 0.001    # ns
-SEARCH_SETTLE = 2.0          # ns from the last edge to the verdict
+SEARCH_RESOLUTION = 0.001    # ns, least bracket
+SEARCH_RELATIVE = 0.1        # a bracket this share of its passing end wide is closed
+SEED_WINDOW = (0.03, 0.3)    # ns and share of the seed: first bracket of a seeded point
+SEARCH_SETTLE = 1.0          # ns from the last edge to the verdict
 SEARCH_DECKS = 2             # decks that share the points of one search step
 
 
@@ -63,12 +65,15 @@ class CellSpec:
     latch: dict | None = None
     leakage: list = field(default_factory=list)
     fill: bool = False
+    flop: dict | None = None
 
     @property
     def kind(self):
-        return "sequential" if self.latch else "combinational"
+        return "sequential" if self.latch or self.flop else "combinational"
 
     def node_names(self):
+        if self.flop:
+            return set(self.inputs) | {"IQ", "IQN"}
         return set(self.inputs) | ({"IQ"} if self.latch else set())
 
 
@@ -89,7 +94,7 @@ def read_specs(path, cdl_dir):
         outputs = [port for port in signals if cell.directions[port] == "output"]
         spec = CellSpec(name, entry.get("description", ""), cell.ports, inputs,
                         fill=bool(entry.get("fill", False)), latch=entry.get("latch"),
-                        leakage=list(entry.get("leakage", [])))
+                        leakage=list(entry.get("leakage", [])), flop=entry.get("flop"))
         try:
             for pin, item in entry.get("outputs", {}).items():
                 if pin not in outputs:
@@ -124,8 +129,28 @@ def _check_spec(path, spec, outputs):
         for pin in spec.latch.values():
             if pin not in spec.inputs:
                 raise CharacteriseError(f"{path}: {spec.name}: latch pin {pin} is not an input")
+    if spec.flop:
+        _check_flop(path, spec)
     if len(spec.leakage) != 3:
         raise CharacteriseError(f"{path}: {spec.name} lists {len(spec.leakage)} leakage states, not 3")
+
+
+def _check_flop(path, spec):
+    flop = spec.flop
+    if spec.latch:
+        raise CharacteriseError(f"{path}: {spec.name} is both a latch and a flip-flop")
+    unknown = set(flop) - {"clocked_on", "next_state", "clear"}
+    if unknown or not {"clocked_on", "next_state"} <= set(flop):
+        raise CharacteriseError(f"{path}: {spec.name}: a flip-flop needs clocked_on and next_state, "
+                                f"and may have clear")
+    if flop["clocked_on"] not in spec.inputs:
+        raise CharacteriseError(f"{path}: {spec.name}: clock {flop['clocked_on']} is not an input")
+    try:
+        for name in ("next_state", "clear"):
+            if name in flop and not set(Function(flop[name]).names) <= set(spec.inputs) | {"IQ", "IQN"}:
+                raise CharacteriseError(f"{path}: {spec.name}: {name} reads a pin the cell does not have")
+    except LogicError as error:
+        raise CharacteriseError(f"{path}: {spec.name}: {error}") from None
 
 
 # INSTANCES
@@ -625,21 +650,87 @@ class Characteriser:
             raise CharacteriseError(f"{self.spec.name}: leakage state {when} leaves the stored level open")
         return values
 
+    # constraint searches
+
+    def bisect(self, searches, place, output_pin, seeds=None, title="constraints"):
+        """Runs every search to its tolerance. place(bench, key, offset) adds one
+        instance and gives (index, expected level, time from which the output must
+        stand or None, end). A seeded search starts once its seed has closed, with a
+        bracket around the seed's value."""
+        seeds = seeds or {}
+        by_key = {search.key: search for search in searches}
+        waiting = {search.key for search in searches if search.key in seeds}
+        steps = itertools.count()
+        while True:
+            for key in sorted(waiting, key=str):
+                seed = by_key[seeds[key]]
+                if not seed.open:
+                    by_key[key].centre(seed.high)
+                    waiting.discard(key)
+            asks = [(search.key, offset) for search in searches if search.key not in waiting
+                    for offset in search.asks()]
+            if not asks:
+                if waiting:
+                    raise CharacteriseError(f"{self.spec.name}: seeds of {sorted(waiting, key=str)} never close")
+                break
+            verdicts = self._judge(asks, place, output_pin, next(steps), title)
+            for search in searches:
+                mine = {offset: verdict for (key, offset), verdict in verdicts.items() if key == search.key}
+                if mine:
+                    search.learn(mine)
+        return {search.key: search.high for search in searches}
+
+    def _judge(self, points, place, output_pin, step, title):
+        # decks of similar length: the longest instance sets a deck's stop time
+        planned = []
+        for key, offset in points:
+            bench = self.bench("sizing")
+            planned.append((place(bench, key, offset)[3], key, offset))
+        planned.sort(key=lambda item: (item[0], str(item[1]), item[2]))
+        size = -(-len(planned) // SEARCH_DECKS)
+        chunks = [planned[i:i + size] for i in range(0, len(planned), size)]
+        named, layout = [], []
+        for c, chunk in enumerate(chunks):
+            bench = self.bench(f"{self.spec.name} {title}, step {step}, part {c}")
+            placed = [(key, offset) + place(bench, key, offset) for _, key, offset in chunk]
+            tstop = max(end for *_, end in placed)
+            deck = bench.finish(tstop, CONSTRAINT_SLEWS[0])
+            deck.step_ns = 0.01
+            named.append((f"{title}_{step}_{c}", deck))
+            layout.append((placed, tstop))
+        traces = self.run(named)
+        verdicts = {}
+        for (placed, tstop), trace in zip(layout, traces):
+            for key, offset, index, expect, watch, _ in placed:
+                node = f"v({output_pin.lower()}{index})"
+                verdict = settled(final_value(trace, node, tstop), expect, self.vdd)
+                if watch is not None:
+                    # an output that holds must not move half its swing on the way
+                    peak = trace.extreme(node, watch, tstop, highest=not expect)
+                    verdict = verdict and stands(peak, expect, self.vdd)
+                verdicts[(key, offset)] = verdict
+        return verdicts
+
     # latch constraints
 
     def constraints(self, output_pin):
         enable, data = self.spec.latch["enable"], self.spec.latch["data_in"]
-        searches = []
+        searches, seeds = [], {}
+        sizes = range(len(CONSTRAINT_SLEWS))
         for kind in ("setup", "hold"):
             for level in (1, 0):
-                for d in range(len(CONSTRAINT_SLEWS)):
-                    for g in range(len(CONSTRAINT_SLEWS)):
+                for d in sizes:
+                    for g in sizes:
                         searches.append(Search((kind, level, d, g), *SEARCH_RANGE))
+                        if (d, g) != (0, 0):
+                            seeds[(kind, level, d, g)] = (kind, level, 0, 0)
         for level in (1, 0):
-            for g in range(len(CONSTRAINT_SLEWS)):
-                searches.append(Search(("pulse", level, 0, g), *PULSE_RANGE))
+            for g in sizes:
+                searches.append(Search(("pulse", level, 0, g), *PULSE_RANGE, *PULSE_RANGE))
+                if g:
+                    seeds[("pulse", level, 0, g)] = ("pulse", level, 0, 0)
 
-        def instance(bench, key, offset):
+        def place(bench, key, offset):
             kind, level, d, g = key
             d_full, g_full = full_ramp(CONSTRAINT_SLEWS[d]), full_ramp(CONSTRAINT_SLEWS[g])
             if kind == "pulse":
@@ -653,7 +744,7 @@ class Characteriser:
                 expect, watch, end = level, None, open_at + offset + SEARCH_SETTLE + g_full
             else:
                 # setup moves the data edge ahead of the closing edge, hold after it
-                close_at = 1.0 + SEARCH_RANGE[1] + d_full + g_full
+                close_at = 1.0 + max(0.0, offset if kind == "setup" else -offset) + d_full + g_full
                 data_at = close_at - offset if kind == "setup" else close_at + offset
                 drives = {
                     data: ramp([(data_at, level, d_full)], self.vdd, start=1 - level),
@@ -665,59 +756,17 @@ class Characteriser:
             index = bench.instance(drives, LOADS[0])
             return index, expect, watch, end
 
-        def judge(points):
-            # decks of similar length: the longest instance sets a deck's stop time
-            points = sorted(points, key=lambda point: (point[0][0], sum(point[0][2:]), point[1]))
-            size = -(-len(points) // SEARCH_DECKS)
-            chunks = [points[i:i + size] for i in range(0, len(points), size)]
-            step = next(steps)
-            named, layout = [], []
-            for c, chunk in enumerate(chunks):
-                bench = self.bench(f"{self.spec.name} constraints, part {c}")
-                placed = [(key, offset) + instance(bench, key, offset) for key, offset in chunk]
-                tstop = max(end for *_, end in placed)
-                deck = bench.finish(tstop, CONSTRAINT_SLEWS[0])
-                deck.step_ns = 0.01
-                named.append((f"constraints_{step}_{c}", deck))
-                layout.append((placed, tstop))
-            traces = self.run(named)
-            verdicts = {}
-            for (placed, tstop), trace in zip(layout, traces):
-                for key, offset, index, expect, watch, _ in placed:
-                    node = f"v({output_pin.lower()}{index})"
-                    verdict = settled(final_value(trace, node, tstop), expect, self.vdd)
-                    if watch is not None:
-                        # an output that holds must not move half its swing on the way
-                        peak = trace.extreme(node, watch, tstop, highest=not expect)
-                        verdict = verdict and stands(peak, expect, self.vdd)
-                    verdicts[(key, offset)] = verdict
-            return verdicts
-
-        steps = itertools.count()
-        verdicts = judge([(s.key, s.low) for s in searches] + [(s.key, s.high) for s in searches])
-        for search in searches:
-            if verdicts[(search.key, search.low)] or not verdicts[(search.key, search.high)]:
-                raise CharacteriseError(
-                    f"{self.spec.name}: {search.key} does not fail at {search.low} ns "
-                    f"and pass at {search.high} ns")
-        while any(s.open for s in searches):
-            pending = [s for s in searches if s.open]
-            verdicts = judge([(s.key, s.middle) for s in pending])
-            for search in pending:
-                search.narrow(verdicts[(search.key, search.middle)])
-
-        found = {s.key: s for s in searches}
-        sizes = range(len(CONSTRAINT_SLEWS))
+        found = self.bisect(searches, place, output_pin, seeds)
         results = []
         for kind, timing_type in (("setup", "setup_falling"), ("hold", "hold_falling")):
             constraint = Constraint(data, enable, timing_type)
             for level, name in ((1, "rise_constraint"), (0, "fall_constraint")):
                 constraint.tables[name] = Table(
-                    [[found[(kind, level, d, g)].high for g in sizes] for d in sizes])
+                    [[found[(kind, level, d, g)] for g in sizes] for d in sizes])
             results.append(constraint)
         width = Constraint(enable, enable, "min_pulse_width")
         width.tables["rise_constraint"] = Table(
-            [[max(found[("pulse", level, 0, g)].high for level in (1, 0)) for g in sizes]])
+            [[max(found[("pulse", level, 0, g)] for level in (1, 0)) for g in sizes]])
         results.append(width)
         return results
 
@@ -765,23 +814,67 @@ def pulse(close_at, open_at, width, full, vdd):
 
 @dataclass
 class Search:
+    """The least offset that passes, by bisection. Both ends of the bracket are
+    simulated first; a bracket that does not hold the threshold moves by twice its
+    width, within the floor and the ceiling."""
     key: tuple
     low: float
     high: float
+    floor: float = SEARCH_RANGE[0]
+    ceiling: float = SEARCH_RANGE[1]
+    known: dict = field(default_factory=dict)
+
+    @property
+    def tolerance(self):
+        return max(SEARCH_RESOLUTION, SEARCH_RELATIVE * abs(self.high))
+
+    @property
+    def bracketed(self):
+        return self.known.get(self.low) is False and self.known.get(self.high) is True
 
     @property
     def open(self):
-        return self.high - self.low > SEARCH_RESOLUTION
+        return not (self.bracketed and self.high - self.low <= self.tolerance)
 
     @property
     def middle(self):
         return round((self.low + self.high) / 2, 7)
 
-    def narrow(self, passed):
-        if passed:
-            self.high = self.middle
-        else:
-            self.low = self.middle
+    def centre(self, value):
+        """A first bracket around a value found at a neighbouring point."""
+        half = max(SEED_WINDOW[0], SEED_WINDOW[1] * abs(value))
+        self.low = round(max(self.floor, value - half), 7)
+        self.high = round(min(self.ceiling, value + half), 7)
+        if self.high <= self.low:
+            raise CharacteriseError(f"{self.key}: no bracket around {value} ns")
+
+    def asks(self):
+        ends = [offset for offset in (self.low, self.high) if offset not in self.known]
+        if ends:
+            return ends
+        return [self.middle] if self.open else []
+
+    def learn(self, verdicts):
+        """verdicts: offset -> passed, for the offsets that asks() gave."""
+        middle = self.middle
+        self.known.update(verdicts)
+        low, high = self.known.get(self.low), self.known.get(self.high)
+        width = self.high - self.low
+        if low is True and high is False:
+            raise CharacteriseError(f"{self.key}: passes at {self.low} ns and fails at {self.high} ns")
+        if low is True:
+            if self.low <= self.floor:
+                raise CharacteriseError(f"{self.key}: passes at the floor of {self.floor} ns")
+            self.low, self.high = round(max(self.floor, self.low - 2 * width), 7), self.low
+        elif high is False:
+            if self.high >= self.ceiling:
+                raise CharacteriseError(f"{self.key}: fails at the ceiling of {self.ceiling} ns")
+            self.low, self.high = self.high, round(min(self.ceiling, self.high + 2 * width), 7)
+        elif middle in verdicts:
+            if verdicts[middle]:
+                self.high = middle
+            else:
+                self.low = middle
 
 
 # AREA
@@ -834,7 +927,10 @@ def main(argv=None):
                 raise CharacteriseError(f"{netlist}: no extracted netlist")
             runner = Runner(Path(args.runs) / corner.name / name, corner, args.jobs)
             area = lef_area(Path(args.lef) / f"{name}.lef", name)
-            result = Characteriser(specs[name], netlist, corner, runner).characterise(area)
+            kind = Characteriser
+            if specs[name].flop:
+                from .flop import FlopCharacteriser as kind
+            result = kind(specs[name], netlist, corner, runner).characterise(area)
             print(f"{name} {corner.name}: {result.runs} runs")
             results.append(result)
         write_library(args.out, corner, results)

@@ -6,8 +6,8 @@ from .characterise import (CONSTRAINT_SLEWS, DELAY_LEVEL, LOADS, SLEWS,
 DELAY_TEMPLATE = "delay_5x5"
 POWER_TEMPLATE = "power_5x5"
 PASSIVE_TEMPLATE = "passive_5"
-CONSTRAINT_TEMPLATE = "constraint_3x3"
-PULSE_TEMPLATE = "pulse_3"
+CONSTRAINT_TEMPLATE = f"constraint_{len(CONSTRAINT_SLEWS)}x{len(CONSTRAINT_SLEWS)}"
+PULSE_TEMPLATE = f"pulse_{len(CONSTRAINT_SLEWS)}"
 
 
 def number(value):
@@ -123,6 +123,12 @@ def cell_lines(result):
     if spec.latch:
         lines += ["    latch (IQ, IQN) {", f'      enable : "{spec.latch["enable"]}";',
                   f'      data_in : "{spec.latch["data_in"]}";', "    }"]
+    if spec.flop:
+        lines += ["    ff (IQ, IQN) {", f'      clocked_on : "{spec.flop["clocked_on"]}";',
+                  f'      next_state : "{spec.flop["next_state"]}";']
+        if spec.flop.get("clear"):
+            lines.append(f'      clear : "{spec.flop["clear"]}";')
+        lines.append("    }")
 
     for pin in spec.ports:
         if pin in ("VDD", "VSS"):
@@ -146,7 +152,7 @@ def capacitance_lines(result, pin, indent):
 def input_pin(result, pin):
     spec = result.spec
     lines = [f"    pin ({pin}) {{"]
-    if spec.latch and pin == spec.latch["enable"]:
+    if (spec.latch and pin == spec.latch["enable"]) or (spec.flop and pin == spec.flop["clocked_on"]):
         lines.append("      clock : true;")
     lines += ['      direction : "input";', f"      max_transition : {number(SLEWS[-1])};"]
     lines += capacitance_lines(result, pin, 6)
@@ -188,13 +194,15 @@ def output_pin(result, pin):
         lines += ["      timing () {", f'        related_pin : "{arc.related}";',
                   f"        timing_sense : {arc.sense};", f"        timing_type : {arc.timing_type};"]
         for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-            lines += table(name, DELAY_TEMPLATE, arc.tables[name].values, 8, SLEWS, LOADS)
+            if name in arc.tables:
+                lines += table(name, DELAY_TEMPLATE, arc.tables[name].values, 8, SLEWS, LOADS)
         lines.append("      }")
     for arc in result.arcs:
-        if arc.output != pin or "rise_power" not in arc.tables:
+        powers = [name for name in ("rise_power", "fall_power") if name in arc.tables]
+        if arc.output != pin or not powers:
             continue
         lines += ["      internal_power () {", f'        related_pin : "{arc.related}";']
-        for name in ("rise_power", "fall_power"):
+        for name in powers:
             lines += table(name, POWER_TEMPLATE, arc.tables[name].values, 8, SLEWS, LOADS)
         lines.append("      }")
     lines.append("    }")

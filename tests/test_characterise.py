@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from isopitch import characterise
-from isopitch.characterise import (DRIVER_OFF, LOADS, RUN_BUDGET, SEARCH_RESOLUTION, SETTLED, SLEWS, STANDING, CellSpec,
+from isopitch.characterise import (DRIVER_OFF, LOADS, RUN_BUDGET, SEARCH_RELATIVE, SEARCH_RESOLUTION, SEED_WINDOW, SETTLED, SLEWS, STANDING, CellSpec,
                                    Characteriser, CharacteriseError, Output, Search, energy_pj, full_ramp,
                                    lef_area, measure_tables, read_specs, sense_of, settled, side_states, stands)
 from isopitch.logic import Function
@@ -98,20 +98,67 @@ def test_stands_below_half_the_swing(level):
     assert not stands(level * vdd + toward * 0.51 * vdd, level, vdd)
 
 
-def test_search_resolution():
-    assert Search("key", 0.0, SEARCH_RESOLUTION * 1.01).open
-    assert not Search("key", 0.0, SEARCH_RESOLUTION * 0.99).open
+# SEARCH
 
-
-def test_search_closes_on_the_threshold():
-    search = Search("key", -1.5, 1.5)
+def search_to(search, threshold):
+    """Bisects against an ideal cell that passes at and above the threshold."""
     steps = 0
     while search.open:
-        search.narrow(search.middle >= 0.3141)
+        search.learn({offset: offset >= threshold for offset in search.asks()})
         steps += 1
-    assert search.low < 0.3141 <= search.high
-    assert search.high - search.low <= SEARCH_RESOLUTION
-    assert steps == math.ceil(math.log2(3.0 / SEARCH_RESOLUTION))
+        assert steps < 100
+    return steps
+
+
+def closed(low, high):
+    search = Search("key", low, high)
+    search.learn({low: False, high: True})
+    return not search.open
+
+
+def test_search_closes_at_the_resolution_near_zero():
+    assert closed(0.0, SEARCH_RESOLUTION * 0.99)
+    assert not closed(0.0, SEARCH_RESOLUTION * 1.01)
+
+
+@pytest.mark.parametrize("high", [0.4, -0.4])
+def test_search_closes_at_a_share_of_its_passing_end(high):
+    width = SEARCH_RELATIVE * abs(high)
+    assert closed(high - width * 0.99, high)
+    assert not closed(high - width * 1.01, high)
+
+
+@pytest.mark.parametrize("threshold", [0.3141, -0.2718, 0.0004])
+def test_search_closes_on_the_threshold(threshold):
+    search = Search("key", -1.0, 1.0)
+    search_to(search, threshold)
+    assert search.low < threshold <= search.high
+    assert search.high - search.low <= search.tolerance
+
+
+@pytest.mark.parametrize("threshold", [-0.6, 0.9])
+def test_seeded_bracket_moves_to_a_threshold_outside_it(threshold):
+    search = Search("key", -1.0, 1.0)
+    search.centre(0.1)
+    assert search.high - search.low == pytest.approx(2 * max(SEED_WINDOW[0], SEED_WINDOW[1] * 0.1))
+    search_to(search, threshold)
+    assert search.low < threshold <= search.high
+
+
+def test_search_that_passes_at_the_floor_fails():
+    with pytest.raises(CharacteriseError, match="passes at the floor"):
+        search_to(Search("key", -1.0, 1.0), -1.5)
+
+
+def test_search_that_fails_at_the_ceiling_fails():
+    with pytest.raises(CharacteriseError, match="fails at the ceiling"):
+        search_to(Search("key", -1.0, 1.0), 1.5)
+
+
+def test_search_that_passes_low_and_fails_high_fails():
+    search = Search("key", -0.2, 0.2)
+    with pytest.raises(CharacteriseError, match="passes at -0.2 ns and fails at 0.2 ns"):
+        search.learn({-0.2: True, 0.2: False})
 
 
 # WORST CASES
@@ -161,6 +208,9 @@ def test_read_specs_of_the_library():
     assert specs[COLDRV].inputs == ["A", "TE_B"]
     assert specs["isopitch_hitlatch_1"].kind == "sequential"
     assert specs["isopitch_fill_1"].fill
+    assert specs["isopitch_tffr_1"].kind == "sequential"
+    assert specs["isopitch_tffr_1"].flop["clear"] == "!RESET_B"
+    assert specs["isopitch_srmux_1"].inputs == ["CLK", "LOAD", "P", "SI"]
 
 
 def test_read_specs():
@@ -285,16 +335,17 @@ def test_constraints(width):
     runner = LatchRunner(setup, width, 1.2)
     found = Characteriser(spec, IDEAL, Corner("tt", "tt", 1.2, 25.0), runner).constraints("Q")
     tables = {(item.timing_type, name): table.values for item in found for name, table in item.tables.items()}
-    close = 2 * SEARCH_RESOLUTION
 
-    def each(values):
-        return [value for row in values for value in row]
+    def near(values, expected):
+        # each value passes, within the search's tolerance of the threshold
+        return all(expected - 1e-9 <= value <= expected + max(SEARCH_RESOLUTION, SEARCH_RELATIVE * abs(value))
+                   for row in values for value in row)
 
-    assert all(abs(value - 0.12) <= close for value in each(tables[("setup_falling", "rise_constraint")]))
-    assert all(abs(value + 0.05) <= close for value in each(tables[("setup_falling", "fall_constraint")]))
-    assert all(abs(value + 0.12) <= close for value in each(tables[("hold_falling", "rise_constraint")]))
-    assert all(abs(value - 0.05) <= close for value in each(tables[("hold_falling", "fall_constraint")]))
-    assert all(abs(value - 0.7) <= close for value in each(tables[("min_pulse_width", "rise_constraint")]))
+    assert near(tables[("setup_falling", "rise_constraint")], 0.12)
+    assert near(tables[("setup_falling", "fall_constraint")], -0.05)
+    assert near(tables[("hold_falling", "rise_constraint")], -0.12)
+    assert near(tables[("hold_falling", "fall_constraint")], 0.05)
+    assert near(tables[("min_pulse_width", "rise_constraint")], 0.7)
 
 
 # IDEAL CELLS

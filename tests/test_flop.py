@@ -1,0 +1,352 @@
+import re
+
+import pytest
+
+from isopitch import characterise, flop
+from isopitch.characterise import (LOADS, RUN_BUDGET, SEARCH_RELATIVE, SEARCH_RESOLUTION, SLEW_HIGH, SLEW_LOW,
+                                   SLEWS, CellSpec, CharacteriseError, Output)
+from isopitch.flop import FlopCharacteriser, Stimulus
+from isopitch.logic import Function
+from isopitch.spice import Corner, Trace
+
+VDD = 1.2
+TT = Corner("tt", "tt", VDD, 25.0)
+
+
+def tff_spec():
+    spec = CellSpec("char_tff", "", ["CLK", "T", "RB", "Q", "QN", "VDD", "VSS"], ["CLK", "T", "RB"],
+                    leakage=["!CLK&!T&RB&!Q", "!CLK&T&RB&Q", "CLK&!T&!RB"],
+                    flop={"clocked_on": "CLK", "next_state": "T^IQ", "clear": "!RB"})
+    spec.outputs = {"Q": Output(Function("IQ")), "QN": Output(Function("IQN"))}
+    return spec
+
+
+def mux_spec():
+    spec = CellSpec("char_muxff", "", ["CLK", "S", "A", "B", "Q", "VDD", "VSS"], ["CLK", "S", "A", "B"],
+                    leakage=["!CLK&S&A&B&Q", "!CLK&!S&!A&!B&!Q", "CLK&S&!A&B&!Q"],
+                    flop={"clocked_on": "CLK", "next_state": "(S&A)|(!S&B)"})
+    spec.outputs = {"Q": Output(Function("IQ"))}
+    return spec
+
+
+# STIMULUS
+
+def test_stimulus_edge_and_pulse():
+    stim = Stimulus({"A": 0, "B": 1})
+    stim.move("A", 1, 1.0, 0.2)
+    stim.pulse("B", 2.0, 0.5, 0.2)
+    drives = stim.drives(VDD)
+    assert drives["A"] == "0n 0 0.9n 0 1.1n 1.2"
+    # B falls through its 50 % point at 2.0 ns and rises through it at 2.5 ns
+    assert drives["B"] == "0n 1.2 1.9n 1.2 2.1n 0 2.4n 0 2.6n 1.2"
+
+
+def test_stimulus_pulse_narrower_than_its_ramp_is_a_triangle():
+    stim = Stimulus({"A": 0})
+    stim.pulse("A", 1.0, 0.1, 0.4)
+    points = [(float(t.rstrip("n")), float(v)) for t, v in zip(*[iter(stim.drives(VDD)["A"].split())] * 2)]
+    # through half the swing at 1.0 and 1.1 ns, peak at 1.05 ns, 0.25 ns up a 0.4 ns ramp: 0.625 of it
+    assert points == [(0.0, 0.0), (0.8, 0.0), (1.05, pytest.approx(0.625 * VDD)), (1.3, 0.0)]
+
+
+def test_stimulus_edges_that_overlap_fail():
+    stim = Stimulus({"A": 0})
+    stim.move("A", 1, 1.0, 0.2)
+    with pytest.raises(CharacteriseError, match="overlaps"):
+        stim.move("A", 0, 1.1, 0.2)
+
+
+# STATES
+
+def test_sensitised_states_of_a_toggle_and_a_select():
+    tff = FlopCharacteriser(tff_spec(), "none", TT, None)
+    # T decides the next state whatever is stored: one state for each level stored
+    assert tff._sensitised("T", 1, "setup") == [((), 1), ((), 0)]
+    mux = FlopCharacteriser(mux_spec(), "none", TT, None)
+    # A matters only while S is high, and then stores its own level
+    [(values, stored)] = mux._sensitised("A", 1, "setup")
+    assert dict(values)["S"] == 1 and stored == 0
+    # a select pin stores either level
+    assert len(mux._sensitised("S", 1, "hold")) == 2
+
+
+def test_data_for_a_stored_level():
+    tff = FlopCharacteriser(tff_spec(), "none", TT, None)
+    assert tff.data_for(1, 0) == {"T": 1}
+    assert tff.data_for(1, 1) == {"T": 0}
+    mux = FlopCharacteriser(mux_spec(), "none", TT, None)
+    values = mux.data_for(1, None)
+    assert mux.next(values, 0) == mux.next(values, 1) == 1
+
+
+def test_leakage_state_under_clear_must_store_zero():
+    tff = FlopCharacteriser(tff_spec(), "none", TT, None)
+    assert tff._leakage_state("CLK&!T&!RB") == ({"CLK": 1, "T": 0, "RB": 0}, 0)
+    with pytest.raises(CharacteriseError, match="stores 1 under clear"):
+        tff._leakage_state("CLK&!T&!RB&Q")
+    with pytest.raises(CharacteriseError, match="leaves the stored level open"):
+        tff._leakage_state("CLK&!T&RB")
+
+
+def test_clear_of_two_pins_fails():
+    spec = tff_spec()
+    spec.flop = dict(spec.flop, clear="!RB&!T")
+    with pytest.raises(CharacteriseError, match="not one pin at one level"):
+        FlopCharacteriser(spec, "none", TT, None)
+
+
+@pytest.mark.parametrize("entry, message", [
+    ('flop = { clocked_on = "CLK" }', "needs clocked_on and next_state"),
+    ('flop = { clocked_on = "X", next_state = "D" }', "clock X is not an input"),
+    ('flop = { clocked_on = "CLK", next_state = "D&Z" }', "next_state reads a pin"),
+    ('flop = { clocked_on = "CLK", next_state = "D&" }', "ends too early"),
+])
+def test_bad_flop_spec_fails(tmp_path, entry, message):
+    (tmp_path / "char_dff.cdl").write_text(
+        ".SUBCKT char_dff CLK D Q VDD VSS\n*.PININFO CLK:I D:I Q:O VDD:B VSS:B\n"
+        "MN0 Q D VSS VSS sg13_lv_nmos w=0.74u l=0.13u\n.ENDS\n")
+    (tmp_path / "spec.toml").write_text(
+        f'[char_dff]\n{entry}\noutputs = {{ Q = {{ function = "IQ" }} }}\n'
+        'leakage = ["D&Q", "!D&!Q", "CLK&Q"]\n')
+    with pytest.raises(CharacteriseError, match=message):
+        characterise.read_specs(tmp_path / "spec.toml", tmp_path)
+
+
+# CONSTRAINTS OF AN IDEAL FLIP-FLOP
+
+def pwl(text):
+    numbers = text.split()
+    return [(float(time.rstrip("n")), float(value)) for time, value in zip(numbers[::2], numbers[1::2])]
+
+
+def crossings(points):
+    found = []
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        half = VDD / 2
+        if (v0 < half <= v1) or (v0 > half >= v1):
+            found.append((t0 + (half - v0) * (t1 - t0) / (v1 - v0), int(v1 > v0)))
+    return found
+
+
+class IdealFlop:
+    """Stands in for ngspice: a flip-flop that takes a data edge as new when it comes
+    setup[(level, stored)] ns before the clock edge and as old when it comes hold[...]
+    ns after it, a release of the clear that comes recovery ns before the edge or
+    removal ns after it, and clock or clear pulses of their least widths. Anything in
+    between leaves the output at mid-rail."""
+
+    def __init__(self, spec, setup, hold, recovery=0.0, removal=0.0, widths=None):
+        self.spec = spec
+        self.next_state = Function(spec.flop["next_state"])
+        self.setup, self.hold = setup, hold
+        self.recovery, self.removal = recovery, removal
+        self.widths = widths or {}
+        self.count = 0
+
+    def run(self, named_decks):
+        self.count += len(named_decks)
+        return [self.trace(deck) for _, deck in named_decks]
+
+    def trace(self, deck):
+        drives = {}
+        for line in deck.lines:
+            words = line.split(maxsplit=3)
+            match = re.fullmatch(r"v([a-z_]+?)(\d+)", words[0])
+            if match and match[1] != "dd" and len(words) == 4:
+                value = words[3]
+                points = pwl(value[4:-1]) if value.startswith("pwl(") else [(0.0, float(value))]
+                drives.setdefault(int(match[2]), {})[match[1].upper()] = points
+        values = []
+        for probe in deck.probes:
+            match = re.fullmatch(r"v\(([a-z_]+?)(\d+)\)", probe)
+            if not match:
+                values.append(0.0)
+                continue
+            state = self.final(drives[int(match[2])])
+            level = state if match[1] == "q" else (None if state is None else 1 - state)
+            values.append(VDD / 2 if level is None else level * VDD)
+        return Trace(deck.probes, [[0.0, *values], [deck.tstop_ns, *values]], "ideal")
+
+    def final(self, drives):
+        edges = {pin: crossings(points) for pin, points in drives.items()}
+        start = {pin: int(points[0][1] > VDD / 2) for pin, points in drives.items()}
+        rb = edges["RB"] if self.spec.flop.get("clear") else None
+        state = 0 if rb is not None and not start["RB"] else None
+        events = sorted([(t, "CLK", level) for t, level in edges["CLK"]] +
+                        [(t, "RB", level) for t, level in rb or []])
+        for time, pin, level in events:
+            if pin == "RB" and level == 0:
+                # a clear pulse shorter than its least width does nothing
+                release = next((t for t, new in rb if new == 1 and t > time), None)
+                if release is None or release - time >= self.widths.get("clear", 0):
+                    state = 0
+            elif pin == "CLK" and level == 1:
+                state = self.clock(time, edges, start, state, rb)
+        return state
+
+    def clock(self, tc, edges, start, state, rb):
+        if rb is not None:
+            if any(tc - self.recovery < t < tc + self.removal for t, new in rb if new == 1):
+                return None
+            level = start["RB"]
+            for t, new in rb:
+                if t <= tc:
+                    level = new
+            if not level:
+                return state
+        falls = [t for t, level in edges["CLK"] if level == 0]
+        if any(0 < tc - t < self.widths.get("low", 0) for t in falls):
+            return state
+        if any(0 < t - tc < self.widths.get("high", 0) for t in falls):
+            return state
+        stored = 0 if state is None else state
+        values = {}
+        for pin in self.spec.inputs:
+            if pin in ("CLK", "RB"):
+                continue
+            level = start[pin]
+            for t, new in edges.get(pin, []):
+                if t <= tc - self.setup[(new, stored)]:
+                    level = new
+                elif t < tc + self.hold[(new, stored)]:
+                    return None
+            values[pin] = level
+        if state is None and "IQ" in self.next_state.names:
+            return None
+        return self.next_state(values | {"IQ": stored, "IQN": 1 - stored})
+
+
+def tables(found):
+    return {(item.pin, item.timing_type, name): [value for row in table.values for value in row]
+            for item in found for name, table in item.tables.items()}
+
+
+def near(values, expected):
+    """Each reported value passes, and lies within the search's tolerance of the threshold."""
+    return all(expected - 1e-9 <= value <= expected + max(SEARCH_RESOLUTION, SEARCH_RELATIVE * abs(value))
+               for value in values)
+
+
+@pytest.mark.parametrize("first, second", [(0.12, 0.2), (0.2, 0.12)])
+def test_toggle_constraints_take_the_worst_stored_level(first, second):
+    spec = tff_spec()
+    setup = {(1, 0): first, (1, 1): second, (0, 0): 0.05, (0, 1): 0.05}
+    hold = {(1, 0): -0.03, (1, 1): -0.03, (0, 0): 0.02, (0, 1): 0.02}
+    runner = IdealFlop(spec, setup, hold, recovery=0.04, removal=0.06,
+                       widths={"high": 0.2, "low": 0.3, "clear": 0.15})
+    found = tables(FlopCharacteriser(spec, "none", TT, runner).constraints())
+    assert near(found[("T", "setup_rising", "rise_constraint")], max(first, second))
+    assert near(found[("T", "setup_rising", "fall_constraint")], 0.05)
+    assert near(found[("T", "hold_rising", "rise_constraint")], -0.03)
+    assert near(found[("T", "hold_rising", "fall_constraint")], 0.02)
+    assert near(found[("RB", "recovery_rising", "rise_constraint")], 0.04)
+    assert near(found[("RB", "removal_rising", "rise_constraint")], 0.06)
+    assert near(found[("CLK", "min_pulse_width", "rise_constraint")], 0.2)
+    assert near(found[("CLK", "min_pulse_width", "fall_constraint")], 0.3)
+    assert near(found[("RB", "min_pulse_width", "fall_constraint")], 0.15)
+    assert runner.count <= RUN_BUDGET["sequential"]
+
+
+def test_select_constraints_store_either_level():
+    spec = mux_spec()
+    setup = {(1, 0): 0.1, (1, 1): 0.1, (0, 0): 0.1, (0, 1): 0.1}
+    hold = {(1, 0): 0.01, (1, 1): 0.01, (0, 0): 0.01, (0, 1): 0.01}
+    runner = IdealFlop(spec, setup, hold, widths={"high": 0.2, "low": 0.2})
+    found = tables(FlopCharacteriser(spec, "none", TT, runner).constraints())
+    for pin in ("S", "A", "B"):
+        assert near(found[(pin, "setup_rising", "rise_constraint")], 0.1)
+        assert near(found[(pin, "hold_rising", "fall_constraint")], 0.01)
+
+
+def test_constraint_runs_past_the_budget_fail(monkeypatch):
+    monkeypatch.setitem(RUN_BUDGET, "sequential", 4)
+    spec = tff_spec()
+    flat = {(level, stored): 0.1 for level in (0, 1) for stored in (0, 1)}
+    runner = IdealFlop(spec, flat, flat, widths={})
+    with pytest.raises(CharacteriseError, match="pass the budget of 4"):
+        FlopCharacteriser(spec, "none", TT, runner).constraints()
+
+
+# CLOCK ARCS, BY HAND
+
+class EdgeRunner:
+    """Stands in for ngspice on the clock decks: each output takes a straight ramp of
+    `ramp` ns that starts `delay` ns after the 50 % point of the input edge that moves
+    it, with its own delay for each output and edge."""
+
+    def __init__(self, spec, delays, ramp):
+        self.flop = IdealFlop(spec, *[{(l, s): 0.0 for l in (0, 1) for s in (0, 1)}] * 2)
+        self.delays = delays
+        self.ramp = ramp
+        self.count = 0
+
+    def run(self, named_decks):
+        self.count += len(named_decks)
+        return [self.trace(deck) for _, deck in named_decks]
+
+    def trace(self, deck):
+        drives = {}
+        for line in deck.lines:
+            words = line.split(maxsplit=3)
+            match = re.fullmatch(r"v([a-z_]+?)(\d+)", words[0])
+            if match and match[1] != "dd" and len(words) == 4:
+                value = words[3]
+                points = pwl(value[4:-1]) if value.startswith("pwl(") else [(0.0, float(value))]
+                drives.setdefault(int(match[2]), {})[match[1].upper()] = points
+        times = sorted({0.0, deck.tstop_ns} | {round(t + k * 0.001, 6) for index in drives
+                                                 for points in drives[index].values()
+                                                 for t, _ in points for k in range(0, 3000, 5)})
+        times = [t for t in times if t <= deck.tstop_ns]
+        columns = []
+        for probe in deck.probes:
+            match = re.fullmatch(r"v\(([a-z_]+?)(\d+)\)", probe)
+            if not match:
+                columns.append([1e-9] * len(times))
+                continue
+            columns.append([self.level(match[1], drives[int(match[2])], t) for t in times])
+        return Trace(deck.probes, [[t, *row] for t, row in zip(times, zip(*columns))], "edges")
+
+    def level(self, pin, drives, time):
+        # the output before and after each clock or clear edge, from the ideal flip-flop
+        cut = {name: [(t, v) for t, v in points if t <= time] for name, points in drives.items()}
+        edges = sorted((t, name, level) for name in ("CLK", "RB") for t, level in crossings(drives[name])
+                       if t <= time)
+        value = self.flop.final({name: points if points else [(0.0, 0.0)] for name, points in cut.items()})
+        level = value if pin == "q" else 1 - value
+        if not edges:
+            return level * VDD
+        t, name, _ = edges[-1]
+        before = self.flop.final({n: [(x, v) for x, v in pts if x < t - 1e-4] or pts[:1]
+                                  for n, pts in drives.items()})
+        old = before if pin == "q" else 1 - before
+        if old == level:
+            return level * VDD
+        start = t + self.delays[(pin, "rise" if level else "fall")]
+        share = min(1.0, max(0.0, (time - start) / self.ramp))
+        return (old + (level - old) * share) * VDD
+
+
+def test_clock_and_clear_delays_by_hand(monkeypatch):
+    monkeypatch.setattr(flop, "SLEWS", (SLEWS[0],))
+    monkeypatch.setattr(flop, "LOAD_GROUPS", ((LOADS[0],),))
+    monkeypatch.setattr(flop, "LOADS", (LOADS[0],))
+    monkeypatch.setattr(characterise, "LOADS", (LOADS[0],))
+    spec = tff_spec()
+    delays = {("q", "rise"): 0.15, ("q", "fall"): 0.11, ("qn", "rise"): 0.23, ("qn", "fall"): 0.19}
+    ramp = 0.1
+    runner = EdgeRunner(spec, delays, ramp)
+    arcs = {(arc.output, arc.related, arc.timing_type): arc
+            for arc in FlopCharacteriser(spec, "none", TT, runner).clock_arcs()}
+    transition = ramp * (SLEW_HIGH - SLEW_LOW)
+    # the 50 % point of a ramp that starts `delay` after the input's is half a ramp later
+    for pin, output in (("q", "Q"), ("qn", "QN")):
+        arc = arcs[(output, "CLK", "rising_edge")]
+        for edge in ("rise", "fall"):
+            assert arc.tables[f"cell_{edge}"].values[0][0] == pytest.approx(delays[(pin, edge)] + ramp / 2, abs=2e-3)
+            assert arc.tables[f"{edge}_transition"].values[0][0] == pytest.approx(transition, abs=2e-3)
+    clear = arcs[("Q", "RB", "clear")]
+    assert set(clear.tables) == {"cell_fall", "fall_transition", "fall_power"}
+    assert clear.tables["cell_fall"].values[0][0] == pytest.approx(delays[("q", "fall")] + ramp / 2, abs=2e-3)
+    preset = arcs[("QN", "RB", "preset")]
+    assert preset.sense == "negative_unate" and clear.sense == "positive_unate"
+    assert preset.tables["cell_rise"].values[0][0] == pytest.approx(delays[("qn", "rise")] + ramp / 2, abs=2e-3)

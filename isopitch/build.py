@@ -136,6 +136,17 @@ def generate(cell, frame, max_tracks, free_tracks=(), limits=Limits(), router=No
         slots = slots_for_width(frame, tracks * frame.track)
         free = tuple(t for t in free_tracks if t < tracks)
         banned = banned_slots(frame, slots, free)
+        # without the Metal2 levels the problem is smaller and proves INFEASIBLE sooner,
+        # and a width where the groups cannot even be ordered has no layout
+        try:
+            ordered = GlobalPlacer(frame, groups, options, spans, set(), slots, banned, len(frame.levels),
+                                   limits.conflicts, tally=tally, empty=crossings).solve()
+        except SolveError as error:
+            raise SolveError(f"{cell.name}: {error} at {tracks} tracks (order only)") from None
+        if ordered is None:
+            log.append((tracks, "INFEASIBLE", 0))
+            tracks += 1
+            continue
         placer = GlobalPlacer(frame, groups, options, spans, routed, slots, banned, len(frame.levels),
                               limits.conflicts, tally=tally, empty=crossings)
         for attempt in range(1, limits.placements + 1):

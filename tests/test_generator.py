@@ -196,3 +196,12 @@ def test_width_rises_when_every_counted_local_result_fails(frame):
     with pytest.raises(Miss):
         generate(buffer, frame, 6, router=router, log=log, limits=Limits(local_results=1))
     assert [status for _, status, _ in log] == ["INFEASIBLE"] * len(log)
+
+
+# ORDER ONLY, AND RUNS THAT DO NOT ROUTE
+def test_width_where_the_groups_cannot_be_ordered_is_infeasible(frame):
+    # two pass gates share no net, so they need a gap that the least width lacks
+    log = []
+    result = generate(cell("solver_two_pass_gates"), frame, 30, log=log)
+    assert log[0][1:] == ("INFEASIBLE", 0)
+    assert result.tracks > log[0][0]

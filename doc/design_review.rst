@@ -299,7 +299,10 @@ design notes of the slice generator.
        ``test_small_group_keeps_its_transmission_gate`` in
        ``tests/test_generator.py``. In the generator benchmark sg13g2_dfrbp_1
        falls into ten groups, none over four fingers a row, and gets no
-       layout (see the benchmark table). Open for the flip-flop slices.
+       layout (see the benchmark table). Open: the CDLs of
+       ``isopitch_tffr_1`` and ``isopitch_srmux_1`` fall into ten and eight
+       groups, none over four fingers a row, and the channel routes no order
+       of either (design notes of the slice generator, Results).
    * - DR-18
      - ordinary, limits
      - high
@@ -339,9 +342,11 @@ design notes of the slice generator.
      - One five-load deck of the extracted toggle flip-flop is timed at the
        slow corner when the characteriser is built, and the runs a cell gets
        are set from it.
-     - Open. Both corners of the two slices built so far take 9.0 min at 2
-       cores, most of it in the latch's constraint search. The five-load deck
-       of the extracted toggle flip-flop is timed with ``isopitch_tffr_1``.
+     - Open. Both corners of the two slices built so far took 9.0 min at 2
+       cores with the first constraint search, and take 3.0 min since the
+       search closes at 10 % of its figure from brackets seeded by the first
+       entry of each 2 by 2 table. ``isopitch_tffr_1`` has no layout yet, so
+       the five-load deck of the extracted toggle flip-flop is not timed.
    * - DR-21
      - budgets
      - medium

@@ -18,8 +18,8 @@ or `wcs`).
 | delay threshold | 50 % of VDD, input and output |
 | transition thresholds | 20 and 80 %, `slew_derate_from_library` 1 |
 | input edge | linear ramp from rail to rail, 1/0.6 times the transition |
-| constraint tables | 3 by 3 at 0.02, 0.25 and 1.5 ns (data and enable transition) |
-| pulse width table | 0.02, 0.25 and 1.5 ns of enable transition |
+| constraint tables | 2 by 2 at 0.02 and 0.6 ns (constrained and related pin transition) |
+| pulse width table | 0.02 and 0.6 ns of the pin's own transition |
 
 The Liberty header states the thresholds and the input ramp. The sign-off
 re-simulates with the same thresholds and its default straight ramp.
@@ -42,6 +42,7 @@ re-simulates with the same thresholds and its default straight ramp.
   0 to Z edge and `cell_fall` the 1 to Z edge.
 - The latch has its D to Q arc with GATE held high, and its GATE to Q arc
   (`rising_edge`) with Q at the other level before GATE opens.
+- A flip-flop's decks are written by `isopitch/flop.py` (Flip-flops, below).
 
 ## Energy, capacitance and leakage
 
@@ -63,21 +64,33 @@ re-simulates with the same thresholds and its default straight ramp.
 
 ## Setup, hold and pulse width
 
-The data edge is moved against the closing edge of GATE, and one bisection a
-table entry finds the offset at which the cell stops working. For setup the
-new data must be stored, and the output must settle within 10 % of its new
-rail. For hold the old data must stay, and the output must settle at its old
-rail without moving half its swing on the way, which is the sign-off's own
-criterion. With the final level alone the hold search gave the mirror of the
-setup time, and the sign-off found the output moving 51 % of its swing there.
-The minimum pulse width is the greater of the widths that store a 1 and a 0.
-Each search step runs all open points in two decks, sorted so that decks of
-similar length run together.
+The data edge is moved against the closing edge of GATE (for a flip-flop, the
+rising clock edge), and a bisection for each table entry finds the offset at
+which the cell stops working. For setup the new data must be stored, and the
+output must settle within 10 % of its new rail. For hold the old data must
+stay, and the output must settle at its old rail without moving half its swing
+on the way, which is the sign-off's own criterion. With the final level alone
+the hold search gave the mirror of the setup time, and the sign-off found the
+output moving 51 % of its swing there. The minimum pulse width is the greater
+of the widths that store a 1 and a 0.
+
+A search first simulates both ends of its bracket. Where the threshold lies
+outside, the bracket moves by twice its width, within the search range, and a
+search that passes at the floor or fails at the ceiling stops the run. It then
+halves the bracket until it is no wider than 10 % of its passing end, or 1 ps.
+The table holds the passing end. The sign-off requires the cell to work 5 %
+past the figure and to be disturbed 30 % short of it, and a threshold within
+10 % below the figure meets both. The entry at the smallest transitions of a
+table is searched over the whole range; the other entries start from a bracket
+of 30 % (at least 30 ps) either side of it. Each search step runs all open
+points in two decks, sorted so that decks of similar length run together.
 
 | limit | value |
 |---|---|
-| search range | -1.0 to 1.0 ns (setup, hold), 0 to 1.5 ns (pulse width) |
-| resolution | 1 ps |
+| search range | -1.0 to 1.0 ns (setup, hold, recovery, removal), 0 to 1.5 ns (pulse width) |
+| closed bracket | 10 % of its passing end, at least 1 ps |
+| first bracket of a seeded entry | 30 % of the seed, at least 30 ps, either side |
+| verdict | 1 ns after the last edge |
 | settled output | within 10 % of the rail |
 | standing output | moves less than 50 % of the swing |
 | runs | at most 100 a corner for a sequential cell, 30 for a combinational one |
@@ -85,32 +98,78 @@ similar length run together.
 The setup time of the latch must not depend on the load of Q, because the
 Liberty states one figure a pair of transitions. The first drawing of the latch
 drove Q from the inverter inside the loop, and its setup time grew from 69 ps
-at 1 fF to 510 ps at 0.2 pF (tt, 20 ps edges, searched with the tables of this
-section). With the loop inverter and the output inverter apart it moves from 92
+at 1 fF to 510 ps at 0.2 pF (tt, 20 ps edges, with the 1 ps search of commit
+a0a3d08). With the loop inverter and the output inverter apart it moves from 92
 to 87 ps over the same loads, and the Liberty states the figure at 1 fF.
+
+## Flip-flops
+
+`isopitch/flop.py` characterises a cell whose `cells/liberty.toml` entry has a
+`flop` with `clocked_on`, `next_state` and, where it has one, a `clear` of one
+pin at one level. Every instance starts with the clear held (or, without one,
+with a clock pulse that stores a known level), and is brought to the state it
+needs by edges of 20 ps, 0.3 ns apart, before the measured edge.
+
+- Clock to output: from a stored 1, the clock stores 0 and then 1; with a
+  clear, the clear acts once with the clock low and, after a third clock edge,
+  once with the clock high. The clear arcs (`clear` on Q, `preset` on Q_N)
+  take the slower of the two. Each measured edge is followed by 1 ns, the
+  input ramp and 20 ns a pF of the deck's largest load before the next edge:
+  the outputs of the slices come within 2 % of the rail 2.5 ns after their
+  50 % point at 0.2 pF (slow corner). So the loads are split into two decks a
+  transition, up to 0.02 pF and the two larger ones. The energy of an edge is
+  shared equally among the outputs it moves.
+- Setup and hold of each data pin are searched in each state where the pin
+  decides the next state, one for each level that the cell then stores, and
+  each entry is the greater. So a select pin has a search for storing either
+  level, as the sign-off's check asks, and so has the toggle input. A setup
+  search starts where the output then moves, a hold search where it stands.
+- Recovery lets the clear go ahead of the clock edge, which must then store a
+  1; removal lets it go after the edge, which must not store.
+- Pulse widths: a high clock pulse must store a new level, a low one between
+  two rising edges must let the second store one, and an active pulse on the
+  clear must clear a stored 1.
+- Each input's capacitance and internal energy are taken where it moves no
+  output: the clock storing what is stored, once with each stored level, and
+  the other pins with the clock low. Leakage is read at the end of the pins
+  deck, 3 ns after the last edge of its state, in the three states that
+  `cells/liberty.toml` lists.
+
+The functions are tested on ideal flip-flops that stand in for ngspice in
+`tests/test_flop.py`: one that stores a data edge by given setup, hold,
+recovery, removal and pulse widths, and one whose outputs ramp a given time
+after each clock and clear edge.
 
 ## Runs and times
 
 Runs a corner, and wall times of `make lib JOBS=2` pinned to 2 cores with
-`taskset` on the tree of commit a0a3d08 (ss corner, from the run folders):
+`taskset` on the tree of commit 00fa5a0, as the Makefile prints them:
 
-| cell | kind | runs | budget | wall at 2 cores |
-|---|---|---|---|---|
-| `isopitch_coldrv_2` | combinational, three-state | 13 | 30 | 28 s |
-| `isopitch_hitlatch_1` | sequential | 36 | 100 | 237 s |
+| cell | kind | runs | budget |
+|---|---|---|---|
+| `isopitch_coldrv_2` | combinational, three-state | 13 | 30 |
+| `isopitch_hitlatch_1` | sequential | 44 | 100 |
 
-The latch's runs are 5 decks of D to Q, 5 of GATE to Q, 24 search decks (12
-steps, the first of which checks both ends of every range) and one deck each
-for the pins and the leakage. The search takes about 170 s of its 237 s. Both
-corners took 271 s (tt) and 272 s (ss), 9.0 min in all, against the 12 minutes
-that the budget gives the characterisation of the whole first release. The
-characterisation stage of `.ci/run` on clean clones of commits cecd19f and
-c0e9535, pinned to 2 cores, took 558 s and 623 s. The two
-flip-flop slices will not fit the rest, so the search is the part to shorten
-when they are added.
+The latch's runs are 5 decks of D to Q, 5 of GATE to Q, 32 search decks (16
+steps of two decks) and one deck each for the pins and the leakage. Both
+corners took 84 s (tt) and 96 s (ss), 3.0 min in all. On commit a0a3d08, with a
+3 by 3 table searched to 1 ps over the whole range at every entry, the same
+two slices took 271 and 272 s, and the characterisation stage of `.ci/run` on
+four clean clones took 558 to 703 s.
 
-`signoff run signoff/isopitch.toml` on that tree passes liberty (48 items),
-logic (9) and arcs (108) at both corners, and rebuilt compares the committed
+The flip-flop slices have no layout, so no extracted netlist and no time of
+their own here (`part:deck-timing` in `signoff/pending`). Runs of the
+characteriser on their hand-written CDL, with no wiring, gave 50 runs a corner
+for `isopitch_tffr_1` and 42 at tt for `isopitch_srmux_1`. One run of both at
+ss, pinned to 2 cores with `JOBS=2` beside generator jobs on other cores, took
+443 s (51 and 41 runs); 586 of its 748 CPU-seconds went to the constraint
+searches. That is 7.4 min at the slow corner alone, before the wiring of an
+extracted netlist, beside 1.6 min for the two slices that are built. Both
+corners of the first release would pass the 12-minute line, so the searches
+must get shorter again before the flip-flops have layouts.
+
+`signoff run signoff/isopitch.toml` on the tree of commit d1f2b04 passes
+liberty (48 items), logic (9) and arcs (108) at both corners, and rebuilt compares the committed
 Liberty and Verilog with the ones just built. The sign-off does not simulate
 three_state_disable arcs, and it compares no capacitance of a three-state
 output. Both figures are checked against second simulations in

@@ -98,6 +98,17 @@ or a neighbouring one. The formulation therefore keeps one empty slot for every
 such net beyond two. This is a rule of the formulation, not a proof: a crossing
 beside a gate contact on the upper row is not counted.
 
+Before the global problem at a width, the same problem without the Metal2
+levels is solved: only the order, the local results and the abutments. It is
+smaller, and where the groups cannot even be ordered in the slots it proves
+INFEASIBLE much sooner than the whole problem. A width with no order has no
+layout, so the width rises. A first drawing of the toggle flip-flop stopped
+when the whole problem ran out of 100,000 conflicts at 19 tracks (117 s). For
+the drawing with its toggle pass gates on inner nodes (Results, Flip-flops) the
+order alone proved 18 and 19 slots INFEASIBLE, 19 slots in 26 to 51 s. The
+order-only solve has the same conflict limit, and when it runs out the build
+stops as UNKNOWN.
+
 ## Channel
 
 The channel router takes the order and the local results and decides the gaps
@@ -145,7 +156,8 @@ therefore crosses at a gate of its own, at a gap, or at the end of the row.
 
 Every step is a decision problem with no objective. The width starts at the
 sum of the groups' least widths and rises one track at a time. At each width
-the global problem is solved, and an order whose channel does not route is
+the order-only problem and then the global problem are solved, and an order
+whose channel does not route is
 excluded and the global problem solved again. The width rises only when the
 global problem is INFEASIBLE with every local result that the count allows. A
 solve that runs out of conflicts, or 100 orders that do not route, stop the
@@ -205,6 +217,56 @@ The 12-transistor latch is the smallest, but its setup time follows the load
 on Q (Characterisation, Setup, hold and pulse width). The 1.12 um output PMOS
 would have cost 4 minutes of the 4-minute budget for building every slice.
 
+With the order-only step (commit d1f2b04) both slices come out byte for byte as
+before. Built one at a time on a core of their own while other jobs ran,
+`isopitch_coldrv_2` took 14.6 s and `isopitch_hitlatch_1` 18.6 s, against 15.7
+and 18.2 s for the generator of commit dc20925 in the same run.
+
+### Flip-flops
+
+Neither flip-flop slice has a layout. Their CDLs are in `cells/`, and the
+generator finds no order of either that the channel routes. With the generator
+of commit d1f2b04, one build a core:
+
+| drawing | transistors | groups | result |
+|---|---|---|---|
+| `isopitch_tffr_1`: toggle select by pass gates from qi and s | 36 | 10 | order alone INFEASIBLE at 18 and 19 slots; at 20 slots (23 tracks) none of the first 55 orders routes |
+| the same with the toggle select by three-state inverters | 40 | 9 | order alone INFEASIBLE at 20 slots, and UNKNOWN at 21 slots (24 tracks), also with every clocked device at the rails |
+| `isopitch_srmux_1`: select of P or SI by three-state inverters | 34 | 8 | order alone INFEASIBLE at 17 and 18 slots; at 19 slots (22 tracks) 100 orders do not route, UNKNOWN after about 1,100 s |
+
+Drawings tried on earlier states of the generator in this issue:
+
+- A toggle flip-flop of 30 transistors with pass-gate latches and Q inside the
+  slave loop: the whole global problem ran out of conflicts at 19 tracks.
+- A toggle flip-flop that took its toggle select from the outputs Q and Q_N:
+  in a run of the characteriser on its schematic netlist (ss), a clock edge
+  after the prepared state met a Q still rising into 0.2 pF, and the cell
+  toggled from half a swing. The drawing in `cells/` takes the select from
+  inner nodes.
+- A readout bit with pass gates from P and SI onto the master (28
+  transistors): more than 60 orders at 16 slots do not route, and three other
+  orientations of its clocked stacks do not route in 25 orders each.
+- A plain D flip-flop (28 transistors) with its four clock nets each on one
+  row of gates, under the run experiment below: 57 orders at 16 slots, none
+  routed (stopped there).
+- An experiment that, after each order that did not route, routed every run of
+  two or three neighbouring groups on its own and excluded the runs that
+  failed: sg13g2_mux2_1 routed after 17 orders (37 without), but the latch's
+  build grew from 22 to 126 s, sg13g2_ebufn_2 and sg13g2_dlhq_1 stopped one
+  track wider, and no flip-flop routed. It was not kept.
+- An experiment that gave every junction between groups a gap: no flip-flop
+  routed in its first orders either.
+
+In the plain D flip-flop, runs of two neighbouring groups already fail on their
+own, for example the inverter on s beside the slave stage, where s leaves the
+middle of the stage in both rows, between a gate column and a split slot. That
+pair routes with three more slots of room, or, as an experiment, with either
+the Metal1 or the Metal2 rule for neighbouring columns left out. The
+flip-flops have several nets that join an NMOS and a PMOS diffusion beside
+split gate slots, and each needs a way across both gate-contact rows. One trunk
+and one dogleg a net, with risers only in the pins' own columns, do not give
+enough of them (Known limits).
+
 ## Benchmark
 
 `make bench` builds the kit's netlists with the generator, runs the checker on
@@ -258,6 +320,32 @@ netlists get no layout:
 - sg13g2_dfrbp_1. The global problem proves 21 and 22 tracks INFEASIBLE and
   runs out of conflicts at 23 tracks.
 
+With the order-only step of the toggle flip-flop issue: `make bench` on commit
+dc20925 (run of 2026-12-20 11:47 UTC, 8 cores, 4 builds at once, beside a
+generator run) and on commit d1f2b04 (run of 13:58 UTC, 4 builds pinned to 4
+cores, beside two generator runs on cores of their own). Both write
+`build/bench/report.md`; the solves are the local, global and channel solves
+of the whole build, and the global ones now count the order-only solves.
+
+| netlist | kit width | dc20925: tracks | orders | solves | wall (s) | d1f2b04: tracks | orders | solves | wall (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| sg13g2_inv_1 | 3 | 4 | 1 | 7, 6, 5 | 3.8 | 4 | 1 | 7, 8, 5 | 3.4 |
+| sg13g2_nand2_1 | 4 | 4 | 2 | 7, 2, 2 | 3.2 | 4 | 2 | 7, 3, 2 | 2.9 |
+| sg13g2_nor2_1 | 4 | 4 | 2 | 7, 2, 2 | 3.1 | 4 | 2 | 7, 3, 2 | 3.6 |
+| sg13g2_a21oi_1 | 5 | 6 | 1 | 7, 6, 5 | 9.4 | 6 | 1 | 7, 8, 5 | 9.9 |
+| sg13g2_xor2_1 | 8 | 9 | 1 | 14, 51, 49 | 80.0 | 9 | 1 | 14, 53, 49 | 109.3 |
+| sg13g2_ebufn_2 | 10 | UNKNOWN at 11 | 100 | | 435.3 | UNKNOWN at 11 | 100 | | 364.9 |
+| sg13g2_mux2_1 | 10 | 11 | 37 | 24, 70, 69 | 195.7 | 11 | 37 | 24, 72, 69 | 218.1 |
+| sg13g2_dlhq_1 | 17 | UNKNOWN at 14 | 100 | | 221.2 | UNKNOWN at 14 | 100 | | 228.9 |
+| sg13g2_dfrbp_1 | 29 | UNKNOWN at 23 (global) | | | 180.5 | UNKNOWN at 23 (order only) | | | 51.0 |
+
+Every layout that both runs made passes the checker and the kit's DRC and LVS
+in both, at the same width and after the same orders. sg13g2_dfrbp_1 now stops
+at 23 tracks on the order alone, in 51 s against 181 s. The other wall times
+were taken under different loads and are no measure of the step; the slices of
+the first release, each built on a core of its own in one run, took the same
+time with and without it (Results).
+
 ## Known limits
 
 - A net has at most two trunks, and a pin's riser stands in its own via
@@ -268,6 +356,9 @@ netlists get no layout:
   never shares a slot with a PMOS-only finger of another.
 - Routes are bounded in reach but not minimised.
 - Metal1 does not run horizontally except in the jogs from gate contacts.
+- No flip-flop routes (Results, Flip-flops): two clocked stages with split gate
+  slots and several nets across both rows need more crossings of the
+  gate-contact rows than this channel gives.
 - A two-input AND at the sizes of sg13g2_and2_1 needs 6 tracks here
   (`tests/cases/case3_and2.cdl`), which puts its area of 11.06 um2 over the
   9.072 um2 limit of the enable gate.

@@ -140,6 +140,26 @@ The functions are tested on ideal flip-flops that stand in for ngspice in
 recovery, removal and pulse widths, and one whose outputs ramp a given time
 after each clock and clear edge.
 
+As a second reference, the flip-flop code was run once, outside CI, on the
+kit's sg13g2_dfrbp_1 as `signoff extract` writes it (tt, `next_state` D,
+`clear` !RESET_B; 47 runs, 234 CPU-seconds). Its tables were read beside the
+kit's own typical Liberty at 0.08 ns and 6 fF and at 0.6 ns and 60 fF (delays)
+and at 0.02 and 0.6 ns (constraints):
+
+| figure | ours against the kit's Liberty |
+|---|---|
+| CLK to Q and Q_N, delay | 0.85 to 0.98 |
+| CLK to Q, transition | 0.93 to 0.99 |
+| RESET_B to Q (clear) and Q_N (preset) | 0.92 and 0.95 |
+| setup of D | 0.97 to 1.16 |
+| recovery and removal of RESET_B | 0.98 to 1.11 |
+| hold of D | -102 to -208 ps against -32 to -144 ps |
+
+The hold times are 45 to 86 ps more negative than the kit's. Ours count a hold
+as met while the output moves less than half its swing, the sign-off's
+criterion. The kit's figures are stricter, and its Liberty does not say how
+they were taken.
+
 ## Runs and times
 
 Runs a corner, and wall times of `make lib JOBS=2` pinned to 2 cores with
@@ -155,7 +175,8 @@ steps of two decks) and one deck each for the pins and the leakage. Both
 corners took 84 s (tt) and 96 s (ss), 3.0 min in all. On commit a0a3d08, with a
 3 by 3 table searched to 1 ps over the whole range at every entry, the same
 two slices took 271 and 272 s, and the characterisation stage of `.ci/run` on
-four clean clones took 558 to 703 s.
+four clean clones took 558 to 703 s. On a clean clone of commit aa4b993,
+pinned to 2 cores, the stage took 206 s (115 s tt, 87 s ss).
 
 The flip-flop slices have no layout, so no extracted netlist and no time of
 their own here (`part:deck-timing` in `signoff/pending`). Runs of the

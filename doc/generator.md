@@ -230,9 +230,10 @@ of commit d1f2b04, one build a core:
 
 | drawing | transistors | groups | result |
 |---|---|---|---|
-| `isopitch_tffr_1`: toggle select by pass gates from qi and s | 36 | 10 | order alone INFEASIBLE at 18 and 19 slots; at 20 slots (23 tracks) none of the first 55 orders routes |
+| `isopitch_tffr_1`: toggle select by pass gates from qi and s | 36 | 10 | order alone INFEASIBLE at 18 and 19 slots; at 20 slots (23 tracks) 100 orders do not route, UNKNOWN after about 1,950 s |
 | the same with the toggle select by three-state inverters | 40 | 9 | order alone INFEASIBLE at 20 slots, and UNKNOWN at 21 slots (24 tracks), also with every clocked device at the rails |
 | `isopitch_srmux_1`: select of P or SI by three-state inverters | 34 | 8 | order alone INFEASIBLE at 17 and 18 slots; at 19 slots (22 tracks) 100 orders do not route, UNKNOWN after about 1,100 s |
+| the same with every clocked and enabling device at the rails | 34 | 8 | order alone INFEASIBLE at 17 and 18 slots; at 22 tracks 100 orders do not route |
 
 Drawings tried on earlier states of the generator in this issue:
 

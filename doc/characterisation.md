@@ -163,7 +163,7 @@ they were taken.
 ## Runs and times
 
 Runs a corner, and wall times of `make lib JOBS=2` pinned to 2 cores with
-`taskset` on the tree of commit 00fa5a0, as the Makefile prints them:
+`taskset`, with the characteriser of commit 00fa5a0, as the Makefile prints them:
 
 | cell | kind | runs | budget |
 |---|---|---|---|

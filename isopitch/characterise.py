@@ -737,9 +737,12 @@ class Characteriser:
                 close_at = 1.0
                 data_at = 2.0
                 open_at = 3.0 + g_full
+                gate = Stimulus({enable: 1})
+                gate.move(enable, 0, close_at, 0.02)
+                gate.pulse(enable, open_at, offset, g_full)
                 drives = {
                     data: ramp([(data_at, level, 0.02)], self.vdd, start=1 - level),
-                    enable: pulse(close_at, open_at, offset, g_full, self.vdd),
+                    enable: gate.drives(self.vdd)[enable],
                 }
                 expect, watch, end = level, None, open_at + offset + SEARCH_SETTLE + g_full
             else:
@@ -797,19 +800,52 @@ class Characteriser:
         return result
 
 
-def pulse(close_at, open_at, width, full, vdd):
-    """Enable high until close_at, low, then a high pulse of `width` between its 50 % points."""
-    points = [(0.0, vdd), (close_at - 0.01, vdd), (close_at + 0.01, 0.0)]
-    rise_start = open_at - full / 2
-    fall_start = open_at + width - full / 2
-    if fall_start >= rise_start + full:
-        points += [(rise_start, 0.0), (rise_start + full, vdd), (fall_start, vdd), (fall_start + full, 0.0)]
-    else:
-        # a pulse shorter than its ramp is a triangle through the same 50 % points
-        peak_time = (rise_start + fall_start + full) / 2
-        peak = (peak_time - rise_start) / full * vdd
-        points += [(rise_start, 0.0), (peak_time, peak), (fall_start + full, 0.0)] if width > 0 else []
-    return " ".join(f"{t:.6g}n {v:.6g}" for t, v in points)
+class Stimulus:
+    """Levels of every input from t = 0 and the edges that follow, as PWL."""
+
+    def __init__(self, levels):
+        self.points = {pin: [(0.0, level)] for pin, level in levels.items()}
+        self.level = dict(levels)
+
+    def last(self, pin):
+        return self.points[pin][-1][0]
+
+    def move(self, pin, level, at, full):
+        """An edge to `level` whose 50 % point is at `at` (ns)."""
+        if self.level[pin] == level:
+            return
+        begin = at - full / 2
+        if begin <= self.last(pin):
+            raise CharacteriseError(f"edge of {pin} at {at:g} ns overlaps the one before")
+        self.points[pin] += [(begin, self.level[pin]), (begin + full, level)]
+        self.level[pin] = level
+
+    def pulse(self, pin, at, width, full):
+        """A pulse away from the pin's level and back, `width` between its 50 % points;
+        one narrower than its ramp is a triangle through the same points."""
+        old = self.level[pin]
+        rise = at - full / 2
+        fall = at + width - full / 2
+        if rise <= self.last(pin):
+            raise CharacteriseError(f"pulse of {pin} at {at:g} ns overlaps the edge before")
+        if width <= 0:
+            return
+        if fall >= rise + full:
+            self.points[pin] += [(rise, old), (rise + full, 1 - old), (fall, 1 - old), (fall + full, old)]
+        else:
+            peak_time = (rise + fall + full) / 2
+            share = (peak_time - rise) / full
+            peak = old + (1 - 2 * old) * share
+            self.points[pin] += [(rise, old), (peak_time, peak), (fall + full, old)]
+
+    def drives(self, vdd):
+        found = {}
+        for pin, points in self.points.items():
+            if len(points) == 1:
+                found[pin] = points[0][1]
+            else:
+                found[pin] = " ".join(f"{t:.6g}n {v * vdd:.6g}" for t, v in points)
+        return found
 
 
 @dataclass

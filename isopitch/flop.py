@@ -1,5 +1,5 @@
 from .characterise import (CONSTRAINT_SLEWS, LOADS, PULSE_RANGE, SEARCH_RANGE, SEARCH_SETTLE, SLEWS,
-                           Arc, CharacteriseError, Characteriser, Constraint, Search, Table,
+                           Arc, CharacteriseError, Characteriser, Constraint, Search, Stimulus, Table,
                            energy_pj, full_ramp, measure_tables, output_edge)
 from .logic import Function, states
 
@@ -20,54 +20,6 @@ def settle(slew, loads):
     come within 2 % of the rail 2.5 ns after their own 50 % point at 0.2 pF (slow corner),
     and a deck holds only loads of one group."""
     return SETTLE_BASE + full_ramp(slew) + SETTLE_PER_PF * max(loads)
-
-
-class Stimulus:
-    """Levels of every input from t = 0 and the edges that follow, as PWL."""
-
-    def __init__(self, levels):
-        self.points = {pin: [(0.0, level)] for pin, level in levels.items()}
-        self.level = dict(levels)
-
-    def last(self, pin):
-        return self.points[pin][-1][0]
-
-    def move(self, pin, level, at, full):
-        """An edge to `level` whose 50 % point is at `at` (ns)."""
-        if self.level[pin] == level:
-            return
-        begin = at - full / 2
-        if begin <= self.last(pin):
-            raise CharacteriseError(f"edge of {pin} at {at:g} ns overlaps the one before")
-        self.points[pin] += [(begin, self.level[pin]), (begin + full, level)]
-        self.level[pin] = level
-
-    def pulse(self, pin, at, width, full):
-        """A pulse away from the pin's level and back, `width` between its 50 % points;
-        one narrower than its ramp is a triangle through the same points."""
-        old = self.level[pin]
-        rise = at - full / 2
-        fall = at + width - full / 2
-        if rise <= self.last(pin):
-            raise CharacteriseError(f"pulse of {pin} at {at:g} ns overlaps the edge before")
-        if width <= 0:
-            return
-        if fall >= rise + full:
-            self.points[pin] += [(rise, old), (rise + full, 1 - old), (fall, 1 - old), (fall + full, old)]
-        else:
-            peak_time = (rise + fall + full) / 2
-            share = (peak_time - rise) / full
-            peak = old + (1 - 2 * old) * share
-            self.points[pin] += [(rise, old), (peak_time, peak), (fall + full, old)]
-
-    def drives(self, vdd):
-        found = {}
-        for pin, points in self.points.items():
-            if len(points) == 1:
-                found[pin] = points[0][1]
-            else:
-                found[pin] = " ".join(f"{t:.6g}n {v * vdd:.6g}" for t, v in points)
-        return found
 
 
 class FlopCharacteriser(Characteriser):

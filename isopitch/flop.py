@@ -98,33 +98,34 @@ class FlopCharacteriser(Characteriser):
                 for load_pf in loads:
                     stim = self.stimulus()
                     ready = self.prepare(stim, 1, to_zero)
+                    # events: kind, side state (the clock level under a clear), 50 % time, level stored
                     events = []
                     # the stored 1 settles on the load first
                     at = ready + gap
                     stim.move(self.clock, 1, at, full)
-                    events.append(("clock", 0, at))
+                    events.append(("clock", 0, at, 0))
                     stim.move(self.clock, 0, at + gap, full)
                     at += gap + full + PREP_GAP
                     for pin, level in to_one.items():
                         stim.move(pin, level, at, QUICK)
                     at += LEAD + full
                     stim.move(self.clock, 1, at, full)
-                    events.append(("clock", 1, at))
+                    events.append(("clock", 0, at, 1))
                     at += gap
                     if self.clear_pin:
                         # clock low, then clock high
                         stim.move(self.clock, 0, at, full)
                         at += full + LEAD
                         stim.move(self.clear_pin, self.clear_active, at, full)
-                        events.append(("clear", 0, at))
+                        events.append(("clear", 0, at, 0))
                         at += gap
                         stim.move(self.clear_pin, 1 - self.clear_active, at, full)
                         at += full + LEAD
                         stim.move(self.clock, 1, at, full)
-                        events.append(("clock", 1, at))
+                        events.append(("clock", 0, at, 1))
                         at += gap
                         stim.move(self.clear_pin, self.clear_active, at, full)
-                        events.append(("clear", 1, at))
+                        events.append(("clear", 1, at, 0))
                         at += gap
                     index = bench.instance(stim.drives(self.vdd), load_pf)
                     instances.append((LOADS.index(load_pf), index, events))
@@ -137,10 +138,9 @@ class FlopCharacteriser(Characteriser):
         for (s, instances, gap), trace, (where, _) in zip(layout, traces, named):
             full = full_ramp(SLEWS[s])
             for load, index, events in instances:
-                for e, (kind, clock_level, at) in enumerate(events):
+                for kind, state, at, stored in events:
                     # each window closes before the next edge of any input
                     end = at + gap - full / 2 - 0.05
-                    stored = self._stored_after(events, e)
                     # the outputs share the energy of an edge; a rising one charged its load
                     energy = energy_pj(trace, index, at - full / 2 - 0.05, end, self.vdd)
                     energy -= LOADS[load] * self.vdd ** 2 * sum(
@@ -150,7 +150,6 @@ class FlopCharacteriser(Characteriser):
                         node = f"v({pin.lower()}{index})"
                         delay, transition = output_edge(trace, node, at, full, bool(level), end, self.vdd, where)
                         edge = "rise" if level else "fall"
-                        state = clock_level if kind == "clear" else 0
                         rows[(kind, pin)][s][(state, load, edge)] = (delay, transition, energy / len(outputs))
         arcs = []
         for pin in outputs:
@@ -168,25 +167,19 @@ class FlopCharacteriser(Characteriser):
                 arcs.append(arc)
         return arcs
 
-    def _stored_after(self, events, e):
-        kind, _, _ = events[e]
-        if kind == "clear":
-            return 0
-        # clock edges store 0, 1, then 1 again after the first clear
-        return 0 if e == 0 else 1
-
     # constraints
 
     def constraints(self):
         searches, seeds, places = [], {}, {}
         sizes = range(len(CONSTRAINT_SLEWS))
 
-        def table(name, states_, floor_ceiling, build):
+        def table(name, states_, bounds, build, constrained=sizes):
+            # entry (d, g) of each state, seeded by the state's first entry
             for state in states_:
-                for d in sizes:
+                for d in constrained:
                     for g in sizes:
                         key = (name, state, d, g)
-                        searches.append(Search(key, *floor_ceiling, *floor_ceiling))
+                        searches.append(Search(key, *bounds, *bounds))
                         places[key] = build
                         if (d, g) != (0, 0):
                             seeds[key] = (name, state, 0, 0)
@@ -198,15 +191,19 @@ class FlopCharacteriser(Characteriser):
         if self.clear_pin:
             for kind in ("recovery", "removal"):
                 table((kind, self.clear_pin, 1 - self.clear_active), [None], SEARCH_RANGE, self._release)
+        # a pulse width depends on the pin's own transition only
         for level in (1, 0):
-            self._pulse_table(searches, seeds, places, (self.clock, level), self._clock_pulse)
+            table((self.clock, level), [None], PULSE_RANGE, self._clock_pulse, constrained=[0])
         if self.clear_pin:
-            self._pulse_table(searches, seeds, places, (self.clear_pin, self.clear_active), self._clear_pulse)
+            table((self.clear_pin, self.clear_active), [None], PULSE_RANGE, self._clear_pulse, constrained=[0])
 
         def place(bench, key, offset):
             return places[key](bench, key, offset)
 
         found = self.bisect(searches, place, self.q, seeds)
+        states_of = {}   # table -> its states, in order
+        for name, state, _, _ in found:
+            states_of.setdefault(name, {})[state] = True
         results = []
         for pin in self.data + ([self.clear_pin] if self.clear_pin else []):
             kinds = (("setup", "setup_rising"), ("hold", "hold_rising"))
@@ -215,11 +212,12 @@ class FlopCharacteriser(Characteriser):
             for kind, timing_type in kinds:
                 constraint = Constraint(pin, self.clock, timing_type)
                 for level, name in ((1, "rise_constraint"), (0, "fall_constraint")):
-                    keys = [key for key in found if key[0] == (kind, pin, level)]
-                    if not keys:
+                    table_states = states_of.get((kind, pin, level))
+                    if not table_states:
                         continue
+                    # each entry is the worst over the states
                     constraint.tables[name] = Table(
-                        [[max(found[(key[0], key[1], d, g)] for key in keys if key[2:] == (0, 0))
+                        [[max(found[((kind, pin, level), state, d, g)] for state in table_states)
                           for g in sizes] for d in sizes])
                 results.append(constraint)
         for pin, levels in ((self.clock, (1, 0)), (self.clear_pin, (self.clear_active,))):
@@ -252,14 +250,6 @@ class FlopCharacteriser(Characteriser):
         if not found:
             raise CharacteriseError(f"{self.spec.name}: {pin} never decides the next state")
         return [found[kept][1:] for kept in sorted(found)]
-
-    def _pulse_table(self, searches, seeds, places, name, build):
-        for g in range(len(CONSTRAINT_SLEWS)):
-            key = (name, None, 0, g)
-            searches.append(Search(key, *PULSE_RANGE, *PULSE_RANGE))
-            places[key] = build
-            if g:
-                seeds[key] = (name, None, 0, 0)
 
     def _data_edge(self, bench, key, offset):
         (kind, pin, level), (values, stored), d, g = key

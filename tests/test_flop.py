@@ -128,7 +128,30 @@ def crossings(points):
     return found
 
 
-class IdealFlop:
+def deck_drives(deck):
+    """PWL points of every input source of a deck: instance -> pin -> [(ns, V)]."""
+    drives = {}
+    for line in deck.lines:
+        words = line.split(maxsplit=3)
+        match = re.fullmatch(r"v([a-z_]+?)(\d+)", words[0])
+        if match and match[1] != "dd" and len(words) == 4:
+            value = words[3]
+            points = pwl(value[4:-1]) if value.startswith("pwl(") else [(0.0, float(value))]
+            drives.setdefault(int(match[2]), {})[match[1].upper()] = points
+    return drives
+
+
+class DeckRunner:
+    """Stands in for ngspice: counts the decks and gives each the trace of trace()."""
+
+    count = 0
+
+    def run(self, named_decks):
+        self.count += len(named_decks)
+        return [self.trace(deck) for _, deck in named_decks]
+
+
+class IdealFlop(DeckRunner):
     """Stands in for ngspice: a flip-flop that takes a data edge as new when it comes
     setup[(level, stored)] ns before the clock edge and as old when it comes hold[...]
     ns after it, a release of the clear that comes recovery ns before the edge or
@@ -141,21 +164,9 @@ class IdealFlop:
         self.setup, self.hold = setup, hold
         self.recovery, self.removal = recovery, removal
         self.widths = widths or {}
-        self.count = 0
-
-    def run(self, named_decks):
-        self.count += len(named_decks)
-        return [self.trace(deck) for _, deck in named_decks]
 
     def trace(self, deck):
-        drives = {}
-        for line in deck.lines:
-            words = line.split(maxsplit=3)
-            match = re.fullmatch(r"v([a-z_]+?)(\d+)", words[0])
-            if match and match[1] != "dd" and len(words) == 4:
-                value = words[3]
-                points = pwl(value[4:-1]) if value.startswith("pwl(") else [(0.0, float(value))]
-                drives.setdefault(int(match[2]), {})[match[1].upper()] = points
+        drives = deck_drives(deck)
         values = []
         for probe in deck.probes:
             match = re.fullmatch(r"v\(([a-z_]+?)(\d+)\)", probe)
@@ -267,9 +278,9 @@ def test_constraint_runs_past_the_budget_fail(monkeypatch):
         FlopCharacteriser(spec, "none", TT, runner).constraints()
 
 
-# CLOCK ARCS, BY HAND
+# CLOCK ARCS AGAINST A CLOSED FORM
 
-class EdgeRunner:
+class EdgeRunner(DeckRunner):
     """Stands in for ngspice on the clock decks: each output takes a straight ramp of
     `ramp` ns that starts `delay` ns after the 50 % point of the input edge that moves
     it, with its own delay for each output and edge."""
@@ -278,21 +289,9 @@ class EdgeRunner:
         self.flop = IdealFlop(spec, *[{(l, s): 0.0 for l in (0, 1) for s in (0, 1)}] * 2)
         self.delays = delays
         self.ramp = ramp
-        self.count = 0
-
-    def run(self, named_decks):
-        self.count += len(named_decks)
-        return [self.trace(deck) for _, deck in named_decks]
 
     def trace(self, deck):
-        drives = {}
-        for line in deck.lines:
-            words = line.split(maxsplit=3)
-            match = re.fullmatch(r"v([a-z_]+?)(\d+)", words[0])
-            if match and match[1] != "dd" and len(words) == 4:
-                value = words[3]
-                points = pwl(value[4:-1]) if value.startswith("pwl(") else [(0.0, float(value))]
-                drives.setdefault(int(match[2]), {})[match[1].upper()] = points
+        drives = deck_drives(deck)
         times = sorted({0.0, deck.tstop_ns} | {round(t + k * 0.001, 6) for index in drives
                                                  for points in drives[index].values()
                                                  for t, _ in points for k in range(0, 3000, 5)})
@@ -326,7 +325,7 @@ class EdgeRunner:
         return (old + (level - old) * share) * VDD
 
 
-def test_clock_and_clear_delays_by_hand(monkeypatch):
+def test_clock_and_clear_delays_against_a_closed_form(monkeypatch):
     monkeypatch.setattr(flop, "SLEWS", (SLEWS[0],))
     monkeypatch.setattr(flop, "LOAD_GROUPS", ((LOADS[0],),))
     monkeypatch.setattr(flop, "LOADS", (LOADS[0],))

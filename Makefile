@@ -4,7 +4,7 @@ PLAN := cells/plan.toml
 SLICES := isopitch_coldrv_2 isopitch_hitlatch_1
 FILLS := isopitch_fill_1 isopitch_fill_2 isopitch_fill_4
 CELLS := $(SLICES) $(FILLS)
-CHARACTERISER := $(addprefix isopitch/,characterise.py spice.py logic.py liberty.py netlist.py)
+CHARACTERISER := $(addprefix isopitch/,characterise.py flop.py spice.py logic.py liberty.py netlist.py)
 VIEWS := $(addprefix isopitch/,verilog.py comparison.py bench.py)
 SOURCES := $(filter-out $(CHARACTERISER) $(VIEWS),$(wildcard isopitch/*.py)) isopitch/netlist.py $(PLAN)
 

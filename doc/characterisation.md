@@ -185,9 +185,10 @@ for `isopitch_tffr_1` and 42 at tt for `isopitch_srmux_1`. One run of both at
 ss, pinned to 2 cores with `JOBS=2` beside generator jobs on other cores, took
 443 s (51 and 41 runs); 586 of its 748 CPU-seconds went to the constraint
 searches. That is 7.4 min at the slow corner alone, before the wiring of an
-extracted netlist, beside 1.6 min for the two slices that are built. Both
-corners of the first release would pass the 12-minute line, so the searches
-must get shorter again before the flip-flops have layouts.
+extracted netlist, beside 1.6 min for the two slices that are built. Their
+typical corner was not timed alone, but with it and the wiring the first
+release is likely to pass the 12-minute line (an estimate, not a run), so the
+searches should get shorter again before the flip-flops have layouts.
 
 `signoff run signoff/isopitch.toml` on the tree of commit d1f2b04 passes
 liberty (48 items), logic (9) and arcs (108) at both corners, and rebuilt compares the committed

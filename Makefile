@@ -4,9 +4,9 @@ PLAN := cells/plan.toml
 SLICES := isopitch_coldrv_2 isopitch_hitlatch_1
 FILLS := isopitch_fill_1 isopitch_fill_2 isopitch_fill_4
 CELLS := $(SLICES) $(FILLS)
-CHARACTERISER := $(addprefix isopitch/,characterise.py flop.py spice.py logic.py liberty.py netlist.py)
+CHARACTERISER := $(addprefix isopitch/,characterise.py flop.py spice.py logic.py liberty.py generate/netlist.py)
 VIEWS := $(addprefix isopitch/,verilog.py comparison.py bench.py)
-SOURCES := $(filter-out $(CHARACTERISER) $(VIEWS),$(wildcard isopitch/*.py)) isopitch/netlist.py $(PLAN)
+SOURCES := $(filter-out $(CHARACTERISER) $(VIEWS),$(wildcard isopitch/*.py isopitch/generate/*.py)) isopitch/generate/netlist.py $(PLAN)
 
 GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 LIMITS := signoff/isopitch.limits.toml
@@ -41,7 +41,7 @@ $(BUILD)/lef/isopitch_site.lef: isopitch/lef.py
 	@mkdir -p $(@D)
 	$(PYTHON) -c "from isopitch.lef import write_site_lef; write_site_lef('$@')"
 
-$(BUILD)/lef/%.lef: $(BUILD)/gds/%.gds cells/%.cdl isopitch/lef.py isopitch/gdsread.py
+$(BUILD)/lef/%.lef: $(BUILD)/gds/%.gds cells/%.cdl isopitch/lef.py isopitch/check/gdsread.py
 	@mkdir -p $(@D)
 	$(PYTHON) -m isopitch.lef $< $* cells/$*.cdl $@
 
@@ -88,7 +88,7 @@ test:
 
 layout-check: cells
 	$(call timed,layout check,for cell in $(CELLS); do \
-	  $(PYTHON) -m isopitch.checker $(BUILD)/gds/$$cell.gds $$cell $(BUILD)/gds/$$cell.constraints.json \
+	  $(PYTHON) -m isopitch.check.checker $(BUILD)/gds/$$cell.gds $$cell $(BUILD)/gds/$$cell.constraints.json \
 	    $(foreach other,$(CELLS),--abut $(BUILD)/gds/$(other).gds:$(other)) || exit 1; \
 	done)
 
@@ -117,7 +117,7 @@ fault-rules:
 
 fault-writer:
 	$(PYTHON) -m isopitch.build isopitch_fill_4 --cdl cells/isopitch_fill_4.cdl --plan $(PLAN) --out $(BUILD)/gds --tracks 4
-	$(PYTHON) -m isopitch.checker $(BUILD)/gds/isopitch_fill_4.gds isopitch_fill_4 $(BUILD)/gds/isopitch_fill_4.constraints.json
+	$(PYTHON) -m isopitch.check.checker $(BUILD)/gds/isopitch_fill_4.gds isopitch_fill_4 $(BUILD)/gds/isopitch_fill_4.constraints.json
 
 clean:
 	rm -rf $(BUILD)

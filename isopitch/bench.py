@@ -329,7 +329,7 @@ def run_cell(netlist, out):
     run.state = run.summary["tracks"]
 
     # independent checker
-    check = subprocess.run([sys.executable, "-m", "isopitch.checker", str(gds), netlist.cell, str(constraints)],
+    check = subprocess.run([sys.executable, "-m", "isopitch.check.checker", str(gds), netlist.cell, str(constraints)],
                            cwd=ROOT, capture_output=True, text=True)
     (folder / "checker.txt").write_text(check.stdout + check.stderr)
     run.checker = checker_verdict(check.returncode, check.stdout)

@@ -6,17 +6,17 @@ from pathlib import Path
 
 from ortools.sat.python import cp_model
 
-from . import layout
-from .frame import make_frame
-from .groups import channel_groups, fingers_of
-from .local import local_results
-from .netlist import NetlistError, read_cdl
-from .place import (GlobalPlacer, Placement, Span, banned_slots, column_x, compatible, slots_for_width,
+from .generate import layout
+from .generate.frame import make_frame
+from .generate.groups import channel_groups, fingers_of
+from .generate.local import local_results
+from .generate.netlist import NetlistError, read_cdl
+from .generate.place import (GlobalPlacer, Placement, Span, banned_slots, column_x, compatible, slots_for_width,
                     width_for_slots)
+from .generate.route import SUPPLIES, ChannelRouter, inner_nets, make_pins
+from .generate.rules import RuleError, RuleTable
+from .generate.solver import SolveError, Tally, and_of, negate, or_of
 from .plan import PlanError, read_plan
-from .route import SUPPLIES, ChannelRouter, inner_nets, make_pins
-from .rules import RuleError, RuleTable
-from .solver import SolveError, Tally, and_of, negate, or_of
 
 
 class Miss(Exception):

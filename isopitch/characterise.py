@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .logic import Function, LogicError, states
-from .netlist import NetlistError, read_cdl
+from .generate.netlist import NetlistError, read_cdl
 from .spice import Deck, Runner, SpiceError, ramp, read_corners
 
 # TABLES

@@ -15,7 +15,7 @@ from pathlib import Path
 from .characterise import CharacteriseError, Characteriser, lef_area, read_specs
 from .liberty import write_library
 from .logic import LogicError
-from .netlist import NetlistError
+from .generate.netlist import NetlistError
 from .spice import Runner, SpiceError, read_corners
 from .verilog import LOAD_VARIABLES, SLEW_VARIABLES, LibertyError, check_units, read_liberty
 

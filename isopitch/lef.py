@@ -3,8 +3,8 @@ import sys
 
 import klayout.db as db
 
-from isopitch.gdsread import LayoutError, load_cell, um
-from isopitch.layers import LABELS, METAL1, METAL2
+from isopitch.check.gdsread import LayoutError, load_cell, um
+from isopitch.generate.layers import LABELS, METAL1, METAL2
 
 DIRECTIONS = {"input": "INPUT", "output": "OUTPUT", "inout": "INOUT"}
 USES = {"VDD": "POWER", "VSS": "GROUND"}
@@ -159,7 +159,7 @@ def main(argv=None):
     parser.add_argument("out", help="LEF file to write")
     arguments = parser.parse_args(argv)
 
-    from isopitch.netlist import NetlistError, read_cdl
+    from isopitch.generate.netlist import NetlistError, read_cdl
 
     try:
         circuit = read_cdl(arguments.cdl, cell=arguments.cell)

@@ -1,8 +1,8 @@
 import pytest
 
-from isopitch.frame import make_frame
+from isopitch.generate.frame import make_frame
 from isopitch.plan import Parameters
-from isopitch.rules import RuleTable
+from isopitch.generate.rules import RuleTable
 
 
 @pytest.fixture(scope="session")

@@ -4,8 +4,8 @@ from pathlib import Path
 import pytest
 
 from isopitch import build
-from isopitch.frame import make_frame
-from isopitch.netlist import read_cdl
+from isopitch.generate.frame import make_frame
+from isopitch.generate.netlist import read_cdl
 
 CASES = Path(__file__).parent / "cases"
 

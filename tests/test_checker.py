@@ -6,12 +6,12 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from isopitch import checker
-from isopitch.checker import CheckError, check, check_abutment
-from isopitch.gdsread import load_cell
-from isopitch.layers import (ACTIV, BOUNDARY, CONT, GATPOLY, METAL1, METAL1_LABEL, METAL2,
+from isopitch.check import checker
+from isopitch.check.checker import CheckError, check, check_abutment
+from isopitch.check.gdsread import load_cell
+from isopitch.generate.layers import (ACTIV, BOUNDARY, CONT, GATPOLY, METAL1, METAL1_LABEL, METAL2,
                              METAL2_LABEL, NWELL, PSD, VIA1)
-from isopitch.rules import RuleTable, default_path
+from isopitch.generate.rules import RuleTable, default_path
 
 ROOT = Path(__file__).resolve().parent.parent
 LEVELS = [720, 1200, 1680, 2160, 2640, 3120]
@@ -782,7 +782,7 @@ def test_missing_rule(tmp_path):
 # COMMAND LINE
 
 def cli(*args):
-    return subprocess.run([sys.executable, "-m", "isopitch.checker", *map(str, args)],
+    return subprocess.run([sys.executable, "-m", "isopitch.check.checker", *map(str, args)],
                           cwd=ROOT, capture_output=True, text=True, timeout=60)
 
 

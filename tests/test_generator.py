@@ -3,14 +3,14 @@ from pathlib import Path
 import pytest
 
 from isopitch.build import Limits, Miss, generate, route_order
-from isopitch.frame import make_frame
-from isopitch.groups import Finger, channel_groups
-from isopitch.layout import activ_region
-from isopitch.local import local_results
-from isopitch.netlist import read_cdl
-from isopitch.place import Placement, compatible
-from isopitch.route import ChannelRouter, Pin, inner_nets, make_pins
-from isopitch.solver import SolveError
+from isopitch.generate.frame import make_frame
+from isopitch.generate.groups import Finger, channel_groups
+from isopitch.generate.layout import activ_region
+from isopitch.generate.local import local_results
+from isopitch.generate.netlist import read_cdl
+from isopitch.generate.place import Placement, compatible
+from isopitch.generate.route import ChannelRouter, Pin, inner_nets, make_pins
+from isopitch.generate.solver import SolveError
 
 CASES = Path(__file__).parent / "cases"
 

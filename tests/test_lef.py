@@ -3,8 +3,8 @@ import random
 import klayout.db as db
 import pytest
 
-from isopitch import layers
-from isopitch.gdsread import LayoutError, load_cell
+from isopitch.generate import layers
+from isopitch.check.gdsread import LayoutError, load_cell
 from isopitch.lef import main, write_lef, write_site_lef
 
 CELL = "isopitch_probe_1"

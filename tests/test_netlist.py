@@ -3,7 +3,7 @@ from pathlib import Path
 import networkx as nx
 import pytest
 
-from isopitch.netlist import (
+from isopitch.generate.netlist import (
     Device,
     NetlistError,
     diffusion_graph,

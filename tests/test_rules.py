@@ -5,8 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from isopitch import rules
-from isopitch.rules import KIT_FILE, REQUIRED, RuleError, RuleTable, default_path, to_nm
+from isopitch.generate import rules
+from isopitch.generate.rules import KIT_FILE, REQUIRED, RuleError, RuleTable, default_path, to_nm
 
 CASES = Path(__file__).parent / "cases"
 

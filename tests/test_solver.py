@@ -3,8 +3,8 @@ from pathlib import Path
 import pytest
 
 from isopitch.build import build_cell, generate
-from isopitch.checker import check
-from isopitch.netlist import read_cdl
+from isopitch.check.checker import check
+from isopitch.generate.netlist import read_cdl
 from isopitch.plan import plan_from_data
 
 CASES = Path(__file__).parent / "cases"

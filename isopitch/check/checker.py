@@ -5,10 +5,10 @@ from pathlib import Path
 
 import klayout.db as db
 
-from isopitch.gdsread import LayoutError, load_cell
-from isopitch.layers import (ACTIV, CONT, DRAWN, GATPOLY, LABELS, METAL1, METAL2, NWELL, PSD,
+from isopitch.check.gdsread import LayoutError, load_cell
+from isopitch.generate.layers import (ACTIV, CONT, DRAWN, GATPOLY, LABELS, METAL1, METAL2, NWELL, PSD,
                              VIA1)
-from isopitch.rules import RuleError, RuleTable, load_json
+from isopitch.generate.rules import RuleError, RuleTable, load_json
 
 EUCLIDIAN = db.Region.Euclidian
 FAR = 100_000_000  # nm, beyond any slice
@@ -919,7 +919,7 @@ def abutment_findings(views, limits):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(
-        prog="python -m isopitch.checker",
+        prog="python -m isopitch.check.checker",
         description="Check a slice's GDS against the constraints its generator posed.")
     parser.add_argument("gds")
     parser.add_argument("cell")

@@ -2,7 +2,7 @@ import os
 
 import klayout.db as db
 
-from isopitch.layers import BOUNDARY, LABELS, METAL1, METAL2, VIA1
+from isopitch.generate.layers import BOUNDARY, LABELS, METAL1, METAL2, VIA1
 
 DBU_UM = 0.001
 

@@ -121,11 +121,11 @@ def activ_space(shapes, step):
 
 
 def poly_width(shapes, step):
-    shapes[GATPOLY].append((200, 2600, 330 - step, 3000))
+    shapes[GATPOLY].append((200, 2200, 330 - step, 3000))
 
 
 def poly_space(shapes, step):
-    shapes[GATPOLY].append((985, 1450 - step, 1285, 1580 - step))
+    shapes[GATPOLY].append((985, 1450 - step, 1285, 1800 - step))
 
 
 def poly_extension(shapes, step):
@@ -133,11 +133,12 @@ def poly_extension(shapes, step):
 
 
 def poly_to_activ(shapes, step):
-    shapes[GATPOLY].append((200 + step, 500, 330 + step, 900))
+    shapes[GATPOLY].append((200 + step, 300, 330 + step, 1100))
 
 
 def cont_space(shapes, step):
     shapes[CONT] += [(1100, 2300, 1260, 2460), (1100, 2640 - step, 1260, 2800 - step)]
+    shapes[GATPOLY].append((1030, 2230, 1330, 2870))
     shapes[METAL1].append((1050, 2250, 1310, 2850))
 
 
@@ -227,6 +228,40 @@ def metal2_area(shapes, step):
     shapes[METAL2].append((1100, 2300, 1300, 3020 - step))
 
 
+def poly_area(shapes, step):
+    # two overlapping boxes that merge into an L of 0.09 um2
+    shapes[GATPOLY] += [(200, 2300, 350, 2750), (200, 2600, 500 - step, 2750)]
+
+
+# The notch cases are one merged polygon each. Region.space_check measures notches too.
+
+def poly_notch(shapes, step):
+    shapes[GATPOLY] += [(200, 2200, 330, 2900), (510 - step, 2200, 640 - step, 2900),
+                        (200, 2770, 640 - step, 2900)]
+
+
+def metal1_notch(shapes, step):
+    shapes[METAL1] += [(950, 2200, 1400, 2360), (950, 2540 - step, 1400, 2700),
+                       (1240, 2200, 1400, 2700)]
+
+
+def metal2_notch(shapes, step):
+    shapes[METAL2] += [(600, 2200, 1400, 2400), (600, 2610 - step, 1400, 2810),
+                       (1200, 2200, 1400, 2810)]
+
+
+def metal1_end_to_side(shapes, step):
+    shapes[METAL1] += [(615, 2100, 775, 3000), (955 - step, 2300, 1400, 2520)]
+
+
+def metal1_side_to_end(shapes, step):
+    shapes[METAL1] += [(615, 2580, 1400, 2740), (1100, 1830, 1260, 2400 + step)]
+
+
+def metal1_bent_area(shapes, step):
+    shapes[METAL1] += [(1000, 2300, 1400, 2500), (1000, 2500, 1200, 2550 - step)]
+
+
 RULE_CASES = [
     ("Act_a", activ_width),
     ("Act_b", activ_space),
@@ -254,6 +289,13 @@ RULE_CASES = [
     ("Mn_c", metal2_enclosure),
     ("Mn_c1", metal2_endcap),
     ("Mn_d", metal2_area),
+    ("Gat_e", poly_area),
+    ("Gat_b", poly_notch),
+    ("M1_b", metal1_notch),
+    ("Mn_b", metal2_notch),
+    ("M1_b", metal1_end_to_side),
+    ("M1_b", metal1_side_to_end),
+    ("M1_d", metal1_bent_area),
 ]
 RULE_IDS = [f"{rule}-{change.__name__}" for rule, change in RULE_CASES]
 
@@ -285,9 +327,38 @@ def test_cont_not_exact_square(tmp_path, table, size):
 
 def test_poly_ending_inside_activ(tmp_path, table):
     shapes, labels = reference()
-    shapes[ACTIV].append((100, 2000, 400, 2600))
-    shapes[GATPOLY].append((185, 2200, 315, 2400))
+    shapes[ACTIV].append((100, 2000, 400, 2900))
+    shapes[GATPOLY].append((185, 2100, 315, 2800))
     assert rules_of(run(tmp_path, table, shapes, labels)) == {"Gat_c"}
+
+
+# GATE CONTACTS
+# A 300 nm gate across Activ at y 2000 to 2600 takes its contact on the upper endcap, which
+# leaves Cnt_e to the Activ at drop 0. Deeper drops put the contact over the channel.
+
+@pytest.mark.parametrize("drop, expected", [
+    (0, set()),
+    (5, {"Cnt_e"}),
+    (145, {"Cnt_j", "Cnt_c"}),
+    (400, {"Cnt_j"}),
+])
+def test_gate_contact_height(tmp_path, table, drop, expected):
+    shapes, labels = reference()
+    shapes[ACTIV].append((500, 2000, 1100, 2600))
+    shapes[GATPOLY].append((650, 1820, 950, 2970))
+    shapes[CONT].append((720, 2740 - drop, 880, 2900 - drop))
+    shapes[METAL1].append((670, 2550 - drop, 930, 2900 - drop))
+    assert rules_of(run(tmp_path, table, shapes, labels)) == expected
+
+
+@pytest.mark.parametrize("pad, expected", [(True, set()), (False, {"Cnt_g"})])
+def test_cont_on_neither_activ_nor_poly(tmp_path, table, pad, expected):
+    shapes, labels = reference()
+    shapes[CONT].append((1100, 2300, 1260, 2460))
+    shapes[METAL1].append((1050, 2250, 1310, 2650))
+    if pad:
+        shapes[GATPOLY].append((1030, 2230, 1330, 2530))
+    assert rules_of(run(tmp_path, table, shapes, labels)) == expected
 
 
 # OUTLINE, EDGES, TRACKS AND PINS
@@ -323,6 +394,13 @@ def test_via1_edge_clearance(tmp_path, table, step, expected):
 def test_free_track(tmp_path, table, step, expected):
     shapes, labels = reference()
     shapes[METAL1].append((500 - step, 2300, 660 - step, 2900))
+    assert rules_of(run(tmp_path, table, shapes, labels)) == expected
+
+
+@pytest.mark.parametrize("step, expected", [(0, set()), (5, {"free_track"})])
+def test_horizontal_metal1_ends_at_free_track(tmp_path, table, step, expected):
+    shapes, labels = reference()
+    shapes[METAL1].append((500 - step, 2300, 1100, 2460))
     assert rules_of(run(tmp_path, table, shapes, labels)) == expected
 
 
@@ -463,6 +541,21 @@ def test_abutment_placements(tmp_path, table, extra, expected):
 def test_abutment_needs_a_cell(table):
     with pytest.raises(CheckError, match="at least one cell"):
         check_abutment([], table)
+
+
+@pytest.mark.parametrize("poly, expected", [
+    ((300, 90, 1100, 220), set()),
+    ((300, 85, 1100, 215), {"below, mirrored"}),
+    ((1220, 2200, 1350, 2900), set()),
+    ((1225, 2200, 1355, 2900), {"right, mirrored"}),
+])
+def test_abutment_poly(tmp_path, table, poly, expected):
+    # A poly wire in the band along an edge is half of Gat_b from it at the limit.
+    shapes, labels = reference()
+    shapes[GATPOLY].append(poly)
+    name = "poly_edge"
+    cell = load_cell(write_gds(tmp_path / f"{name}.gds", name, shapes, labels), name)
+    assert placements_of(check_abutment([cell], table)) == expected
 
 
 def test_supply_to_other_supply_is_a_short(tmp_path, table):
@@ -630,6 +723,104 @@ def test_shared_gate_missing(tmp_path, table):
     assert any("no GatPoly at gate x 0.975 um" in item.message for item in found)
 
 
+# POLY WIRING
+# An upper row on y 1460 to 1800 holds a gate of net H on column 465. A poly wire of G leaves
+# the gate pad leftwards in the gap, Gat_d above the lower row and Gat_b below the gate of H.
+
+def rows_reference(wire=(200, 970, 910, 1100), gate=(400, 1280, 530, 1980)):
+    shapes, labels = grid_reference()
+    shapes[ACTIV].append((250, 1460, 800, 1800))
+    shapes[GATPOLY] += [wire, gate]
+    return shapes, labels
+
+
+def test_rows_reference_passes(tmp_path, table):
+    assert run_grid(tmp_path, table, *rows_reference()) == []
+
+
+@pytest.mark.parametrize("step, expected", [(0, set()), (5, {"Gat_d"})])
+def test_poly_wire_between_rows(tmp_path, table, step, expected):
+    shapes, labels = rows_reference(wire=(200, 970 - step, 910, 1100 - step))
+    assert rules_of(run_grid(tmp_path, table, shapes, labels)) == expected
+
+
+@pytest.mark.parametrize("step, expected", [(0, set()), (5, {"Gat_b"})])
+def test_poly_wire_to_gate_of_another_net(tmp_path, table, step, expected):
+    shapes, labels = rows_reference(gate=(400, 1280 - step, 530, 1980))
+    assert rules_of(run_grid(tmp_path, table, shapes, labels)) == expected
+
+
+@pytest.mark.parametrize("wire, expected", [
+    ((115, 2770, 815, 2900), set()),
+    ((115, 2400, 815, 2530), {"gate"}),
+])
+def test_poly_wire_across_activ(tmp_path, table, wire, expected):
+    # The Activ is centred on gate column 465, so only the run past its sides tells the
+    # crossing wire from a gate.
+    shapes, labels = grid_reference()
+    shapes[ACTIV].append((315, 2200, 615, 2700))
+    shapes[GATPOLY].append(wire)
+    found = run_grid(tmp_path, table, shapes, labels)
+    assert rules_of(found) == expected
+    assert all("runs on sideways" in item.message for item in found)
+
+
+@pytest.mark.parametrize("step, expected", [(0, set()), (5, {"gate"})])
+def test_gate_off_its_column(tmp_path, table, step, expected):
+    shapes, labels = grid_reference()
+    shapes[ACTIV].append((300, 2200, 700, 2700))
+    shapes[GATPOLY].append((400 + step, 2020, 530 + step, 2880))
+    assert rules_of(run_grid(tmp_path, table, shapes, labels)) == expected
+
+
+def test_gate_on_diffusion_column(tmp_path, table):
+    shapes, labels = grid_reference()
+    shapes[ACTIV].append((300, 2200, 1100, 2700))
+    shapes[GATPOLY].append((655, 2020, 785, 2880))
+    found = run_grid(tmp_path, table, shapes, labels)
+    assert rules_of(found) == {"gate"}
+    assert "not centred on a gate column" in found[0].message
+
+
+def test_no_gate_check_without_columns(tmp_path, table):
+    shapes, labels = reference()
+    shapes[ACTIV].append((315, 2200, 615, 2700))
+    shapes[GATPOLY].append((115, 2400, 815, 2530))
+    assert run(tmp_path, table, shapes, labels) == []
+
+
+# GATE PAD BESIDE A NARROWER FINGER
+# Gate 975 of the shared reference carries a pad right of its strip above the narrower
+# finger, with the contact Cnt_e from both the narrower finger and the wide finger's step back.
+# The narrower finger holds a contact under the pad, Cnt_f from the gate strip.
+
+def pad_reference(pad_cut=(980, 2840, 1140, 3000), finger_cut=(1150, 2470, 1310, 2630)):
+    shapes, labels = shared_reference()
+    replace(shapes, METAL1, (620, 2300, 820, 2800), (620, 2220, 820, 2680))
+    shapes[GATPOLY].append((910, 2770, 1210, 3070))
+    shapes[CONT] += [pad_cut, finger_cut]
+    shapes[METAL1] += [(920, 2840, 1290, 3100),
+                       (finger_cut[0] - 50, 2200, finger_cut[2] + 50, 2630)]
+    return shapes, labels
+
+
+def test_pad_reference_passes(tmp_path, table):
+    assert run_shared(tmp_path, table, *pad_reference()) == []
+
+
+@pytest.mark.parametrize("step, expected", [(0, set()), (5, {"Cnt_e", "Cnt_d"})])
+def test_pad_contact_to_activ(tmp_path, table, step, expected):
+    # The pad sits Gat_d from the Activ and Cnt_e is Gat_d plus Cnt_d, so both report.
+    shapes, labels = pad_reference(pad_cut=(980 - step, 2840, 1140 - step, 3000))
+    assert rules_of(run_shared(tmp_path, table, shapes, labels)) == expected
+
+
+@pytest.mark.parametrize("step, expected", [(0, set()), (5, {"Cnt_f"})])
+def test_finger_contact_to_pad_poly(tmp_path, table, step, expected):
+    shapes, labels = pad_reference(finger_cut=(1150 - step, 2470, 1310 - step, 2630))
+    assert rules_of(run_shared(tmp_path, table, shapes, labels)) == expected
+
+
 # PSD ENCLOSURE
 
 def p_finger(shapes, psd):
@@ -776,6 +967,24 @@ def test_missing_rule(tmp_path):
     path = tmp_path / "ref.json"
     path.write_text(json.dumps(constraints()))
     with pytest.raises(CheckError, match="Cnt_f"):
+        check(gds, "ref", path, RuleTable(rules, default_path()))
+
+
+@pytest.mark.parametrize("value, message", [
+    (None, "holds no rule Gat_e"),
+    ("0.09", "rule Gat_e is '0.09', not a number"),
+])
+def test_bad_poly_area_rule(tmp_path, value, message):
+    rules = json.loads(default_path().read_text())["drc_rules"]
+    rules["Mn_c1"] = 0.05
+    if value is None:
+        del rules["Gat_e"]
+    else:
+        rules["Gat_e"] = value
+    gds = write_gds(tmp_path / "ref.gds", "ref", *reference())
+    path = tmp_path / "ref.json"
+    path.write_text(json.dumps(constraints()))
+    with pytest.raises(CheckError, match=message):
         check(gds, "ref", path, RuleTable(rules, default_path()))
 
 

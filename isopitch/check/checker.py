@@ -29,7 +29,7 @@ LENGTHS = (
     "Mn_a", "Mn_b", "Mn_c", "Mn_c1",
     "pSD_c",
 )
-AREAS = ("M1_d", "Mn_d")
+AREAS = ("Gat_e", "M1_d", "Mn_d")
 
 
 class CheckError(Exception):
@@ -378,11 +378,15 @@ def rule_findings(view, limits):
                                 "GatPoly extension over Activ", extension)
     found += polygon_findings("Gat_c", poly.inside(activ), "GatPoly ends inside Activ")
     found += separation(poly, activ, "GatPoly space to Activ", "Gat_d", limits)
+    found += small_areas(poly, "GatPoly", "Gat_e", limits)
 
     # Cont
     on_activ = cont.overlapping(activ)
     on_poly = cont.overlapping(poly)
     found += square_cuts(cont, "Cont", "Cnt_a", limits)
+    found += polygon_findings("Cnt_g", cont.not_overlapping(activ).not_overlapping(poly),
+                              "Cont on neither Activ nor GatPoly")
+    found += polygon_findings("Cnt_j", cont & activ & poly, "Cont on GatPoly over Activ")
     found += edge_pair_findings("Cnt_b", cont.space_check(limits["Cnt_b"], False, EUCLIDIAN),
                                 "Cont space", limits["Cnt_b"])
     found += enclosure(activ, on_activ, "Activ", "Cont", "Cnt_c", limits)
@@ -713,6 +717,38 @@ def grid_findings(view, constraints, limits):
     return via_grid_findings(view, constraints) + metal2_grid_findings(view, constraints, limits)
 
 
+# GATE COLUMNS
+
+def gate_findings(view, constraints):
+    # Every piece of GatPoly over Activ forms a transistor and must be a gate strip on an odd
+    # column. Fill slices have no columns.
+    if not constraints.columns:
+        return []
+    gates = set(constraints.columns[1::2])
+    poly = view.region(GATPOLY)
+    found = []
+    for channel in (view.region(ACTIV) & poly).each():
+        box = channel.bbox()
+        where = (f"GatPoly over Activ at x {um(box.left)} to {um(box.right)} um,"
+                 f" y {um(box.bottom)} to {um(box.top)} um")
+        if not channel.is_box():
+            found.append(finding("gate", box.center(), f"{where} is not a box"))
+            continue
+        if not at_grid(box.left + box.right, gates):
+            found.append(finding("gate", box.center(), f"{where} is not centred on a gate column"))
+            continue
+
+        # A wire across the diffusion carries on past the channel sideways, where a gate has
+        # source and drain.
+        sides = db.Region()
+        sides.insert(db.Box(box.left - 1, box.bottom, box.left, box.top))
+        sides.insert(db.Box(box.right, box.bottom, box.right + 1, box.top))
+        if not (sides & poly).is_empty():
+            found.append(finding("gate", box.center(),
+                                 f"{where} runs on sideways, so it is not a gate strip"))
+    return found
+
+
 # SHARED DIFFUSIONS
 
 def shared_findings(view, constraints, limits):
@@ -813,6 +849,7 @@ def check_view(view, constraints, limits):
     found += pin_findings(view, constraints, conductors, limits)
     found += net_findings(view, constraints, conductors)
     found += grid_findings(view, constraints, limits)
+    found += gate_findings(view, constraints)
     found += shared_findings(view, constraints, limits)
     return found
 
@@ -827,11 +864,11 @@ def check(gds, cell, constraints_path, rules=None):
 
 @dataclass(frozen=True)
 class Neighbour:
-    """Metal of one cell split into VDD, VSS and every other net, with its Via1."""
+    """Wiring of one cell, its metal split into VDD, VSS and every other net, with its Via1."""
 
     name: str
     box: db.Box
-    metal: dict
+    wires: dict
     via1: db.Region
 
     @classmethod
@@ -847,18 +884,18 @@ class Neighbour:
         shared = roots["VDD"] & roots["VSS"]
 
         # A group that carries both supply labels is already a short, so it counts as a signal.
-        metal = {}
+        wires = {"GatPoly": {"signal": view.region(GATPOLY)}}
         for layer in ("Metal1", "Metal2"):
             by_net = {supply: conductors.region(layer, roots[supply] - shared)
                       for supply in SUPPLIES}
             by_net["signal"] = view.region(DRAWN[layer]) - by_net["VDD"] - by_net["VSS"]
-            metal[layer] = by_net
-        return cls(view.name, view.box, metal, view.region(VIA1))
+            wires[layer] = by_net
+        return cls(view.name, view.box, wires, view.region(VIA1))
 
     def transformed(self, trans):
-        metal = {layer: {net: region.transformed(trans) for net, region in by_net.items()}
-                 for layer, by_net in self.metal.items()}
-        return Neighbour(self.name, self.box.transformed(trans), metal,
+        wires = {layer: {net: region.transformed(trans) for net, region in by_net.items()}
+                 for layer, by_net in self.wires.items()}
+        return Neighbour(self.name, self.box.transformed(trans), wires,
                          self.via1.transformed(trans))
 
 
@@ -884,9 +921,9 @@ def too_close(first, second, limit):
 def junction_findings(a, b, placement, limits):
     where = f"{a.name} with {b.name} {placement}"
     found = []
-    for layer, rule in (("Metal1", "M1_b"), ("Metal2", "Mn_b")):
-        for net_a, region_a in a.metal[layer].items():
-            for net_b, region_b in b.metal[layer].items():
+    for layer, rule in (("GatPoly", "Gat_b"), ("Metal1", "M1_b"), ("Metal2", "Mn_b")):
+        for net_a, region_a in a.wires[layer].items():
+            for net_b, region_b in b.wires[layer].items():
                 if net_a == net_b and net_a in SUPPLIES:
                     continue
                 message = (f"{where}: {layer} of {net_a} in {a.name} within {um(limits[rule])} um"

@@ -7,12 +7,12 @@ import networkx as nx
 from networkx.algorithms import isomorphism
 
 from .generate.groups import fingers_of
-from .generate.layers import ACTIV, CONT, GATPOLY, METAL1, METAL1_LABEL, METAL2, NWELL, PSD, VIA1
+from .generate.layers import ACTIV, BOUNDARY, CONT, GATPOLY, METAL1, METAL1_LABEL, METAL2, METAL2_LABEL, NWELL, PSD, VIA1
 from .generate.netlist import NetlistError, read_cdl
 from .generate.place import Placement
 
 KIT_GDS = Path("ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds")
-LABELS = (METAL1_LABEL, (8, 1))
+METAL1_TEXT = (8, 1)
 ALIGN_NM = 100          # NMOS and PMOS gates on separate poly still share a slot this close
 DBU_UM = 0.001
 
@@ -24,6 +24,7 @@ class KitPlaceError(Exception):
 @dataclass
 class KitPlacement:
     slots: int
+    width: int                                      # kit cell boundary, nm
     fingers: dict                                   # finger name -> (slot, flipped)
     by_finger: dict = field(default_factory=dict)   # finger name -> Finger
     gate_x: dict = field(default_factory=dict)      # finger name -> gate centre in the kit cell, nm
@@ -44,7 +45,6 @@ class KitGate:
     index: int
     kind: str
     x: int                  # gate centre
-    length: int
     width: int
     poly: int               # merged GatPoly shape that draws the gate
     gate_net: int
@@ -56,7 +56,7 @@ class KitGate:
 
 def kit_placement(cell_name, cdl_path, gds_path=None):
     gds_path = _default_gds() if gds_path is None else Path(gds_path)
-    gates, names = _read_kit_cell(gds_path, cell_name)
+    gates, names, width = _read_kit_cell(gds_path, cell_name)
 
     try:
         cell = read_cdl(cdl_path, cell_name)
@@ -84,7 +84,7 @@ def kit_placement(cell_name, cdl_path, gds_path=None):
         gate_x[finger.name] = gate.x
 
     slots = max(slot for slot, _ in placed.values()) + 1 if placed else 0
-    return KitPlacement(slots, placed, by_finger, gate_x)
+    return KitPlacement(slots, width, placed, by_finger, gate_x)
 
 
 def _default_gds():
@@ -114,6 +114,9 @@ def _read_kit_cell(gds_path, cell_name):
         return db.Region(cell.begin_shapes_rec(layout.layer(*spec))).merged()
 
     activ, poly, nwell, psd = flat(ACTIV), flat(GATPOLY), flat(NWELL), flat(PSD)
+    boundary = flat(BOUNDARY)
+    if boundary.is_empty():
+        raise KitPlaceError(f"{gds_path}: cell {cell_name} has no boundary on {BOUNDARY[0]}/{BOUNDARY[1]}")
 
     # connectivity
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
@@ -128,8 +131,8 @@ def _read_kit_cell(gds_path, cell_name):
         l2n.connect(layer)
     for lower, upper in ((diffusion, cont), (poly_layer, cont), (cont, metal1), (metal1, via1), (via1, metal2)):
         l2n.connect(lower, upper)
-    for layer, datatype in LABELS:
-        l2n.connect(metal1, l2n.make_text_layer(layout.layer(layer, datatype), f"label_{layer}_{datatype}"))
+    for conductor, spec in ((metal1, METAL1_LABEL), (metal1, METAL1_TEXT), (metal2, METAL2_LABEL)):
+        l2n.connect(conductor, l2n.make_text_layer(layout.layer(*spec), "label_{}_{}".format(*spec)))
     l2n.extract_netlist()
 
     # diffusions by type, taps left out
@@ -172,13 +175,13 @@ def _read_kit_cell(gds_path, cell_name):
         carrier = next(index for index, polygon in enumerate(poly_shapes) if polygon.inside(centre))
 
         gates.append(KitGate(
-            index=len(gates), kind=kind, x=centre.x, length=box.width(), width=box.height(), poly=carrier,
+            index=len(gates), kind=kind, x=centre.x, width=box.height(), poly=carrier,
             gate_net=net_at(poly_layer, centre.x, centre.y),
             left_net=net_at(diffusion, left.x, left.y), right_net=net_at(diffusion, right.x, right.y),
             left_piece=sides[0], right_piece=sides[1]))
     if not gates:
         raise KitPlaceError(f"{cell_name}: the kit layout has no transistors")
-    return gates, names
+    return gates, names, boundary.bbox().width()
 
 
 def _piece_at(pieces, point):
@@ -187,39 +190,46 @@ def _piece_at(pieces, point):
 
 # MATCH TO THE NETLIST
 
-def _same(first, second):
+@dataclass
+class Twins:
+    """Parallel gates or fingers: one kind, one gate net and one pair of diffusion nets."""
+
+    kind: str
+    gate: object
+    diffusions: tuple
+    members: list = field(default_factory=list)     # (width, order, name)
+
+
+def _twins(entries):
+    classes = {}
+    for kind, gate, diffusions, width, order, name in entries:
+        key = (kind, gate, tuple(sorted(diffusions, key=str)))
+        classes.setdefault(key, Twins(*key)).members.append((width, order, name))
+    return list(classes.values())
+
+
+def _graph(classes, port_of):
+    graph = nx.MultiGraph()
+    for index, twins in enumerate(classes):
+        node = ("twins", index)
+        widths = tuple(sorted(width for width, _, _ in twins.members))
+        graph.add_node(node, kind=twins.kind, count=len(twins.members), widths=widths)
+        for net, terminal in ((twins.gate, "gate"),) + tuple((net, "diffusion") for net in twins.diffusions):
+            graph.add_node(("net", net), kind="net", port=port_of(net))
+            graph.add_edge(node, ("net", net), terminal=terminal)
+    return graph
+
+
+def _alike(first, second):
     if first["kind"] != second["kind"]:
         return False
     if first["kind"] == "net":
         return first["port"] == second["port"]
-    return first["width"] == second["width"]
+    return first["count"] == second["count"]
 
 
-def _same_but_width(first, second):
-    return first["kind"] == second["kind"] and first.get("port") == second.get("port")
-
-
-def _layout_graph(gates, names, ports):
-    graph = nx.MultiGraph()
-    for gate in gates:
-        node = ("gate", gate.index)
-        graph.add_node(node, kind=gate.kind, width=gate.width, gate=gate.index)
-        for net, terminal in ((gate.gate_net, "gate"), (gate.left_net, "diffusion"), (gate.right_net, "diffusion")):
-            name = names.get(net)
-            graph.add_node(("net", net), kind="net", port=name if name in ports else None)
-            graph.add_edge(node, ("net", net), terminal=terminal)
-    return graph
-
-
-def _netlist_graph(fingers, ports):
-    graph = nx.MultiGraph()
-    for finger in fingers:
-        node = ("gate", finger.name)
-        graph.add_node(node, kind=finger.kind, width=finger.width, device=finger.device)
-        for net, terminal in ((finger.gate, "gate"), (finger.source, "diffusion"), (finger.drain, "diffusion")):
-            graph.add_node(("net", net), kind="net", port=net if net in ports else None)
-            graph.add_edge(node, ("net", net), terminal=terminal)
-    return graph
+def _same(first, second):
+    return _alike(first, second) and first.get("widths") == second.get("widths")
 
 
 def _match(cell_name, gates, names, cell, fingers):
@@ -229,60 +239,66 @@ def _match(cell_name, gates, names, cell, fingers):
     if missing:
         raise KitPlaceError(f"{cell_name}: no label in the kit layout for port {', '.join(missing)}")
 
-    layout_graph = _layout_graph(gates, names, ports)
-    netlist_graph = _netlist_graph(fingers, ports)
-    edges = isomorphism.categorical_multiedge_match("terminal", None)
-
-    def first_match(node_match):
-        matcher = isomorphism.MultiGraphMatcher(layout_graph, netlist_graph, node_match, edges)
-        return next(matcher.isomorphisms_iter(), None)
-
-    mapping = first_match(_same)
-    if mapping is None:
-        _explain_no_match(cell_name, gates, fingers, first_match(_same_but_width))
-
-    # Search again with each gate barred from its device. Any further match means the layout does
-    # not tell the devices apart, while fingers of one device may swap freely.
-    device_of = {finger.name: finger.device for finger in fingers}
-    device_at = {gate.index: device_of[mapping[("gate", gate.index)][1]] for gate in gates}
-    for gate in gates:
-        def elsewhere(first, second, index=gate.index, device=device_at[gate.index]):
-            return _same(first, second) and not (first.get("gate") == index and second.get("device") == device)
-
-        other = first_match(elsewhere)
-        if other is not None:
-            raise KitPlaceError(f"{cell_name}: the kit layout matches the netlist in more than one way "
-                                f"(the gate at x = {gate.x} nm can be {device_at[gate.index]} or "
-                                f"{device_of[other[('gate', gate.index)][1]]})")
-
-    # fingers of one device in kit x order
-    to_finger = {}
-    for device in dict.fromkeys(device_at.values()):
-        members = sorted((gate for gate in gates if device_at[gate.index] == device), key=lambda gate: gate.x)
-        own = sorted((finger.name for finger in fingers if finger.device == device),
-                     key=lambda name: int(name.rsplit(".", 1)[1]))
-        to_finger.update((gate.index, name) for gate, name in zip(members, own))
-
-    to_net = {node[1]: target[1] for node, target in mapping.items() if node[0] == "net"}
-    return to_finger, to_net
-
-
-def _explain_no_match(cell_name, gates, fingers, loose):
     for kind in ("nmos", "pmos"):
         kit = sum(gate.kind == kind for gate in gates)
         netlist = sum(finger.kind == kind for finger in fingers)
         if kit != netlist:
             raise KitPlaceError(f"{cell_name}: the kit layout has {kit} {kind} gates and the netlist {netlist} fingers")
-    if loose is None:
-        raise KitPlaceError(f"{cell_name}: the kit layout and the netlist are not connected alike")
 
-    by_finger = {finger.name: finger for finger in fingers}
-    wrong = []
-    for gate in gates:
-        finger = by_finger[loose[("gate", gate.index)][1]]
-        if finger.width != gate.width:
-            wrong.append(f"{finger.name} is {finger.width} nm wide in the netlist and {gate.width} nm in the kit")
-    raise KitPlaceError(f"{cell_name}: widths disagree, " + ", ".join(wrong))
+    # Parallel fingers are matched as one node with a count. Matching them one by one lets
+    # the search try every permutation of the fingers of a wide device.
+    kit_classes = _twins((gate.kind, gate.gate_net, (gate.left_net, gate.right_net), gate.width, gate.x, gate.index)
+                         for gate in gates)
+    netlist_classes = _twins((finger.kind, finger.gate, (finger.source, finger.drain), finger.width,
+                              index, finger.name) for index, finger in enumerate(fingers))
+    kit_graph = _graph(kit_classes, lambda net: names.get(net) if names.get(net) in ports else None)
+    netlist_graph = _graph(netlist_classes, lambda net: net if net in ports else None)
+    edges = isomorphism.categorical_multiedge_match("terminal", None)
+
+    def first_match(node_match):
+        matcher = isomorphism.MultiGraphMatcher(kit_graph, netlist_graph, node_match, edges)
+        return next(matcher.isomorphisms_iter(), None)
+
+    mapping = first_match(_same)
+    if mapping is None:
+        loose = first_match(_alike)
+        if loose is None:
+            raise KitPlaceError(f"{cell_name}: the kit layout and the netlist are not connected alike")
+        wrong = []
+        for index, twins in enumerate(kit_classes):
+            kit_widths = sorted(width for width, _, _ in twins.members)
+            own = netlist_classes[loose[("twins", index)][1]]
+            if kit_widths != sorted(width for width, _, _ in own.members):
+                names_widths = ", ".join(f"{name} {width} nm" for width, _, name in sorted(own.members))
+                wrong.append(f"{names_widths} in the netlist, {', '.join(map(str, kit_widths))} nm in the kit")
+        raise KitPlaceError(f"{cell_name}: widths disagree: " + "; ".join(wrong))
+
+    # Bar each class from its partner and search again. Any further match means the layout
+    # does not tell the devices apart.
+    partner = {index: mapping[("twins", index)][1] for index in range(len(kit_classes))}
+    for graph in (kit_graph, netlist_graph):
+        for node in graph.nodes:
+            graph.nodes[node]["node"] = node
+    device_of = {finger.name: finger.device for finger in fingers}
+    for index, twins in enumerate(kit_classes):
+        def elsewhere(first, second, node=("twins", index), barred=("twins", partner[index])):
+            return _same(first, second) and not (first["node"] == node and second["node"] == barred)
+
+        if first_match(elsewhere) is not None:
+            device = device_of[netlist_classes[partner[index]].members[0][2]]
+            x = min(order for _, order, _ in twins.members)
+            raise KitPlaceError(f"{cell_name}: the kit layout matches the netlist in more than one way "
+                                f"(the gate at x = {x} nm need not be {device})")
+
+    # within a class, fingers in kit x order
+    to_finger = {}
+    for index, twins in enumerate(kit_classes):
+        own = sorted(netlist_classes[partner[index]].members)
+        for (_, _, gate), (_, _, name) in zip(sorted(twins.members), own):
+            to_finger[gate] = name
+
+    to_net = {node[1]: target[1] for node, target in mapping.items() if node[0] == "net"}
+    return to_finger, to_net
 
 
 # SLOTS
@@ -290,49 +306,46 @@ def _explain_no_match(cell_name, gates, fingers, loose):
 def _columns(gates):
     """Gate index -> column, pairing an NMOS with a PMOS gate that shares its poly or its x."""
     column = {gate.index: gate.index for gate in gates}
-    paired = set()
+    pairs = []
     nmos = [gate for gate in gates if gate.kind == "nmos"]
     pmos = [gate for gate in gates if gate.kind == "pmos"]
 
-    def nearest(gate, others):
-        return min(others, key=lambda other: (abs(other.x - gate.x), other.x), default=None)
-
+    # Closest pairs first. A pair that crosses one already taken is left apart, because the kit
+    # crosses poly there and slots cannot.
     def pair_up(test):
-        free_n = [gate for gate in nmos if gate.index not in paired]
-        free_p = [gate for gate in pmos if gate.index not in paired]
-        for lower in free_n:
-            upper = nearest(lower, [other for other in free_p if test(lower, other)])
-            if upper is None or upper.index in paired:
+        taken = {gate.index for pair in pairs for gate in pair}
+        candidates = sorted(((lower, upper) for lower in nmos for upper in pmos
+                             if lower.index not in taken and upper.index not in taken and test(lower, upper)),
+                            key=lambda pair: (abs(pair[0].x - pair[1].x), pair[0].x, pair[1].x))
+        for lower, upper in candidates:
+            if lower.index in taken or upper.index in taken:
                 continue
-            if nearest(upper, [other for other in free_n if test(other, upper)]) is lower:
-                column[upper.index] = lower.index
-                paired.update((lower.index, upper.index))
+            if any((lower.x - other.x) * (upper.x - partner.x) <= 0 for other, partner in pairs):
+                continue
+            pairs.append((lower, upper))
+            taken.update((lower.index, upper.index))
 
     pair_up(lambda lower, upper: lower.poly == upper.poly)
     pair_up(lambda lower, upper: abs(lower.x - upper.x) <= ALIGN_NM)
-    return column, paired
+    for lower, upper in pairs:
+        column[upper.index] = lower.index
+    return column, {gate.index for pair in pairs for gate in pair}
 
 
 def _slots(cell_name, gates):
     column, paired = _columns(gates)
     order = nx.DiGraph()
-    start = "start"
+    order.add_nodes_from(set(column.values()))
 
     def at_least(before, after, step):
-        # slot[after] >= slot[before] + step, kept as the shortest-path edge weight -step
-        key = (column[before], column[after]) if before != start else (start, column[after])
-        weight = -step
-        if order.has_edge(*key):
-            weight = min(weight, order.edges[key]["weight"])
-        order.add_edge(*key, weight=weight)
-
-    for gate in gates:
-        at_least(start, gate.index, 0)
+        key = (column[before], column[after])
+        step = max(step, order.edges[key]["step"]) if order.has_edge(*key) else step
+        order.add_edge(*key, step=step)
 
     # Every Activ break of the kit is one empty slot, also where the facing nets agree, so the rows
-    # keep the kit's diffusion islands. A shared diffusion is only a lower bound, because the kit
-    # jogs gates to fit a break of one row under a shared diffusion of the other, and a slot
-    # column cannot, so that row takes an empty slot there too.
+    # keep the kit's diffusion islands. A shared diffusion is only a lower bound. The kit jogs
+    # gates to fit a break of one row beside a shared diffusion of the other, and slots cannot,
+    # so that row takes an empty slot as well.
     for kind in ("nmos", "pmos"):
         row = sorted((gate for gate in gates if gate.kind == kind), key=lambda gate: gate.x)
         for left, right in zip(row, row[1:]):
@@ -342,16 +355,19 @@ def _slots(cell_name, gates):
                 at_least(left.index, right.index, 1)
             else:
                 raise KitPlaceError(f"{cell_name}: one diffusion carries two nets at x = {left.x} nm")
+    if not nx.is_directed_acyclic_graph(order):
+        raise KitPlaceError(f"{cell_name}: the kit gate order admits no slot assignment")
 
-    # unpaired gates keep their kit x order across the rows
-    single = [gate for gate in gates if gate.index not in paired]
+    # unpaired gates keep their kit x order across the rows where that is consistent
+    single = sorted((gate for gate in gates if gate.index not in paired), key=lambda gate: gate.x)
     for lower in single:
         for upper in single:
             if lower.kind != upper.kind and lower.x + ALIGN_NM < upper.x:
-                at_least(lower.index, upper.index, 0)
+                if not nx.has_path(order, column[upper.index], column[lower.index]):
+                    at_least(lower.index, upper.index, 0)
 
-    try:
-        distance = nx.single_source_bellman_ford_path_length(order, start)
-    except nx.NetworkXUnbounded:
-        raise KitPlaceError(f"{cell_name}: the kit gate order admits no slot assignment") from None
-    return {gate.index: -distance[column[gate.index]] for gate in gates}
+    slot = {}
+    for node in nx.topological_sort(order):
+        slot[node] = max((slot[before] + order.edges[before, node]["step"] for before in order.predecessors(node)),
+                         default=0)
+    return {gate.index: slot[column[gate.index]] for gate in gates}

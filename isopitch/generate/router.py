@@ -21,8 +21,10 @@ class RouterLimits:
     window_margin: int = 4        # columns a window reaches past its conflict core
     window_step: int = 4          # columns a window grows by when it is INFEASIBLE
     window_growths: int = 2       # times a window may grow
+    window_nets: int = 6          # nets routed afresh in one window
     conflicts: int = 100000       # each CP-SAT solve
     retries: int = 8              # shortest-path tries for one net in one round
+    growth: int = 8               # wires a short piece may grow by
 
 
 @dataclass
@@ -56,6 +58,11 @@ def distance(a, b):
 
 def overlaps(a, b):
     return a[0] < b[2] and b[0] < a[2] and a[1] < b[3] and b[1] < a[3]
+
+
+def too_close(layer, box, other, rules):
+    """Whether two shapes on one layer break its spacing; the one rule behind every conflict."""
+    return distance(box, other) < rules.spacing[layer]
 
 
 def centred(x, y, half_x, half_y):
@@ -107,6 +114,10 @@ class Rules:
     cont_poly: int                # Cnt.f, a diffusion contact to poly
     area: dict                    # wire layer -> least area of a merged piece, nm2
     band_half: int
+
+    @property
+    def spacing(self):
+        return {**self.space, **self.cut_space}
 
 
 def grid_rules(rules, frame):
@@ -289,20 +300,32 @@ class Grid:
                 element.allowed = owners.pop()
 
     def _poly_activ(self, box, activ, owners):
-        """Poly keeps Gat.d from Activ, except where it lies inside a gate's own poly, which only
-        that gate's net may draw."""
+        """Poly keeps Gat.d from Activ. A gate's own poly carried straight on in its column is part
+        of that gate, so only the gate's net may draw it and the Activ that the gate crosses is
+        not counted against it."""
         r = self.rules
+        crossed = []
         for other, net in self._gate_index.near(box, 0):
-            if other[0] <= box[0] and other[1] <= box[1] and box[2] <= other[2] and box[3] <= other[3]:
+            inside = other[0] <= box[0] and other[1] <= box[1] and box[2] <= other[2] and box[3] <= other[3]
+            straight = other[0] == box[0] and other[2] == box[2] and box[1] <= other[3] and other[1] <= box[3]
+            if inside:
                 owners.add(net)
                 return False
-        return any(distance(box, other) < r.poly_activ for other, _ in activ.near(box, r.poly_activ))
+            if straight:
+                owners.add(net)
+                crossed.append(other)
+        for other, _ in activ.near(box, r.poly_activ):
+            if distance(box, other) >= r.poly_activ:
+                continue
+            if any(overlaps(gate, other) for gate in crossed):
+                continue
+            return True
+        return False
 
     # CONFLICTS BETWEEN ELEMENTS
     def _conflicts(self):
         r = self.rules
-        space = dict(r.space)
-        space.update(r.cut_space)
+        space = r.spacing
         by_layer = {}
         for index, element in enumerate(self.elements):
             if element.allowed is False:
@@ -317,7 +340,7 @@ class Grid:
             for layer, box in element.shapes:
                 limit = space[layer]
                 for other, second in by_layer[layer].near(box, limit):
-                    if second == index or distance(box, other) >= limit:
+                    if second == index or not too_close(layer, box, other, r):
                         continue
                     self.conflict[index].add(second)
                     if layer in r.cut_space and not self._same_cut(index, second, layer):
@@ -389,6 +412,9 @@ def port_sites(grid):
             for left, right, _ in sorted(p for p in pieces if p[2] in cover):
                 if left <= covered:
                     covered = max(covered, right)
+            # every wire of the pin ends on a node, so its edges stay on the grid
+            cover = set(cover) | {grid.node_element[node] for index in cover if grid.elements[index].kind == "wire"
+                                  for node in grid.elements[index].ends}
             if cover and covered >= high and min(p[0] for p in pieces) <= low:
                 nearest = min(range(len(grid.xs)), key=lambda c: (abs(grid.xs[c] - centre), c))
                 clear = frozenset(c for c, x in enumerate(grid.xs) if abs(x - centre) < along + half)
@@ -592,15 +618,17 @@ class Router:
 
     def _areas(self, net, used):
         """Each merged piece of the route, with the net's fixed shapes, holds its layer's least area;
-        a short piece grows along its own wires where the net may go."""
-        grid = self.grid
-        for _ in range(8):
+        a short piece grows one wire at a time along its own layer where the net may go."""
+        for _ in range(self.limits.growth):
             short = self._short_pieces(net, used)
             if not short:
                 return used
             layer, piece = short[0]
             grown = self._grow(net, used, layer, piece)
             if grown is None:
+                box = piece.bbox()
+                self.bad |= {index for index in used
+                             if any(l == layer and db.Box(*b).touches(box) for l, b in self.grid.elements[index].shapes)}
                 return None
             used = used | grown
         return None
@@ -629,39 +657,33 @@ class Router:
         return short
 
     def _grow(self, net, used, layer, polygon):
+        """One wire and its far node off the piece, straight on from a wire of the piece first."""
         grid = self.grid
         box = polygon.bbox()
-        nodes = [element.ends[0] for index, element in enumerate(grid.elements)
-                 if index in used and element.kind == "node" and element.layer == layer
-                 and box.contains(db.Point(grid.xs[element.ends[0][1]], grid.ys[element.ends[0][2]]))]
-        frontier = []
-        for node in sorted(nodes):
+        nodes = sorted(grid.elements[index].ends[0] for index in used
+                       if grid.elements[index].kind == "node" and grid.elements[index].layer == layer
+                       and box.contains(db.Point(grid.xs[grid.elements[index].ends[0][1]],
+                                                 grid.ys[grid.elements[index].ends[0][2]])))
+        inside = set(nodes)
+        steps = []
+        for node in nodes:
             for other, index in grid.adjacent.get(node, ()):
                 element = grid.elements[index]
-                if element.kind != "wire" or index in used:
+                if element.kind != "wire" or index in used or other in inside:
+                    continue
+                if layer == METAL2 and element.ends[0][1] == element.ends[1][1]:
                     continue
                 end = grid.node_element[other]
-                if grid.allows(index, net) and grid.allows(end, net):
-                    frontier.append((element.cost, index, end, other))
-        for _, index, end, other in sorted(frontier):
-            grown = {index, end}
-            # a second step where one is not enough
-            if self._still_short(net, used | grown, layer, polygon):
-                more = next(((i, grid.node_element[o]) for o, i in grid.adjacent.get(other, ())
-                             if grid.elements[i].kind == "wire" and i not in used and i != index
-                             and grid.allows(i, net) and grid.allows(grid.node_element[o], net)
-                             and grid.elements[i].ends[0][2] == grid.elements[index].ends[0][2]
-                             if grid.elements[index].ends[0][2] == grid.elements[index].ends[1][2]
-                             or grid.elements[i].ends[0][1] == grid.elements[index].ends[0][1]), None)
-                if more is None:
+                if not (grid.allows(index, net) and grid.allows(end, net)):
                     continue
-                grown |= set(more)
-            if not any(grid.cut_conflict[i] & (used | grown) for i in grown):
-                return grown
-        return None
-
-    def _still_short(self, net, used, layer, polygon):
-        return any(l == layer for l, _ in self._short_pieces(net, used))
+                back = (node[0], 2 * node[1] - other[1], 2 * node[2] - other[2])
+                straight = any(o == back and grid.elements[i].kind == "wire" and i in used
+                               for o, i in grid.adjacent.get(node, ()))
+                steps.append((not straight, element.cost, index, end))
+        if not steps:
+            return None
+        _, _, index, end = min(steps)
+        return {index, end}
 
     # USE AND CONFLICTS
     def _place(self, net, tree, sign):
@@ -783,8 +805,9 @@ class Router:
                 reach = self.limits.window_margin + growth * self.limits.window_step
                 window = (max(0, low - reach), min(len(self.grid.xs) - 1, high + reach))
                 self.counts.windows += 1
-                solved = self._window(core, window)
-                self.log.append(("window", window, sorted(core), solved is not None))
+                nets = self._window_nets(core, window)
+                solved = self._window(nets, window)
+                self.log.append(("window", window, sorted(nets), solved is not None))
                 if solved is not None:
                     break
             if solved is None:
@@ -797,6 +820,20 @@ class Router:
         if clashes:
             raise Unrouted({net for pair in clashes for net in pair}, self.counts)
         return dict(self.trees)
+
+    def _window_nets(self, core, window):
+        """The core's nets and the nets that run inside the window, most of it first, up to the count."""
+        low, high = window
+        inside = {}
+        for net, tree in self.trees.items():
+            if net in core:
+                continue
+            count = sum(1 for index in tree
+                        if all(low <= node[1] <= high for node in self.grid.elements[index].ends))
+            if count:
+                inside[net] = count
+        more = sorted(inside, key=lambda net: (-inside[net], net))
+        return set(core) | set(more[:max(0, self.limits.window_nets - len(core))])
 
     def _core(self, clashes):
         """The nets of the clash that spans the fewest columns, with the nets clashing there too."""
@@ -849,13 +886,29 @@ class Router:
                     for second, literal in by_index.get(other, ()):
                         if second != net:
                             model.Add(literal == 0)
+        # one net an element, and an element in conflict with another only where one net holds both
+        held = {}
+        for index, entries in by_index.items():
+            if len(entries) > 1:
+                model.AddAtMostOne(literal for _, literal in entries)
+                held[index] = model.NewBoolVar("")
+                model.AddBoolOr([held[index].Not()] + [literal for _, literal in entries])
+                for _, literal in entries:
+                    model.AddImplication(literal, held[index])
+            else:
+                held[index] = entries[0][1]
         for (net, index), literal in use.items():
-            for other in grid.conflict[index] | {index}:
-                for second, literal2 in by_index.get(other, ()):
-                    if second != net and (net, index) < (second, other):
-                        model.AddBoolOr([literal.Not(), literal2.Not()])
-                    elif second == net and other in grid.cut_conflict[index] and index < other:
-                        model.AddBoolOr([literal.Not(), literal2.Not()])
+            for other in grid.conflict[index]:
+                entries = by_index.get(other)
+                if not entries:
+                    continue
+                mine = use.get((net, other))
+                if mine is None:
+                    model.AddBoolOr([literal.Not(), held[other].Not()])
+                elif len(entries) > 1:
+                    model.AddBoolOr([literal.Not(), held[other].Not(), mine])
+                if mine is not None and other in grid.cut_conflict[index] and index < other:
+                    model.AddBoolOr([literal.Not(), mine.Not()])
 
         for net in nets:
             groups, boundary = self._groups(net, kept[net], window)

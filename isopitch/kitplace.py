@@ -7,7 +7,8 @@ import networkx as nx
 from networkx.algorithms import isomorphism
 
 from .generate.groups import fingers_of
-from .generate.layers import ACTIV, BOUNDARY, CONT, GATPOLY, METAL1, METAL1_LABEL, METAL2, METAL2_LABEL, NWELL, PSD, VIA1
+from .generate.layers import (ACTIV, BOUNDARY, CONT, GATPOLY, METAL1, METAL1_LABEL, METAL2, METAL2_LABEL, NWELL,
+                              PSD, VIA1)
 from .generate.netlist import NetlistError, read_cdl
 from .generate.place import Placement
 
@@ -55,6 +56,7 @@ class KitGate:
 
 
 def kit_placement(cell_name, cdl_path, gds_path=None):
+    """Slots and orientations of the kit's own layout of a cell, in the generator's placement form."""
     gds_path = _default_gds() if gds_path is None else Path(gds_path)
     gates, names, width = _read_kit_cell(gds_path, cell_name)
 
@@ -83,7 +85,7 @@ def kit_placement(cell_name, cdl_path, gds_path=None):
         placed[finger.name] = (slot_of[gate.index], flipped)
         gate_x[finger.name] = gate.x
 
-    slots = max(slot for slot, _ in placed.values()) + 1 if placed else 0
+    slots = max(slot for slot, _ in placed.values()) + 1
     return KitPlacement(slots, width, placed, by_finger, gate_x)
 
 
@@ -269,8 +271,8 @@ def _match(cell_name, gates, names, cell, fingers):
             kit_widths = sorted(width for width, _, _ in twins.members)
             own = netlist_classes[loose[("twins", index)][1]]
             if kit_widths != sorted(width for width, _, _ in own.members):
-                names_widths = ", ".join(f"{name} {width} nm" for width, _, name in sorted(own.members))
-                wrong.append(f"{names_widths} in the netlist, {', '.join(map(str, kit_widths))} nm in the kit")
+                listed = ", ".join(f"{name} {width} nm" for width, _, name in sorted(own.members))
+                wrong.append(f"{listed} in the netlist, {', '.join(map(str, kit_widths))} nm in the kit")
         raise KitPlaceError(f"{cell_name}: widths disagree: " + "; ".join(wrong))
 
     # Bar each class from its partner and search again. Any further match means the layout

@@ -109,7 +109,14 @@ pending:
 # BENCH
 # Kit cells through the generator, the checker and the kit decks; not part of check.
 bench:
-	$(call timed,bench,$(PYTHON) -m isopitch.bench --out $(BUILD)/bench)
+	$(call timed,bench,$(PYTHON) -m isopitch.bench --out $(BUILD)/bench --jobs $(JOBS))
+
+# Each slice at every width below the plan's, down to the lower bound; not part of check.
+.PHONY: narrow
+narrow:
+	@status=0; for cell in $(SLICES); do \
+	  $(PYTHON) -m isopitch.build $$cell --cdl cells/$$cell.cdl --plan $(PLAN) --narrow || status=1; \
+	done; exit $$status
 
 # FAULT BUILDS
 fault-rules:

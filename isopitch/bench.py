@@ -12,14 +12,25 @@ from datetime import datetime, timezone
 from decimal import Decimal, InvalidOperation
 from pathlib import Path
 
+from .generate.frame import make_frame
+from .generate.groups import fingers_of
+from .generate.layout import Canvas
+from .generate.netlist import NetlistError, read_cdl
+from .generate.place import Placement, slots_for_width
+from .generate.router import Unrouted
+from .generate.rules import RuleError, RuleTable
+from .generate.solver import SolveError, Tally
+from .generate.wiring import draw_wiring, inner_nets, route_slice, wiring_constraints
+from .kitplace import KitPlaceError, kit_placement
+
 ROOT = Path(__file__).resolve().parent.parent
 KIT_CDL = ROOT / "tests" / "fixtures" / "sg13g2_stdcell.cdl"
 EXTRA_NETLISTS = ROOT / "tests" / "cases"   # bench_*.cdl, one .SUBCKT each
 PLAN = ROOT / "cells" / "plan.toml"
 SIGNOFF_CONFIG = "signoff/bench.toml"
-SIGNOFF_REPORT = ROOT / "build" / "signoff" / "bench" / "report.json"
 KIT_LEF = Path("ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef")
 KIT_SITE = "CoreSite"
+FRAME = (480, 3840, 740)    # track, height and widest NMOS finger of the kit placements, nm
 
 KIT_CELLS = [
     "sg13g2_inv_1",
@@ -33,8 +44,12 @@ KIT_CELLS = [
     "sg13g2_dfrbp_1",
 ]
 
+# The kit's own placement is routed at these widths, so that a router fault can be told
+# from a placer fault.
+KIT_PLACEMENTS = {"sg13g2_dfrbp_1": (29, 30)}
+
 SUMMARY_PAIR = re.compile(r"([A-Za-z_]\w*)=(\S+)")
-SHOWN_KEYS = ("tracks", "cell", "width_um", "area_um2")   # summary keys that get no solver column
+SHOWN_KEYS = ("tracks", "cell", "width_um", "area_um2", "kit_slots", "slots")   # no count column
 ITEM_STATES = ("pass", "fail", "error")
 
 
@@ -196,8 +211,6 @@ def failure_state(message):
         return "crash"
     if "UNKNOWN" in message:
         return "UNKNOWN"
-    if "no layout" in message:
-        return "no layout"
     if "INFEASIBLE" in message:
         return "INFEASIBLE"
     return "error"
@@ -214,7 +227,7 @@ def checker_verdict(returncode, stdout):
 
 # SIGN-OFF REPORT
 
-def load_signoff_report(path=SIGNOFF_REPORT):
+def load_signoff_report(path):
     try:
         report = json.loads(Path(path).read_bytes())
     except FileNotFoundError:
@@ -278,10 +291,13 @@ def cell_verdict(report, check, cell):
 @dataclass
 class CellRun:
     netlist: Netlist
+    tracks: int = 0             # width of the run, 0 where the netlist has none
+    width_set: str = "kit"      # folder of the layouts that one signoff run judges
+    kit_placed: bool = False
     seconds: float = 0.0
     summary: dict = field(default_factory=dict)
     message: str = ""
-    state: str = ""             # tracks, or the failure state
+    state: str = ""             # ROUTED, or why there is no layout
     checker: str = "-"
     drc: str = "-"
     lvs: str = "-"
@@ -291,45 +307,76 @@ class CellRun:
     def has_layout(self):
         return bool(self.summary)
 
+    @property
+    def name(self):
+        placed = " with the kit placement" if self.kit_placed else ""
+        return f"{self.netlist.cell} at {self.tracks} tracks{placed}"
 
-def run_cell(netlist, out):
-    run = CellRun(netlist)
-    folder = out / netlist.cell
+
+def bench_runs(netlists, kit_sites, kit_placements=KIT_PLACEMENTS):
+    """Every netlist at its kit width and at one track less, then the kit placements."""
+    runs = []
+    for netlist in netlists:
+        sites = kit_sites.get(netlist.cell)
+        if sites is None:
+            runs.append(CellRun(netlist, state="no width",
+                                message="no MACRO in the kit LEF, so there is no width to build at"))
+            continue
+        runs.append(CellRun(netlist, sites, "kit"))
+        if sites > 1:
+            runs.append(CellRun(netlist, sites - 1, "less"))
+    for netlist in netlists:
+        for tracks in kit_placements.get(netlist.cell, ()):
+            runs.append(CellRun(netlist, tracks, f"placed_{tracks}", kit_placed=True))
+    return runs
+
+
+def build_command(run, folder):
+    cell, cdl = run.netlist.cell, str(run.netlist.path)
+    if run.kit_placed:
+        return [sys.executable, "-m", "isopitch.bench", "--kit-placement", cell, "--cdl", cdl,
+                "--tracks", str(run.tracks), "--out", str(folder)]
+    return [sys.executable, "-m", "isopitch.build", cell, "--cdl", cdl, "--plan", str(PLAN),
+            "--out", str(folder), "--tracks", str(run.tracks)]
+
+
+def run_cell(run, out):
+    cell = run.netlist.cell
+    folder = out / run.width_set / cell
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
 
     # build
-    command = [sys.executable, "-m", "isopitch.build", netlist.cell, "--cdl", str(netlist.path),
-               "--plan", str(PLAN), "--out", str(folder)]
     start = time.perf_counter()
-    build = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    build = subprocess.run(build_command(run, folder), cwd=ROOT, capture_output=True, text=True)
     run.seconds = time.perf_counter() - start
     (folder / "stdout.txt").write_text(build.stdout)
     (folder / "stderr.txt").write_text(build.stderr)
 
-    gds = folder / f"{netlist.cell}.gds"
-    constraints = folder / f"{netlist.cell}.constraints.json"
+    gds = folder / f"{cell}.gds"
+    constraints = folder / f"{cell}.constraints.json"
+    run.drc = run.lvs = "no layout"
     if build.returncode != 0:
         message = failure_message(build.stderr)
         run.state = failure_state(message)
         run.message = message or f"exit {build.returncode}: {crash_line(build.stderr)}"
-        run.drc = run.lvs = "no layout"
         return run
     try:
-        run.summary = parse_summary(build.stdout)
+        summary = parse_summary(build.stdout)
+        if summary["tracks"] != str(run.tracks):
+            raise BenchError(f"summary gives {summary['tracks']} tracks, not the {run.tracks} asked for")
     except BenchError as error:
         run.state, run.message = "bad summary", str(error)
-        run.drc = run.lvs = "no layout"
         return run
     if not gds.is_file() or not constraints.is_file():
-        run.summary = {}
         run.state, run.message = "no files", f"exit 0 but no {gds.name} or {constraints.name}"
-        run.drc = run.lvs = "no layout"
         return run
-    run.state = run.summary["tracks"]
+    run.summary = summary
+    run.state = "ROUTED"
+    run.drc = run.lvs = "-"
 
     # independent checker
-    check = subprocess.run([sys.executable, "-m", "isopitch.check.checker", str(gds), netlist.cell, str(constraints)],
+    check = subprocess.run([sys.executable, "-m", "isopitch.check.checker", str(gds), cell, str(constraints)],
                            cwd=ROOT, capture_output=True, text=True)
     (folder / "checker.txt").write_text(check.stdout + check.stderr)
     run.checker = checker_verdict(check.returncode, check.stdout)
@@ -338,32 +385,100 @@ def run_cell(netlist, out):
     return run
 
 
+def project_path(path):
+    return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
+
+
 def run_signoff(runs, out, jobs):
-    """Kit DRC and LVS of every cell that got a layout."""
-    if not any(run.has_layout for run in runs):
+    """Kit DRC and LVS of every run with a layout, one signoff run a width set."""
+    width_sets = {}
+    for run in runs:
+        if run.has_layout:
+            width_sets.setdefault(run.width_set, []).append(run)
+    if not width_sets:
         return
     if shutil.which("signoff") is None:
         raise BenchError("signoff is not on the PATH")
 
-    # Remove the old report first, so that a signoff run that stops early leaves none to be read.
-    SIGNOFF_REPORT.unlink(missing_ok=True)
-    folder = out.relative_to(ROOT) if out.is_relative_to(ROOT) else out
-    command = ["signoff", "run", SIGNOFF_CONFIG, "--only", "drc,lvs", "-j", str(jobs), "-D", f"out={folder}"]
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    (out / "signoff.txt").write_text(result.stdout + result.stderr)
-    report = load_signoff_report(SIGNOFF_REPORT)
+    # The configuration names cells, so two widths of one cell need two signoff runs.
+    for width_set, members in width_sets.items():
+        logs = out / "signoff" / width_set
+        (logs / "report.json").unlink(missing_ok=True)
+        command = ["signoff", "run", SIGNOFF_CONFIG, "--only", "drc,lvs", "-j", str(jobs),
+                   "-D", f"out={project_path(out / width_set)}", "--out", str(project_path(logs))]
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        logs.mkdir(parents=True, exist_ok=True)
+        (logs / "signoff.txt").write_text(result.stdout + result.stderr)
+        report = load_signoff_report(logs / "report.json")
 
-    for run in runs:
-        if not run.has_layout:
-            continue
-        for check in ("drc", "lvs"):
-            verdict = cell_verdict(report, check, run.netlist.cell)
-            setattr(run, check, str(verdict))
-            if verdict.state == "not judged":
-                run.notes.append(f"kit {check.upper()}: no item in report.json, so the cell is missing "
-                                 f"from {SIGNOFF_CONFIG}")
-            elif verdict.state != "PASS":
-                run.notes.append(f"kit {check.upper()}: {verdict.text}")
+        for run in members:
+            for check in ("drc", "lvs"):
+                verdict = cell_verdict(report, check, run.netlist.cell)
+                setattr(run, check, str(verdict))
+                if verdict.state == "not judged":
+                    run.notes.append(f"kit {check.upper()}: no item in report.json, so the cell is missing "
+                                     f"from {SIGNOFF_CONFIG}")
+                elif verdict.state != "PASS":
+                    run.notes.append(f"kit {check.upper()}: {verdict.text}")
+
+
+# KIT PLACEMENT
+
+def spread_placement(kit_fingers, kit_slots, by_finger, slots):
+    """The kit's slots centred in ours, every finger keeping its order, gaps and orientation."""
+    if slots < kit_slots:
+        raise BenchError(f"the kit placement takes {kit_slots} slots and only {slots} fit")
+    stray = sorted(set(kit_fingers) ^ set(by_finger))
+    if stray:
+        raise BenchError(f"the kit placement and the netlist disagree on fingers {' '.join(stray)}")
+    offset = (slots - kit_slots) // 2
+    fingers = {name: (slot + offset, flipped) for name, (slot, flipped) in kit_fingers.items()}
+    return Placement(slots, fingers, dict(by_finger))
+
+
+def route_kit_placement(cell_name, cdl, tracks, out_dir):
+    kit = kit_placement(cell_name, cdl)
+    cell = read_cdl(cdl, cell_name)
+    by_finger = {finger.name: finger for finger in fingers_of(cell)}
+    rules = RuleTable.load()
+    frame = make_frame(rules, *FRAME)
+    width = tracks * frame.track
+    placement = spread_placement(kit.fingers, kit.slots, by_finger, slots_for_width(frame, width))
+
+    # route
+    tally = Tally()
+    try:
+        wiring = route_slice(frame, rules, cell, placement, inner_nets(cell), width, tally=tally)
+    except Unrouted as error:
+        raise SolveError(f"{cell_name}: UNKNOWN at {tracks} tracks with the kit placement, {error}") from None
+    except SolveError as error:
+        raise SolveError(f"{cell_name}: {error} at {tracks} tracks with the kit placement") from None
+
+    # layout and constraints
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    canvas = Canvas(cell_name)
+    draw_wiring(canvas, frame, width, wiring)
+    canvas.write(out_dir / f"{cell_name}.gds")
+    constraints = wiring_constraints(frame, cell, wiring, [], width)
+    (out_dir / f"{cell_name}.constraints.json").write_text(json.dumps(constraints, indent=1) + "\n")
+
+    routed = wiring.counts
+    return {"tracks": tracks, "kit_slots": kit.slots, "slots": placement.slots,
+            "rounds": routed.rounds, "candidates": routed.candidates, "choices": routed.choices,
+            "conflict_pairs": routed.conflict_pairs, "windows": routed.windows,
+            "conflicts": sum(tally.conflicts.values()),
+            "cell": cell_name, "width_um": width / 1000, "area_um2": round(width * frame.height / 1e6, 4)}
+
+
+def kit_placement_main(args):
+    try:
+        summary = route_kit_placement(args.kit_placement, args.cdl, args.tracks, args.out)
+    except (BenchError, KitPlaceError, NetlistError, RuleError, SolveError, ValueError) as error:
+        print(f"isopitch: {error}", file=sys.stderr)
+        return 1
+    print(" ".join(f"{key}={value}" for key, value in summary.items()))
+    return 0
 
 
 # REPORT
@@ -379,38 +494,54 @@ def git_revision():
     return f"{head} with local changes" if changes else head
 
 
+def design_note(runs):
+    lines = ["Every kit netlist is built by the generator at its kit width and at one track less."]
+    placed = [run for run in runs if run.kit_placed]
+    for cell in dict.fromkeys(run.netlist.cell for run in placed):
+        own = [run for run in placed if run.netlist.cell == cell]
+        widths = " and ".join(str(run.tracks) for run in own)
+        slots = next((run.summary["kit_slots"] for run in own if "kit_slots" in run.summary), None)
+        taken = f" ({slots} slots)" if slots else ""
+        lines.append(f"The kit's own placement of `{cell}`{taken} is routed at {widths} tracks, centred in "
+                     "the slots of each width, so that a router fault can be told from a placer fault.")
+    lines.append("Every layout is judged by the checker and by the kit's DRC and LVS.")
+    return " ".join(lines)
+
+
 def report_table(runs, kit_sites, started, revision, jobs):
     counts = []
     for run in runs:
         counts += [key for key in run.summary if key not in SHOWN_KEYS and key not in counts]
 
-    head = ["netlist", "transistors", "kit width (sites)", "result (tracks)", "tracks minus kit",
+    head = ["netlist", "placement", "transistors", "kit width (sites)", "tracks", "state",
             "checker", "kit DRC", "kit LVS", *counts, "wall time (s)"]
     rows = []
     for run in runs:
         cell = run.netlist.cell
         sites = kit_sites.get(cell)
-        over = ""
-        if sites is not None and run.has_layout:
-            over = f"{int(run.summary['tracks']) - sites:+d}"
-        rows.append([f"`{cell}`", str(run.netlist.transistors), "" if sites is None else str(sites),
-                     run.state, over, run.checker, run.drc, run.lvs,
-                     *(run.summary.get(key, "") for key in counts), f"{run.seconds:.1f}"])
+        built = run.tracks > 0
+        rows.append([f"`{cell}`", "kit" if run.kit_placed else "generator", str(run.netlist.transistors),
+                     "" if sites is None else str(sites), str(run.tracks) if built else "",
+                     run.state, run.checker, run.drc, run.lvs,
+                     *(run.summary.get(key, "") for key in counts), f"{run.seconds:.1f}" if built else ""])
 
     lines = [
         "# Generator bench",
         "",
         f"Run of {started:%Y-%m-%d %H:%M} UTC on {revision}, {os.cpu_count()} cores, {jobs} parallel builds.",
         "",
+        design_note(runs),
+        "",
+        "No layout made here from a kit netlist or a kit placement enters the library.",
+        "",
         "| " + " | ".join(head) + " |",
         "|" + "---|" * len(head),
         *("| " + " | ".join(row) + " |" for row in rows),
     ]
-    notes = [(run.netlist.cell, text) for run in runs
-             for text in ([run.message] if run.message else []) + run.notes]
+    notes = [(run.name, text) for run in runs for text in ([run.message] if run.message else []) + run.notes]
     if notes:
         lines += ["", "## Messages", ""]
-        lines += [f"- `{cell}`: {text}" for cell, text in notes]
+        lines += [f"- {name}: {text}" for name, text in notes]
     return "\n".join(lines) + "\n"
 
 
@@ -421,7 +552,16 @@ def main(argv=None):
     parser.add_argument("--out", default="build/bench")
     parser.add_argument("--jobs", type=int, default=min(4, os.cpu_count() or 1))
     parser.add_argument("--cells", nargs="+", metavar="CELL", help="a part of the bench cells")
+    parser.add_argument("--kit-placement", metavar="CELL", help="route the kit's own placement of one cell")
+    parser.add_argument("--cdl", default=str(KIT_CDL), help="netlist of --kit-placement")
+    parser.add_argument("--tracks", type=int, help="width of --kit-placement")
     args = parser.parse_args(argv)
+    if args.kit_placement:
+        if args.tracks is None:
+            parser.error("--kit-placement needs --tracks")
+        return kit_placement_main(args)
+    if args.tracks is not None:
+        parser.error("--tracks is given with --kit-placement only")
     if args.jobs < 1:
         parser.error("--jobs must be at least 1")
 
@@ -434,23 +574,21 @@ def main(argv=None):
                 raise BenchError(f"not bench cells: {' '.join(unknown)} (known: {' '.join(known)})")
             netlists = [netlist for netlist in netlists if netlist.cell in args.cells]
         kit_sites = kit_widths(kit_lef_path())
+        runs = bench_runs(netlists, kit_sites)
 
-        # Old run folders of cells left out this time would be judged again by signoff.
+        # Old layouts of cells left out this time would be judged again by signoff.
         out = Path(args.out).resolve()
-        for cell in known:
-            shutil.rmtree(out / cell, ignore_errors=True)
-        for name in ("report.md", "signoff.txt"):
-            (out / name).unlink(missing_ok=True)
+        for folder in (out / "kit", out / "less", out / "signoff", *out.glob("placed_*")):
+            shutil.rmtree(folder, ignore_errors=True)
+        (out / "report.md").unlink(missing_ok=True)
         out.mkdir(parents=True, exist_ok=True)
 
         started = datetime.now(timezone.utc)
         with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-            pending = {pool.submit(run_cell, netlist, out): netlist for netlist in netlists}
+            pending = [pool.submit(run_cell, run, out) for run in runs if run.tracks > 0]
             for done in as_completed(pending):
                 run = done.result()
-                print(f"bench: {run.netlist.cell} {run.state} in {run.seconds:.1f} s, checker {run.checker}",
-                      flush=True)
-        runs = [future.result() for future in pending]
+                print(f"bench: {run.name} {run.state} in {run.seconds:.1f} s, checker {run.checker}", flush=True)
         run_signoff(runs, out, args.jobs)
         text = report_table(runs, kit_sites, started, git_revision(), args.jobs)
     except BenchError as error:

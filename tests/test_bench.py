@@ -1,12 +1,16 @@
 import os
+import subprocess
 from datetime import datetime, timezone
 from pathlib import Path
 
 import pytest
 
-from isopitch.bench import (KIT_CDL, KIT_CELLS, BenchError, CellRun, Netlist, bench_netlists, cell_verdict,
-                            checker_verdict, failure_state, kit_lef_path, kit_widths, load_signoff_report,
-                            parse_summary, read_subckts, report_table)
+from isopitch import bench
+from isopitch.bench import (KIT_CDL, KIT_CELLS, BenchError, CellRun, Netlist, bench_netlists, bench_runs,
+                            cell_verdict, checker_verdict, failure_state, kit_lef_path, kit_widths,
+                            load_signoff_report, parse_summary, read_subckts, report_table, run_cell,
+                            spread_placement)
+from isopitch.generate.groups import Finger
 
 CASES = Path(__file__).parent / "cases"
 
@@ -41,12 +45,13 @@ def test_kit_lef_widths():
 
 
 def test_cell_without_macro_has_no_kit_width():
-    run = CellRun(Netlist("bench_tffr_1", CASES / "bench_tffr_1.cdl", 30),
-                  summary={"tracks": "14", "placements_tried": "3"}, state="14", checker="PASS")
+    netlist = Netlist("bench_tffr_1", CASES / "bench_tffr_1.cdl", 30)
+    run, = bench_runs([netlist], kit_widths(CASES / "lef_bench_sizes.lef"))
+    assert (run.tracks, run.state) == (0, "no width")
     table = report_table([run], kit_widths(CASES / "lef_bench_sizes.lef"),
                          datetime(2026, 1, 1, tzinfo=timezone.utc), "abc1234", 1)
-    row = next(line for line in table.splitlines() if "bench_tffr_1" in line)
-    assert row.split(" | ")[1:5] == ["30", "", "14", ""]
+    row = next(line for line in table.splitlines() if line.startswith("| `bench_tffr_1`"))
+    assert row.split(" | ")[1:6] == ["generator", "30", "", "", "no width"]
 
 
 # NETLISTS
@@ -88,7 +93,7 @@ def test_garbled_summary_fails(stdout):
 
 def test_failure_states():
     assert failure_state("sg13g2_dfrbp_1: UNKNOWN, 200 placements at 31 tracks did not route") == "UNKNOWN"
-    assert failure_state("sg13g2_dfrbp_1: no layout up to 30 tracks") == "no layout"
+    assert failure_state("sg13g2_dfrbp_1: INFEASIBLE at 27 tracks, the groups cannot be ordered") == "INFEASIBLE"
     assert failure_state(None) == "crash"
 
 
@@ -96,6 +101,79 @@ def test_checker_verdicts():
     assert checker_verdict(0, "CHECK PASS sg13g2_inv_1\n") == "PASS"
     assert checker_verdict(1, "M1_b at (0.1, 0.2) um: too close\nCHECK FAIL sg13g2_inv_1 (3 findings)\n") == "FAIL (3)"
     assert checker_verdict(2, "") == "ERROR"
+
+
+# FAKE BUILDS
+
+def fake_build(summary):
+    """subprocess.run for run_cell: the build prints this summary, {tracks} filled in, and the checker passes."""
+    def run(command, **_):
+        if "isopitch.check.checker" in command:
+            return subprocess.CompletedProcess(command, 0, f"CHECK PASS {command[-2]}\n", "")
+        cell = command[command.index("--kit-placement") + 1] if "--kit-placement" in command else command[3]
+        out = Path(command[command.index("--out") + 1])
+        tracks = command[command.index("--tracks") + 1]
+        (out / f"{cell}.gds").write_bytes(b"")
+        (out / f"{cell}.constraints.json").write_text("{}")
+        return subprocess.CompletedProcess(command, 0, summary.format(tracks=tracks) + "\n", "")
+    return run
+
+
+def test_each_netlist_at_kit_width_and_one_track_less(monkeypatch, tmp_path):
+    monkeypatch.setattr(bench.subprocess, "run", fake_build("tracks={tracks} placements_tried=1"))
+    netlists = [Netlist("sg13g2_inv_1", KIT_CDL, 2), Netlist("sg13g2_dfrbp_1", KIT_CDL, 28)]
+    runs = bench_runs(netlists, {"sg13g2_inv_1": 3, "sg13g2_dfrbp_1": 29})
+    for run in runs:
+        run_cell(run, tmp_path)
+    assert [(run.netlist.cell, run.tracks, run.width_set, run.state) for run in runs] == [
+        ("sg13g2_inv_1", 3, "kit", "ROUTED"),
+        ("sg13g2_inv_1", 2, "less", "ROUTED"),
+        ("sg13g2_dfrbp_1", 29, "kit", "ROUTED"),
+        ("sg13g2_dfrbp_1", 28, "less", "ROUTED"),
+        ("sg13g2_dfrbp_1", 29, "placed_29", "ROUTED"),
+        ("sg13g2_dfrbp_1", 30, "placed_30", "ROUTED"),
+    ]
+    assert (tmp_path / "less" / "sg13g2_inv_1" / "sg13g2_inv_1.gds").is_file()
+    assert (tmp_path / "placed_30" / "sg13g2_dfrbp_1" / "sg13g2_dfrbp_1.gds").is_file()
+    assert all(run.checker == "PASS" for run in runs)
+
+
+@pytest.mark.parametrize("summary", ["tracks={tracks} placements_tried", "tracks=30 placements_tried=1"])
+def test_garbled_build_summary_gives_no_layout(monkeypatch, tmp_path, summary):
+    monkeypatch.setattr(bench.subprocess, "run", fake_build(summary))
+    run = run_cell(CellRun(Netlist("sg13g2_inv_1", KIT_CDL, 2), 3, "kit"), tmp_path)
+    assert (run.state, run.has_layout, run.drc, run.checker) == ("bad summary", False, "no layout", "-")
+
+
+# KIT PLACEMENT
+
+def kit_fingers():
+    by_finger = {name: Finger(name, name[:3], kind, "A", "Y", "VSS" if kind == "nmos" else "VDD", 500)
+                 for name, kind in (("MN0.0", "nmos"), ("MP0.0", "pmos"), ("MN1.0", "nmos"))}
+    return {"MN0.0": (0, True), "MP0.0": (0, False), "MN1.0": (2, False)}, by_finger
+
+
+@pytest.mark.parametrize("slots, offset", [(3, 0), (4, 0), (5, 1), (8, 2)])
+def test_kit_placement_centred_in_more_slots(slots, offset):
+    fingers, by_finger = kit_fingers()
+    placement = spread_placement(fingers, 3, by_finger, slots)
+    assert placement.slots == slots
+    assert placement.fingers == {name: (slot + offset, flipped) for name, (slot, flipped) in fingers.items()}
+    assert placement.by_finger == by_finger
+
+
+def test_kit_placement_in_fewer_slots_fails():
+    fingers, by_finger = kit_fingers()
+    with pytest.raises(BenchError, match="takes 3 slots and only 2 fit"):
+        spread_placement(fingers, 3, by_finger, 2)
+
+
+@pytest.mark.skipif(not os.environ.get("PDK_ROOT"), reason="PDK_ROOT is not set")
+def test_missing_kit_cell_fails(tmp_path, capsys):
+    assert bench.main(["--kit-placement", "nokit_cell", "--tracks", "29", "--out", str(tmp_path)]) == 1
+    error = capsys.readouterr().err
+    assert error.startswith("isopitch: ") and "no cell named nokit_cell" in error
+    assert not list(tmp_path.iterdir())
 
 
 # SIGN-OFF REPORT

@@ -59,12 +59,12 @@ def test_rows_around_the_gate_contacts(rules, nmos, row, pmos):
 
 
 @pytest.mark.parametrize("kind, width", [("nmos", 745), ("pmos", 1185)])
-def test_finger_wider_than_its_row_fails(frame, kind, width):
+def test_finger_wider_than_its_row_fails(frame, rules, kind, width):
     cell = read_cdl(CASES / "solver_unequal.cdl")
     device = next(d for d in cell.devices if d.kind == kind)
     cell.devices[cell.devices.index(device)] = dataclasses.replace(device, w_nm=width)
     with pytest.raises(ValueError, match=f"of {width} nm is wider"):
-        build.generate(cell, frame, 30)
+        build.generate(cell, frame, rules, 5)
 
 
 # COMMAND LINE
@@ -83,12 +83,13 @@ def test_garbled_plan_fails(tmp_path, capsys):
 
 
 def test_garbled_netlist_fails(tmp_path, capsys):
-    assert build.main(["netlist_garbled", "--cdl", str(CASES / "netlist_garbled.cdl"),
-                       "--plan", "cells/plan.toml", "--out", str(tmp_path)]) == 1
-    assert "netlist_garbled.cdl" in capsys.readouterr().err
+    assert build.main(["inv", "--cdl", str(CASES / "netlist_garbled.cdl"),
+                       "--plan", "cells/plan.toml", "--out", str(tmp_path), "--tracks", "4"]) == 1
+    assert "netlist_garbled.cdl:5: cannot parse" in capsys.readouterr().err
 
 
 def test_fill_without_a_width_fails(tmp_path, capsys):
+    # the fill plan holds no one-track fill
     assert build.main(["isopitch_fill_1", "--cdl", "cells/isopitch_fill_1.cdl",
-                       "--plan", "cells/plan.toml", "--out", str(tmp_path)]) == 1
+                       "--plan", str(CASES / "plan_defaults.toml"), "--out", str(tmp_path)]) == 1
     assert "width must be given" in capsys.readouterr().err

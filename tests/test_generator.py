@@ -2,15 +2,16 @@ from pathlib import Path
 
 import pytest
 
-from isopitch.build import Limits, Miss, generate, route_order
-from isopitch.generate.frame import make_frame
+from isopitch import build
+from isopitch.build import Infeasible, Limits, generate
 from isopitch.generate.groups import Finger, channel_groups
 from isopitch.generate.layout import activ_region
 from isopitch.generate.local import local_results
 from isopitch.generate.netlist import read_cdl
 from isopitch.generate.place import Placement, compatible
-from isopitch.generate.route import ChannelRouter, Pin, inner_nets, make_pins
+from isopitch.generate.router import Counts, RouterLimits, Unrouted
 from isopitch.generate.solver import SolveError
+from isopitch.generate.wiring import contact_cuts, diffusion_pins, inner_nets
 
 CASES = Path(__file__).parent / "cases"
 
@@ -65,15 +66,15 @@ def test_local_results_stop_at_their_count(frame):
     assert [result.slots for result in results] == [1, 2]
 
 
-# PINS AND EDGES
+# DIFFUSION PINS AND EDGES
 @pytest.mark.parametrize("widths", [(740, 420), (420, 740)])
 def test_shared_column_takes_the_narrower_finger(frame, widths):
     first = finger("a", "nmos", drain="Y", width=widths[0])
     second = finger("b", "nmos", gate="B", source="Y", drain="VSS", width=widths[1])
     placement = Placement(2, {"a": (0, 0), "b": (1, 0)}, {"a": first, "b": second})
-    shared = [p for p in make_pins(frame, set(), placement) if p.column == 2]
-    assert [p.width for p in shared] == [420]
-    assert shared[0].levels == (0,)
+    shared = [pin for pin in diffusion_pins(frame, set(), placement) if pin.column == 2]
+    assert [pin.width for pin in shared] == [420]
+    assert shared[0].cuts == contact_cuts(frame, "nmos", 420)
 
 
 @pytest.mark.parametrize("widths", [(740, 420), (420, 740)])
@@ -109,99 +110,99 @@ def test_abutment_needs_equal_facing_nets(frame, order):
     assert compatible(frame, left, right) == expected
 
 
-# CHANNEL
-def crossed_pins(frame):
-    """Two nets that leave two columns in opposite vertical orders: a below b at the first,
-    b below a at the second."""
-    low = (0, 1)
-    high = (3, 4, 5)
-    return [Pin("a", 2, low, "diffusion", "nmos", 740), Pin("b", 2, high, "diffusion", "pmos", 1120),
-            Pin("a", 8, high, "diffusion", "pmos", 1120), Pin("b", 8, low, "diffusion", "nmos", 740)]
-
-
-def test_vertical_constraint_cycle_has_no_single_trunk_routing(frame):
-    router = ChannelRouter(frame, 15, crossed_pins(frame), [], doglegs=False)
-    assert router.solve() is None
-
-
-def test_vertical_constraint_cycle_routes_with_a_dogleg(frame):
-    routing, pins = ChannelRouter(frame, 15, crossed_pins(frame), []).solve()
-    assert routing.doglegs
-    assert {pin.net for pin in pins} == {"a", "b"}
-
-
-# WIDTH POLICY
-def test_fits_only_at_a_wider_width(frame):
+# FIXED WIDTH
+def test_fits_only_at_a_wider_width(frame, rules):
+    # a count of eight local results is not reached by these inverters, so three tracks is a proof
+    unequal = cell("solver_unequal")
+    limits = Limits(local_results=8)
     log = []
-    result = generate(cell("solver_unequal"), frame, 30, log=log)
-    assert log == [(4, "INFEASIBLE", 2), (5, "OPTIMAL", 1)]
+    with pytest.raises(Infeasible, match="solver_unequal: INFEASIBLE at 3 tracks.*; widen the plan"):
+        generate(unequal, frame, rules, 3, limits=limits, log=log)
+    assert log == [(3, "INFEASIBLE", 0)]
+    result = generate(unequal, frame, rules, 5, limits=limits, log=log)
     assert result.tracks == 5
+    assert log[-1][:2] == (5, "ROUTED")
 
 
-def test_no_width_up_to_the_pitch_is_a_miss(frame):
-    with pytest.raises(Miss, match="no layout up to 4 tracks"):
-        generate(cell("solver_unequal"), frame, 4)
-
-
-def test_exhausted_limit_stops_the_build(frame):
+def test_exhausted_limit_stops_the_build(frame, rules):
     with pytest.raises(SolveError, match="solver_tristate: placement UNKNOWN at 7 tracks"):
-        generate(cell("solver_tristate"), frame, 30, limits=Limits(conflicts=1))
+        generate(cell("solver_tristate"), frame, rules, 7, limits=Limits(conflicts=1))
 
 
-def test_exhausted_local_limit_stops_the_build(frame):
+def test_exhausted_local_limit_stops_the_build(frame, rules):
     with pytest.raises(SolveError, match="local placement of g0 UNKNOWN"):
-        generate(cell("solver_tristate"), frame, 30, limits=Limits(conflicts=0))
+        generate(cell("solver_tristate"), frame, rules, 7, limits=Limits(conflicts=0))
 
 
-def test_orders_past_their_count_stop_the_build(frame):
-    def router(*args):
-        return None
-
-    with pytest.raises(SolveError, match="UNKNOWN, 3 placements at 5 tracks"):
-        generate(cell("solver_buffer"), frame, 30, router=router, limits=Limits(placements=3))
+# ORDERS THAT DO NOT ROUTE
+# One round and no window, so every order of the buffer clashes.
+CLASHING = RouterLimits(rounds=1, windows=0)
 
 
-def second_result_only(frame, cell_):
-    """A channel that routes only orders that use no first local result, at any width, of any group."""
+def test_orders_past_their_count_stop_the_build(frame, rules):
+    with pytest.raises(SolveError, match="UNKNOWN at 6 tracks, 3 orders did not route and the limit on orders ran out"):
+        generate(cell("solver_buffer"), frame, rules, 6, limits=Limits(placements=3, router=CLASHING))
+
+
+def test_orders_that_run_out_are_unknown(frame, rules):
+    log = []
+    with pytest.raises(SolveError, match="UNKNOWN at 4 tracks, the 2 orders that exist did not route"):
+        generate(cell("solver_buffer"), frame, rules, 4, limits=Limits(router=CLASHING), log=log)
+    assert [status for _, status, *_ in log] == ["UNROUTED", "UNROUTED", "INFEASIBLE"]
+
+
+def second_result_only(frame, monkeypatch, cell_):
+    """Orders that use a first local result of any group, at either width, do not route."""
     inner = inner_nets(cell_)
+    groups = {group.name: group for group in channel_groups(cell_)}
     first = set()
-    for group in channel_groups(cell_):
+    for group in groups.values():
         for result in local_results(frame, group, inner, 1, Limits().conflicts)[0]:
             first.update({result.key(), result.mirrored().key()})
     seen = []
+    route = build.route_slice
 
-    def router(frame_, cell__, order, *rest):
-        seen.append([result.key() for result in order])
-        if any(result.key() in first for result in order):
-            return None
-        return route_order(frame_, cell__, order, *rest)
-    return router, seen
+    def router(frame_, rules_, cell__, placement, *rest, **options):
+        keys = []
+        for name, (start, _, _) in placement.groups.items():
+            fingers = {finger.name: placement.fingers[finger.name] for finger in groups[name].fingers}
+            keys.append(tuple(sorted((finger, (slot - start, flipped)) for finger, (slot, flipped) in fingers.items())))
+        seen.append(keys)
+        if any(key in first for key in keys):
+            raise Unrouted(set(), Counts())
+        return route(frame_, rules_, cell__, placement, *rest, **options)
+
+    monkeypatch.setattr(build, "route_slice", router)
+    return first, seen
 
 
-def test_cell_routes_only_with_its_second_local_result(frame):
+def test_cell_routes_only_with_its_second_local_result(frame, rules, monkeypatch):
     buffer = cell("solver_buffer")
-    router, seen = second_result_only(frame, buffer)
-    log = []
-    result = generate(buffer, frame, 30, router=router, log=log, limits=Limits(local_results=2))
-    assert result.tracks == log[-1][0]
-    assert len(seen) > 1
+    first, seen = second_result_only(frame, monkeypatch, buffer)
+    result = generate(buffer, frame, rules, 6, limits=Limits(local_results=2))
+    assert result.placements_tried == len(seen) > 1
+    assert not set(seen[-1]) & first
 
 
-def test_width_rises_when_every_counted_local_result_fails(frame):
-    # with one local result a group, no order passes this channel, so each width is
-    # INFEASIBLE in turn and the build ends as a miss, never as UNKNOWN
+def test_order_that_does_not_route_is_never_a_proof(frame, rules, monkeypatch):
+    # with one local result a group, every order holds a first result and fails to route
     buffer = cell("solver_buffer")
-    router, _ = second_result_only(frame, buffer)
-    log = []
-    with pytest.raises(Miss):
-        generate(buffer, frame, 6, router=router, log=log, limits=Limits(local_results=1))
-    assert [status for _, status, _ in log] == ["INFEASIBLE"] * len(log)
+    _, seen = second_result_only(frame, monkeypatch, buffer)
+    with pytest.raises(SolveError, match="UNKNOWN at 6 tracks.* did not route"):
+        generate(buffer, frame, rules, 6, limits=Limits(local_results=1))
+    assert seen
 
 
-# ORDER ONLY, AND RUNS THAT DO NOT ROUTE
-def test_width_where_the_groups_cannot_be_ordered_is_infeasible(frame):
+# ORDER ONLY
+def test_width_where_the_groups_cannot_be_ordered_is_infeasible(frame, rules):
     # two pass gates share no net, so they need a gap that the least width lacks
+    gates = cell("solver_two_pass_gates")
+    limits = Limits(local_results=8)
+    least = build.least_tracks(frame, gates, limits)
     log = []
-    result = generate(cell("solver_two_pass_gates"), frame, 30, log=log)
-    assert log[0][1:] == ("INFEASIBLE", 0)
-    assert result.tracks > log[0][0]
+    with pytest.raises(Infeasible, match=f"INFEASIBLE at {least} tracks"):
+        generate(gates, frame, rules, least, limits=limits, log=log)
+    assert log == [(least, "INFEASIBLE", 0)]
+
+    # one track more holds the gap, but no order of the pass gates routes there
+    assert generate(gates, frame, rules, least + 2, limits=limits).tracks == least + 2

@@ -5,10 +5,10 @@ import pytest
 from isopitch.build import build_cell, generate
 from isopitch.check.checker import check
 from isopitch.generate.netlist import read_cdl
+from isopitch.generate.solver import SolveError
 from isopitch.plan import plan_from_data
 
 CASES = Path(__file__).parent / "cases"
-
 
 
 def cell(name):
@@ -29,37 +29,42 @@ def test_frame_matches_the_cross_section(frame):
 
 
 # BUILT SLICES
-def plan(free=()):
+def plan(tracks, free=()):
     return plan_from_data({
         "parameters": {"pitch": 8},
         "row": [{"name": "row", "slices": [
-            {"cell": "solver_buffer", "x": 0, "tracks": 6, "free": list(free)},
-            {"cell": "isopitch_fill_2", "x": 6, "tracks": 2}]}],
+            {"cell": "solver_buffer", "x": 0, "tracks": tracks, "free": list(free)},
+            {"cell": f"isopitch_fill_{8 - tracks}", "x": tracks, "tracks": 8 - tracks}]}],
     })
 
 
 def test_same_gds_twice(tmp_path, rules):
     for run in ("first", "second"):
-        build_cell("solver_buffer", CASES / "solver_buffer.cdl", plan(), rules, tmp_path / run)
+        build_cell("solver_buffer", CASES / "solver_buffer.cdl", plan(6), rules, tmp_path / run)
     first = (tmp_path / "first" / "solver_buffer.gds").read_bytes()
     assert first == (tmp_path / "second" / "solver_buffer.gds").read_bytes()
 
 
-@pytest.mark.parametrize("free", [(), (0,), (5,)])
-def test_built_slice_passes_the_checker(tmp_path, rules, free):
-    summary = build_cell("solver_buffer", CASES / "solver_buffer.cdl", plan(free), rules, tmp_path)
-    assert summary["tracks"] == (5 if 0 in free else 4)
+@pytest.mark.parametrize("tracks, free", [(5, ()), (5, (4,)), (6, (0,))])
+def test_built_slice_passes_the_checker(tmp_path, rules, tracks, free):
+    summary = build_cell("solver_buffer", CASES / "solver_buffer.cdl", plan(tracks, free), rules, tmp_path)
+    assert summary["tracks"] == tracks
     findings = check(tmp_path / "solver_buffer.gds", "solver_buffer",
                      tmp_path / "solver_buffer.constraints.json", rules)
     assert findings == []
 
 
 # SECOND REVIEW, CASE 3
-def test_two_input_and_needs_six_tracks(frame):
-    # measured, not a bar: the enable gate's area limit is 9.072 um2, and five
-    # tracks at this height already give 9.216 um2
+def test_two_input_and_needs_six_tracks(frame, rules):
+    # Measured, not a bar: the enable gate's area limit is 9.072 um2, and five tracks at this
+    # height already give 9.216 um2. At five tracks the groups can be ordered, but neither
+    # order routes, so the width is UNKNOWN rather than INFEASIBLE.
+    and2 = cell("case3_and2")
     log = []
-    result = generate(cell("case3_and2"), frame, 30, log=log)
-    assert log[0] == (5, "INFEASIBLE", 2)
+    with pytest.raises(SolveError, match="case3_and2: UNKNOWN at 5 tracks, the 2 orders that exist did not route"):
+        generate(and2, frame, rules, 5, log=log)
+    assert [status for _, status, *_ in log] == ["UNROUTED", "UNROUTED", "INFEASIBLE"]
+
+    result = generate(and2, frame, rules, 6)
     assert result.tracks == 6
     assert result.tracks * 0.48 * 3.84 > 9.072

@@ -9,21 +9,26 @@ from .groups import SUPPLIES
 from .solver import SolveError, decide
 
 POLY, METAL1, METAL2, CONT, VIA1, ACTIV = "GatPoly", "Metal1", "Metal2", "Cont", "Via1", "Activ"
+DCONT = "DiffCont"                # a Cont on Activ, drawn on Cont
+DIFFUSION = "Diffusion"           # a diffusion pin, joined to Metal1 by its contacts
 WIRES = (POLY, METAL1, METAL2)
 BUCKET = 600                      # nm, spatial index cell
 
 
 @dataclass(frozen=True)
 class RouterLimits:
-    rounds: int = 12              # negotiation rounds, each routing every net once
-    choice_every: int = 3         # rounds between two choices over the candidates
-    windows: int = 6              # exact windows tried before the slice is UNKNOWN
+    rounds: int = 40              # negotiation rounds, each routing every net once
+    choice_every: int = 4         # rounds between two choices over the candidates
+    windows: int = 2              # exact windows tried before the slice is UNKNOWN
     window_margin: int = 4        # columns a window reaches past its conflict core
     window_step: int = 4          # columns a window grows by when it is INFEASIBLE
-    window_growths: int = 2       # times a window may grow
+    window_growths: int = 1       # times a window may grow
     window_nets: int = 6          # nets routed afresh in one window
-    conflicts: int = 100000       # each CP-SAT solve
+    conflicts: int = 100000       # each choice
+    window_conflicts: int = 5000  # each window
     retries: int = 8              # shortest-path tries for one net in one round
+    patience: int = 10            # rounds without fewer clashes before the negotiation stops
+    window_clashes: int = 2       # clashing pairs past which no window is tried
     growth: int = 8               # wires a short piece may grow by
 
 
@@ -119,6 +124,15 @@ class Rules:
     def spacing(self):
         return {**self.space, **self.cut_space}
 
+    @property
+    def pairs(self):
+        """(layer, layer) -> (least distance, whether it holds within one net as well)."""
+        found = {(layer, layer): (space, False) for layer, space in self.space.items()}
+        found.update({(layer, layer): (space, True) for layer, space in self.cut_space.items()})
+        found[(DCONT, DCONT)] = found[(DCONT, CONT)] = found[(CONT, DCONT)] = (self.cut_space[CONT], True)
+        found[(DCONT, POLY)] = found[(POLY, DCONT)] = (self.cont_poly, True)
+        return found
+
 
 def grid_rules(rules, frame):
     nm = rules.nm
@@ -180,10 +194,11 @@ class Grid:
     """Routing grid of one placed slice: nodes on poly, Metal1 and Metal2, and the elements
     (nodes, wires, contacts, vias) that a route is made of, each with its drawn shapes."""
 
-    def __init__(self, frame, rules, columns, fixed, row_step=None):
+    def __init__(self, frame, rules, columns, fixed, sites=(), row_step=None):
         self.frame = frame
         self.rules = rules
         self.fixed = fixed
+        self.sites = sites            # (pin, column, lowest and highest y of a Cont on its Activ)
         self.xs = [frame.x0 + c * frame.half_pitch for c in range(columns)]
         step = row_step or frame.track // 4
         self.ys = list(range(step, frame.height, step))
@@ -255,6 +270,19 @@ class Grid:
                           (METAL2, centred(x, y, *r.via_m2)))
                 self._add(Element("via", METAL1, ((METAL1, c, j), (METAL2, c, j)), shapes, 5.0))
 
+        # diffusion contacts, anywhere in a pin's column over its Activ
+        for pin, c, low, high in self.sites:
+            x = self.xs[c]
+            pin_node = (DIFFUSION, c, pin)
+            self._add(Element("node", DIFFUSION, (pin_node,), (), 0.0))
+            for j in self.rows[METAL1]:
+                y = self.ys[j]
+                if y - r.cont // 2 < low or y + r.cont // 2 > high:
+                    continue
+                shapes = ((DCONT, centred(x, y, r.cont // 2, r.cont // 2)),
+                          (METAL1, centred(x, y, r.cont_m1[1], r.cont_m1[0])))
+                self._add(Element("contact", DIFFUSION, (pin_node, (METAL1, c, j)), shapes, 4.0))
+
     # LEGALITY AGAINST THE FIXED SHAPES
     def _legal(self):
         r, fixed = self.rules, self.fixed
@@ -288,6 +316,10 @@ class Grid:
                 elif layer == CONT:
                     bad |= any(distance(box, a) < r.cont_activ for a, _ in activ.near(box, r.cont_activ))
                     bad |= any(distance(box, cut) < r.cut_space[CONT] for cut, _ in cuts.near(box, r.cut_space[CONT]))
+                elif layer == DCONT:
+                    bad |= any(distance(box, cut) < r.cut_space[CONT] for cut, _ in cuts.near(box, r.cut_space[CONT]))
+                    bad |= any(distance(box, gate) < r.cont_poly
+                               for gate, _ in indexes.get(POLY, Index()).near(box, r.cont_poly))
                 elif layer == VIA1:
                     bad |= any(distance(box, v) < r.cut_space[VIA1] for v, _ in vias.near(box, r.cut_space[VIA1]))
                 elif layer == METAL1:
@@ -325,7 +357,7 @@ class Grid:
     # CONFLICTS BETWEEN ELEMENTS
     def _conflicts(self):
         r = self.rules
-        space = r.spacing
+        pairs = r.pairs
         by_layer = {}
         for index, element in enumerate(self.elements):
             if element.allowed is False:
@@ -338,13 +370,17 @@ class Grid:
             if element.allowed is False:
                 continue
             for layer, box in element.shapes:
-                limit = space[layer]
-                for other, second in by_layer[layer].near(box, limit):
-                    if second == index or not too_close(layer, box, other, r):
+                for (first, second_layer), (limit, any_net) in pairs.items():
+                    if first != layer or second_layer not in by_layer:
                         continue
-                    self.conflict[index].add(second)
-                    if layer in r.cut_space and not self._same_cut(index, second, layer):
-                        self.cut_conflict[index].add(second)
+                    for other, second in by_layer[second_layer].near(box, limit):
+                        if second == index or distance(box, other) >= limit:
+                            continue
+                        if layer == second_layer and any_net and self._same_cut(index, second, layer):
+                            continue
+                        self.conflict[index].add(second)
+                        if any_net:
+                            self.cut_conflict[index].add(second)
 
     def _same_cut(self, first, second, layer):
         a = [box for l, box in self.elements[first].shapes if l == layer]
@@ -450,7 +486,7 @@ class Router:
         present = sum(1 for other, count in users.items() if other != net and count) if users else 0
         return (element.cost + 0.3 + self.history[index]) * (1 + pressure * present)
 
-    def _path(self, net, sources, targets, pressure, bounds):
+    def _path(self, net, sources, targets, pressure, bounds, within=None):
         grid = self.grid
         best = {node: 0.0 for node in sources}
         back = {}
@@ -474,15 +510,21 @@ class Router:
                 node_index = grid.node_element[other]
                 if not grid.allows(node_index, net):
                     continue
-                step = cost + self._cost(index, net, pressure) + self._cost(node_index, net, pressure)
+                if within is not None:
+                    if index not in within:
+                        continue
+                    step = cost + grid.elements[index].cost
+                else:
+                    step = cost + self._cost(index, net, pressure) + self._cost(node_index, net, pressure)
                 if step < best.get(other, math.inf):
                     best[other] = step
                     back[other] = (node, index)
                     heapq.heappush(heap, (step, other))
         return None
 
-    def _tree(self, net, pressure):
-        """A Steiner tree: the nearest pin joined to the tree one at a time."""
+    def _tree(self, net, pressure, within=None):
+        """A Steiner tree: the nearest pin joined to the tree one at a time, on the elements
+        `within` where they are given."""
         grid = self.grid
         spec = self.nets[net]
         pending = [set(nodes) for nodes in spec.terminals]
@@ -499,9 +541,9 @@ class Router:
         used = set()
         while pending:
             targets = {node: k for k, nodes in enumerate(pending) for node in nodes}
-            found = self._path(net, tree_nodes, targets, pressure, bounds)
+            found = self._path(net, tree_nodes, targets, pressure, bounds, within)
             if found is None:
-                found = self._path(net, tree_nodes, targets, pressure, (0, len(grid.xs) - 1))
+                found = self._path(net, tree_nodes, targets, pressure, (0, len(grid.xs) - 1), within)
                 if found is None:
                     self.why = "no path on the grid"
                     return None
@@ -534,6 +576,7 @@ class Router:
             site = self._site(net, used)
             if site is None:
                 self.why = "no site for the port's pin"
+                self.bad |= {index for index in used if grid.elements[index].layer == METAL2}
                 return None
             used |= site
         clashing = {index for index in used if grid.cut_conflict[index] & used}
@@ -739,11 +782,18 @@ class Router:
         self.counts.conflict_pairs = len(pairs)
         for a, b in sorted(pairs):
             model.AddBoolOr([picks[a].Not(), picks[b].Not()])
-        solver = decide(model, self.limits.conflicts, self.seed, "candidate choice", self.tally, "choice")
+        # no objective: the search tries each net's shorter candidates first
+        order = sorted(picks, key=lambda key: (key[0], self._length(self.candidates[key[0]][key[1]]), key[1]))
+        model.AddDecisionStrategy([picks[key] for key in order], cp_model.CHOOSE_FIRST, cp_model.SELECT_MAX_VALUE)
+        solver = decide(model, self.limits.conflicts, self.seed, "candidate choice", self.tally, "choice",
+                        fixed_search=True)
         if solver is None:
             return None
         return {net: candidates[next(k for k in range(len(candidates)) if solver.Value(picks[(net, k)]))]
                 for net, candidates in self.candidates.items()}
+
+    def _length(self, tree):
+        return sum(self.grid.elements[index].cost for index in tree)
 
     def _keep(self, net, tree):
         key = tree
@@ -768,6 +818,7 @@ class Router:
     def route(self):
         names = sorted(self.nets, key=lambda name: (-len(self.nets[name].terminals), name))
         pressure = 0.5
+        best, since = None, 0
         for round_ in range(1, self.limits.rounds + 1):
             self.counts.rounds = round_
             for net in names:
@@ -785,10 +836,23 @@ class Router:
                 for index in elements:
                     self.history[index] += 1.0
             pressure *= 1.6
-            if round_ % self.limits.choice_every == 0 or round_ == self.limits.rounds:
-                chosen = self._choose()
+            if best is None or len(clashes) < best:
+                best, since = len(clashes), 0
+            else:
+                since += 1
+            stalled = since >= self.limits.patience
+            if round_ % self.limits.choice_every == 0 or round_ == self.limits.rounds or stalled:
+                try:
+                    chosen = self._choose()
+                except SolveError:
+                    chosen = None
                 if chosen is not None:
                     return chosen
+            if stalled:
+                break
+        # a window settles a clash or two, not a crowd
+        if len(self._clashes()) > self.limits.window_clashes:
+            raise Unrouted({net for pair in self._clashes() for net in pair}, self.counts)
         return self._windows()
 
     # EXACT WINDOWS
@@ -806,7 +870,11 @@ class Router:
                 window = (max(0, low - reach), min(len(self.grid.xs) - 1, high + reach))
                 self.counts.windows += 1
                 nets = self._window_nets(core, window)
-                solved = self._window(nets, window)
+                try:
+                    solved = self._window(nets, window)
+                except SolveError:
+                    # a window that runs out of its count proves nothing and routes nothing
+                    solved = None
                 self.log.append(("window", window, sorted(nets), solved is not None))
                 if solved is not None:
                     break
@@ -919,14 +987,16 @@ class Router:
                 model.Add(use[(net, index)] == 1)
             self._flow(model, net, use, groups)
 
-        solver = decide(model, self.limits.conflicts, self.seed, "window routing", self.tally, "window")
+        solver = decide(model, self.limits.window_conflicts, self.seed, "window routing", self.tally, "window")
         if solver is None:
             return None
         result = {}
         for net in nets:
             chosen = {index for (n, index), literal in use.items() if n == net and solver.Value(literal)}
-            tree = self._finish(net, self._prune(net, kept[net] | chosen))
+            # a tree on the chosen elements drops the loops that a decision problem may leave
+            tree = self._tree(net, 0.0, within=kept[net] | chosen)
             if tree is None:
+                self.log.append(("window tree", net, self.why))
                 return None
             result[net] = tree
         return result
@@ -959,6 +1029,7 @@ class Router:
                 parent[find(ends[0])] = find(ends[1])
         for nodes in spec.terminals:
             nodes = sorted(nodes)
+            find(nodes[0])
             for node in nodes[1:]:
                 parent[find(nodes[0])] = find(node)
         groups = {}
@@ -1010,37 +1081,3 @@ class Router:
             model.Add(sum(arcs) == (demand if k == 0 else 1))
         for node, terms in balance.items():
             model.Add(sum(terms) == 0)
-
-    def _prune(self, net, tree):
-        """Drop dead ends that reach no pin."""
-        grid = self.grid
-        spec = self.nets[net]
-        ends = {node for nodes in spec.terminals for node in nodes}
-        if spec.port:
-            ends |= {grid.elements[index].ends[0] for site in self.sites for index in site.cover
-                     if index in tree and grid.elements[index].kind == "node"}
-        tree = set(tree)
-        changed = True
-        while changed:
-            changed = False
-            degree = {}
-            for index in tree:
-                element = grid.elements[index]
-                if element.kind != "node":
-                    for node in element.ends:
-                        degree[node] = degree.get(node, 0) + 1
-            for index in sorted(tree):
-                element = grid.elements[index]
-                if element.kind == "node":
-                    node = element.ends[0]
-                    if not degree.get(node) and node not in ends:
-                        tree.discard(index)
-                        changed = True
-                    continue
-                for node in element.ends:
-                    if degree.get(node) == 1 and node not in ends:
-                        tree.discard(index)
-                        degree[node] = 0
-                        changed = True
-                        break
-        return tree

@@ -17,12 +17,14 @@ class Tally:
         self.conflicts[step] = self.conflicts.get(step, 0) + conflicts
 
 
-def decide(model, conflicts, seed, what, tally=None, step=None):
+def decide(model, conflicts, seed, what, tally=None, step=None, fixed_search=False):
     """Solver holding a solution, None when the model is INFEASIBLE, SolveError otherwise."""
     solver = cp_model.CpSolver()
     solver.parameters.num_workers = 1
     solver.parameters.random_seed = seed
     solver.parameters.max_number_of_conflicts = conflicts
+    if fixed_search:
+        solver.parameters.search_branching = cp_model.FIXED_SEARCH
     status = solver.Solve(model)
     if tally is not None:
         tally.add(step or what, solver.NumConflicts())

@@ -6,12 +6,12 @@ from . import layers
 from .groups import SUPPLIES
 from .layout import activ_region, draw_frame, draw_tap
 from .place import column_x
-from .router import (CONT, METAL1, METAL2, POLY, VIA1, WIRES, Fixed, Grid, Net, Router, RouterLimits,
-                     Terminal, grid_rules, terminal_nodes)
+from .router import (CONT, DCONT, DIFFUSION, METAL1, METAL2, POLY, VIA1, WIRES, Fixed, Grid, Net, Router,
+                     RouterLimits, Terminal, grid_rules, terminal_nodes)
 from .solver import SolveError
 
 DRAWN = {POLY: layers.GATPOLY, METAL1: layers.METAL1, METAL2: layers.METAL2, CONT: layers.CONT,
-         VIA1: layers.VIA1}
+         DCONT: layers.CONT, VIA1: layers.VIA1}
 
 
 @dataclass(frozen=True)
@@ -112,6 +112,15 @@ def gate_terminals(frame, placement):
     return gates
 
 
+def activ_span(frame, pin):
+    """Lowest and highest y that a Cont may take on the pin's Activ, inside Cnt.c."""
+    if pin.row == "nmos":
+        bottom, top = frame.n_bottom, frame.n_bottom + pin.width
+    else:
+        bottom, top = frame.p_top - pin.width, frame.p_top
+    return bottom + frame.cont_activ, top - frame.cont_activ
+
+
 def strap_box(frame, rules, pin):
     x = column_x(frame, pin.column)
     half = frame.cont // 2
@@ -138,6 +147,8 @@ def fixed_shapes(frame, rules, placement, diffusion, gates, width, free_tracks):
         x = column_x(frame, gate.column)
         wires[POLY].append(((x - half_gate, gate.span[0], x + half_gate, gate.span[1]), gate.net))
     for pin in diffusion:
+        if not pin.supply:
+            continue
         x = column_x(frame, pin.column)
         for low, high in pin.cuts:
             fixed.cuts.append((x - frame.cont // 2, low, x + frame.cont // 2, high))
@@ -185,17 +196,16 @@ def route_slice(frame, rules, cell, placement, inner, width, free_tracks=(), lim
     diffusion = diffusion_pins(frame, inner, placement)
     gates = gate_terminals(frame, placement)
     fixed = fixed_shapes(frame, rules, placement, diffusion, gates, width, free_tracks)
-    grid = Grid(frame, grid_rules(rules, frame), 2 * placement.slots + 1, fixed)
+    sites = [(number, pin.column) + activ_span(frame, pin) for number, pin in enumerate(diffusion)
+             if not pin.supply]
+    grid = Grid(frame, grid_rules(rules, frame), 2 * placement.slots + 1, fixed, sites)
 
     terminals = {}
     for gate in gates:
         terminals.setdefault(gate.net, []).append(terminal_nodes(grid, gate))
-    for pin in diffusion:
-        if pin.supply:
-            continue
-        strap = strap_box(frame, rules, pin)
-        terminal = Terminal(pin.net, "diffusion", pin.column, (strap[1], strap[3]), None)
-        terminals.setdefault(pin.net, []).append(terminal_nodes(grid, terminal))
+    for number, pin in enumerate(diffusion):
+        if not pin.supply:
+            terminals.setdefault(pin.net, []).append({(DIFFUSION, pin.column, number)})
     ports = [port for port in cell.ports if port not in SUPPLIES]
     nets = []
     for net in sorted(terminals):
@@ -230,7 +240,7 @@ def draw_wiring(canvas, frame, width, wiring):
     for layer, entries in fixed.wires.items():
         for box, net in entries:
             by_net.setdefault((layer, net), db.Region()).insert(db.Box(*box))
-    cuts = {CONT: db.Region(), VIA1: db.Region()}
+    cuts = {CONT: db.Region(), DCONT: db.Region(), VIA1: db.Region()}
     for box in fixed.cuts:
         cuts[CONT].insert(db.Box(*box))
     for box in fixed.vias:
@@ -256,12 +266,17 @@ def wiring_constraints(frame, cell, wiring, free_tracks, width):
     nets = {}
     for gate in wiring.gates:
         nets.setdefault(gate.net, []).append(list(gate.point))
-    for pin in wiring.diffusion:
+    grid = wiring.grid
+    for number, pin in enumerate(wiring.diffusion):
         if pin.supply:
             continue
-        x = column_x(frame, pin.column)
-        y = (pin.cuts[0][0] + pin.cuts[-1][1]) // 2
-        nets.setdefault(pin.net, []).append([x, y, "Metal1"])
+        node = (DIFFUSION, pin.column, number)
+        contacts = sorted(grid.elements[index].ends[1] for index in wiring.trees.get(pin.net, ())
+                          if grid.elements[index].kind == "contact" and grid.elements[index].ends[0] == node)
+        if not contacts:
+            raise SolveError(f"diffusion pin of {pin.net} in column {pin.column} has no contact")
+        _, column, row = contacts[0]
+        nets.setdefault(pin.net, []).append([column_x(frame, column), grid.ys[row], "Metal1"])
     for supply, y in (("VSS", 0), ("VDD", frame.height)):
         nets.setdefault(supply, []).append([width // 2, y, "Metal2"])
     shared = []

@@ -1,0 +1,5 @@
+* A single NMOS pull-down, so its one group has a single local result.
+.SUBCKT router_pulldown A Y VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+MN0 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+.ENDS

@@ -237,17 +237,22 @@ def main(argv=None):
     parser.add_argument("--cdl", required=True)
     parser.add_argument("--plan", required=True)
     parser.add_argument("--out", default="build/gds")
-    parser.add_argument("--tracks", type=int, help="width of a cell that is not in the plan")
+    parser.add_argument("--tracks", help="width of a cell that is not in the plan")
     parser.add_argument("--narrow", action="store_true",
                         help="try each width below the plan's and report its status")
     args = parser.parse_args(argv)
     try:
+        tracks = None
+        if args.tracks is not None:
+            if not args.tracks.strip().isdigit():
+                raise ValueError(f"--tracks {args.tracks!r} is not a whole number of tracks")
+            tracks = int(args.tracks)
         plan = read_plan(args.plan)
         if args.narrow:
             for tracks, status, message in narrow(args.cell, args.cdl, plan, RuleTable.load()):
                 print(f"{args.cell} {tracks} {status} {message}")
             return 0
-        summary = build_cell(args.cell, args.cdl, plan, RuleTable.load(), args.out, args.tracks)
+        summary = build_cell(args.cell, args.cdl, plan, RuleTable.load(), args.out, tracks)
     except (NetlistError, PlanError, RuleError, SolveError, Infeasible, ValueError) as error:
         print(f"isopitch: {error}", file=sys.stderr)
         return 1

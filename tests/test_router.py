@@ -163,8 +163,6 @@ def test_piece_short_of_its_least_area_grows(frame, rules, layer):
 
 
 # CHOICE
-@pytest.mark.xfail(strict=True, reason="the CP-SAT choice has no objective, so it keeps the candidate offered "
-                                       "first, not the shorter one")
 def test_choice_takes_the_shorter_of_two_paths(frame, rules):
     grid = Grid(frame, grid_rules(rules, frame), 5, Fixed())
     pins = [{(METAL1, 0, grid.ys.index(1680))}, {(METAL1, 4, grid.ys.index(1680))}]
@@ -220,8 +218,6 @@ def test_crossing_routes_in_an_exact_window(window_route):
     assert router._clashes() == {}
 
 
-@pytest.mark.xfail(strict=True, reason="the window model has no objective, so CP-SAT returns a mesh over the "
-                                       "window that _prune cannot thin out, since it drops dead ends only")
 def test_window_route_holds_no_loop(window_route):
     grid, _, trees = window_route
     assert [loops(grid, tree) for _, tree in sorted(trees.items())] == [0, 0]
@@ -324,9 +320,6 @@ def test_command_line_width_outside_the_plan_fails(tmp_path, capsys, cell_name, 
     assert message in error
 
 
-@pytest.mark.xfail(strict=True, raises=SystemExit,
-                   reason="argparse rejects a --tracks that is not an integer with exit status 2 before "
-                          "main can report it")
 def test_garbled_command_line_width_fails(tmp_path, capsys):
     status, error = run(capsys, tmp_path, "router_split", CASES / "router_split.cdl",
                         CASES / "router_plan_narrow.toml", "--tracks", "three")

@@ -20,10 +20,10 @@ class RouterLimits:
     rounds: int = 40              # negotiation rounds, each routing every net once
     choice_every: int = 4         # rounds between two choices over the candidates
     windows: int = 2              # exact windows tried before the slice is UNKNOWN
-    window_margin: int = 4        # columns a window reaches past its conflict core
+    window_margin: int = 3        # columns a window reaches past its conflict core
     window_step: int = 4          # columns a window grows by when it is INFEASIBLE
     window_growths: int = 1       # times a window may grow
-    window_nets: int = 6          # nets routed afresh in one window
+    window_nets: int = 3          # nets routed afresh in one window
     conflicts: int = 100000       # each choice
     window_conflicts: int = 5000  # each window
     retries: int = 8              # shortest-path tries for one net in one round
@@ -486,6 +486,10 @@ class Router:
         present = sum(1 for other, count in users.items() if other != net and count) if users else 0
         return (element.cost + 0.3 + self.history[index]) * (1 + pressure * present)
 
+    def _taken(self, index, net):
+        users = self.users.get(index)
+        return bool(users) and any(count for other, count in users.items() if other != net)
+
     def _path(self, net, sources, targets, pressure, bounds, within=None):
         grid = self.grid
         best = {node: 0.0 for node in sources}
@@ -514,6 +518,11 @@ class Router:
                     if index not in within:
                         continue
                     step = cost + grid.elements[index].cost
+                elif pressure is None:
+                    # clear of every other net's present route
+                    if self._taken(index, net) or self._taken(node_index, net):
+                        continue
+                    step = cost + self._cost(index, net, 0.0) + self._cost(node_index, net, 0.0)
                 else:
                     step = cost + self._cost(index, net, pressure) + self._cost(node_index, net, pressure)
                 if step < best.get(other, math.inf):
@@ -803,8 +812,9 @@ class Router:
             self.counts.candidates += 1
 
     # NEGOTIATION
-    def _retry(self, net, pressure):
-        """A tree for the net; where its own rules fail, the elements there cost more and it is tried again."""
+    def _retry(self, net, pressure, previous=None):
+        """A tree for the net; where its own rules fail, the elements there cost more and it is tried
+        again. After the first round a net that finds none keeps the tree it had."""
         for attempt in range(self.limits.retries):
             self.bad = set()
             tree = self._tree(net, pressure)
@@ -813,18 +823,29 @@ class Router:
             for index in self.bad:
                 self.history[index] += 4.0 * 2 ** attempt
         self.log.append(("no route", net, self.why))
+        if previous is not None:
+            return previous
         raise Unrouted({net}, self.counts, self.why)
 
     def route(self):
         names = sorted(self.nets, key=lambda name: (-len(self.nets[name].terminals), name))
         pressure = 0.5
         best, since = None, 0
+        clashing = set(names)
         for round_ in range(1, self.limits.rounds + 1):
             self.counts.rounds = round_
-            for net in names:
-                if net in self.trees:
-                    self._place(net, self.trees.pop(net), -1)
-                tree = self._retry(net, pressure)
+            # after the first round only the nets in a clash are routed again
+            for net in [name for name in names if name in clashing]:
+                previous = self.trees.pop(net, None)
+                if previous is not None:
+                    self._place(net, previous, -1)
+                # a candidate clear of every other route, where one exists, for the choice
+                if round_ > 1:
+                    self.bad = set()
+                    clear = self._tree(net, None)
+                    if clear is not None:
+                        self._keep(net, clear)
+                tree = self._retry(net, pressure, previous)
                 self.trees[net] = tree
                 self._place(net, tree, 1)
                 self._keep(net, tree)
@@ -832,6 +853,7 @@ class Router:
             self.log.append(("round", round_, len(clashes)))
             if not clashes:
                 return dict(self.trees)
+            clashing = {net for pair in clashes for net in pair}
             for elements in clashes.values():
                 for index in elements:
                     self.history[index] += 1.0

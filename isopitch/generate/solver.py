@@ -24,7 +24,9 @@ def decide(model, conflicts, seed, what, tally=None, step=None, fixed_search=Fal
     solver.parameters.random_seed = seed
     solver.parameters.max_number_of_conflicts = conflicts
     if fixed_search:
+        # presolve would settle easy choices its own way, before the stated order is followed
         solver.parameters.search_branching = cp_model.FIXED_SEARCH
+        solver.parameters.cp_model_presolve = False
     status = solver.Solve(model)
     if tally is not None:
         tally.add(step or what, solver.NumConflicts())

@@ -495,7 +495,8 @@ def git_revision():
 
 
 def design_note(runs):
-    lines = ["Every kit netlist is built by the generator at its kit width and at one track less."]
+    lines = ["Every kit netlist is built by the generator at its kit width and at one track less, and one "
+             "track wider where the kit width gives no layout."]
     placed = [run for run in runs if run.kit_placed]
     for cell in dict.fromkeys(run.netlist.cell for run in placed):
         own = [run for run in placed if run.netlist.cell == cell]
@@ -545,6 +546,26 @@ def report_table(runs, kit_sites, started, revision, jobs):
     return "\n".join(lines) + "\n"
 
 
+def build_all(runs, out, jobs):
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        pending = [pool.submit(run_cell, run, out) for run in runs if run.tracks > 0]
+        for done in as_completed(pending):
+            run = done.result()
+            print(f"bench: {run.name} {run.state} in {run.seconds:.1f} s, checker {run.checker}", flush=True)
+
+
+def wider_runs(runs):
+    """One track past the kit width for every netlist that got no layout at the kit width."""
+    return [CellRun(run.netlist, run.tracks + 1, "more") for run in runs
+            if run.width_set == "kit" and run.tracks > 0 and not run.has_layout]
+
+
+def order_runs(runs):
+    """Runs of one netlist together, generator runs by width, kit placements last."""
+    cells = list(dict.fromkeys(run.netlist.cell for run in runs))
+    return sorted(runs, key=lambda run: (run.kit_placed, cells.index(run.netlist.cell), run.tracks))
+
+
 # MAIN
 
 def main(argv=None):
@@ -578,17 +599,17 @@ def main(argv=None):
 
         # Old layouts of cells left out this time would be judged again by signoff.
         out = Path(args.out).resolve()
-        for folder in (out / "kit", out / "less", out / "signoff", *out.glob("placed_*")):
+        for folder in (out / "kit", out / "less", out / "more", out / "signoff", *out.glob("placed_*")):
             shutil.rmtree(folder, ignore_errors=True)
         (out / "report.md").unlink(missing_ok=True)
         out.mkdir(parents=True, exist_ok=True)
 
         started = datetime.now(timezone.utc)
-        with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-            pending = [pool.submit(run_cell, run, out) for run in runs if run.tracks > 0]
-            for done in as_completed(pending):
-                run = done.result()
-                print(f"bench: {run.name} {run.state} in {run.seconds:.1f} s, checker {run.checker}", flush=True)
+        build_all(runs, out, args.jobs)
+        # a netlist with no layout at its kit width is tried one track wider
+        wider = wider_runs(runs)
+        build_all(wider, out, args.jobs)
+        runs = order_runs(runs + wider)
         run_signoff(runs, out, args.jobs)
         text = report_table(runs, kit_sites, started, git_revision(), args.jobs)
     except BenchError as error:

@@ -138,6 +138,17 @@ def test_each_netlist_at_kit_width_and_one_track_less(monkeypatch, tmp_path):
     assert all(run.checker == "PASS" for run in runs)
 
 
+def test_no_layout_at_kit_width_is_tried_one_track_wider(tmp_path):
+    routed, failed = (CellRun(Netlist(cell, KIT_CDL, 2), 10, "kit") for cell in ("sg13g2_inv_1", "sg13g2_ebufn_2"))
+    routed.summary = {"tracks": "10"}
+    less = CellRun(Netlist("sg13g2_ebufn_2", KIT_CDL, 8), 9, "less")
+    wider = bench.wider_runs([routed, failed, less])
+    assert [(run.netlist.cell, run.tracks, run.width_set) for run in wider] == [("sg13g2_ebufn_2", 11, "more")]
+    ordered = bench.order_runs([routed, failed, less] + wider)
+    assert [(run.netlist.cell, run.tracks) for run in ordered] == [
+        ("sg13g2_inv_1", 10), ("sg13g2_ebufn_2", 9), ("sg13g2_ebufn_2", 10), ("sg13g2_ebufn_2", 11)]
+
+
 @pytest.mark.parametrize("summary", ["tracks={tracks} placements_tried", "tracks=30 placements_tried=1"])
 def test_garbled_build_summary_gives_no_layout(monkeypatch, tmp_path, summary):
     monkeypatch.setattr(bench.subprocess, "run", fake_build(summary))

@@ -301,23 +301,22 @@ design notes of the slice generator.
        falls into ten groups, none over four fingers a row, and gets no
        layout (see the benchmark table). Open: the CDLs of
        ``isopitch_tffr_1`` and ``isopitch_srmux_1`` fall into ten and eight
-       groups, none over four fingers a row, and the channel routes no order
-       of either (design notes of the slice generator, Results).
+       groups, none over four fingers a row, and have no layout yet; they are
+       laid out on the grid router in the issue that follows it (design notes
+       of the slice generator, Results).
    * - DR-18
      - ordinary, limits
      - high
      - With one local result a basic cell, a latch core whose clock pair
        leaves two columns in opposite orders is INFEASIBLE at every width.
      - Up to four local results a group under exclusion cuts of the earlier
-       ones and their mirror images. The width rises only when the global
-       problem is INFEASIBLE with every counted local result, and 100 orders
-       that do not route stop the build as UNKNOWN. A net may change level
-       once at a dogleg in any column, which breaks a vertical-constraint
-       cycle.
+       ones and their mirror images. An order that does not route is
+       excluded and the next one tried; 20 orders that do not route stop the
+       build as UNKNOWN. Since the router revision a slice is built at the
+       plan's width and the grid router has no trunks, so the channel's
+       vertical-constraint cycle is gone with it.
      - ``test_cell_routes_only_with_its_second_local_result``,
-       ``test_width_rises_when_every_counted_local_result_fails``,
-       ``test_vertical_constraint_cycle_has_no_single_trunk_routing``,
-       ``test_vertical_constraint_cycle_routes_with_a_dogleg``,
+       ``test_order_that_does_not_route_is_never_a_proof``,
        ``test_orders_past_their_count_stop_the_build`` and
        ``test_exhausted_limit_stops_the_build`` in
        ``tests/test_generator.py``.
@@ -328,9 +327,9 @@ design notes of the slice generator.
        the 0.52 um band of a free track, so the track is never free. Gate
        contacts and free tracks block horizontal Metal1 between the rows.
      - A free track takes the slots whose gate or diffusion columns fall in
-       its band, and the area goals count it. Routing capacity is the six
-       Metal2 levels. Metal1 is drawn only at the contacts, up or down a
-       contact's own column, and in jogs of a gate contact.
+       its band, and the area goals count it. Since the router revision the
+       band is a Metal1 obstacle of the routing grid, and Metal1 runs in both
+       directions wherever it keeps M1.b from other nets.
      - The free-track checks in ``tests/test_checker.py``, and
        ``isopitch_coldrv_2`` at 12 tracks, one of them the free track at the
        left edge (results in the design notes of the slice generator).
@@ -358,3 +357,95 @@ design notes of the slice generator.
        measures it again with the two-level generator (INFEASIBLE at 5
        tracks, 6 tracks). The pending row of ``isopitch_enable_1`` stays, and
        the study is open.
+
+Review of the router revision
+-----------------------------
+
+The channel router crossed between the rows only at gates of a net's own, at
+gaps and at row ends, and no flip-flop got a layout. The plan was revised to a
+router on a grid of poly, Metal1 and Metal2 with candidates chosen by CP-SAT and
+exact windows, slices built at the plan's width, and a new schedule. A third
+review added DR-22 to DR-26. The router is described in the design notes of
+the slice generator.
+
+.. list-table:: Findings of the router revision
+   :header-rows: 1
+   :widths: 6 9 8 27 27 23
+
+   * - ID
+     - Kind
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-22
+     - ordinary
+     - high
+     - Gap rows at the Metal1 pitch cannot contact both gates of a split
+       slot, because their poly pads need Gat.b between them.
+     - The grid's rows lie every 0.12 um, so the Metal2 levels and both
+       gate-contact heights (1.68 and 2.16 um) are rows. A gate contact may
+       stand at any row of its poly where the contact keeps Cnt.e from the
+       Activ as placed, and two pads 0.48 um apart in one column are no
+       conflict.
+     - ``test_split_slot_contacts_both_gates_in_its_column`` and
+       ``test_split_slot_builds_and_passes_the_checker`` in
+       ``tests/test_router.py``; ``isopitch_hitlatch_1`` rebuilt by the grid
+       router and signed off.
+   * - DR-23
+     - ordinary
+     - high
+     - Staggering alone opens no crossing between full-width fingers, and the
+       channel router's failing pair (the inverter on s beside the slave
+       stage) has no Metal1 crossing left.
+     - Every element of the grid is tested against the fingers as placed,
+       so contact sites and crossings are taken column by column. A
+       diffusion contact stands anywhere over its Activ, not as a strap over
+       the whole finger, so Metal1 can cross a diffusion row between
+       contacts. The flip-flop CDLs at the compute sizes come with their
+       layouts.
+     - Open: the failing pair as a case and the flip-flop slices belong to
+       the issue that lays out the flip-flops. The grid tests are
+       ``test_gate_contact_keeps_cnt_e_from_activ`` and
+       ``test_grid_conflicts_follow_each_spacing`` in
+       ``tests/test_router.py``.
+   * - DR-24
+     - limits
+     - high
+     - A step with an objective that ran out of its count was taken as a
+       solution, and an objective that does not close spends its whole count.
+     - No step has an objective. The choice among candidates is a decision
+       problem whose search tries each net's shorter candidates first, and a
+       window is a decision problem whose routes are then cut down to trees.
+       A choice or window that runs out of its count gives nothing and is
+       never taken as a route; the build stops as UNKNOWN when rounds,
+       windows and orders run out.
+     - ``test_exhausted_limit_stops_the_build`` and
+       ``test_exhausted_local_limit_stops_the_build`` in
+       ``tests/test_generator.py``;
+       ``test_choice_takes_the_shorter_of_two_paths``,
+       ``test_window_route_holds_no_loop`` and
+       ``test_build_stops_with_the_nets_still_in_conflict`` in
+       ``tests/test_router.py``.
+   * - DR-25
+     - limits
+     - medium
+     - INFEASIBLE over capped local results was called a proof, also in the
+       notes (the toggle flip-flop at 18 and 19 slots, sg13g2_dfrbp_1 at 21
+       and 22 tracks).
+     - INFEASIBLE at a width is a proof only when no group's enumeration
+       reached its count; otherwise the build stops as UNKNOWN and says so.
+       The claims in the design notes of the slice generator are corrected.
+     - ``test_capped_enumeration_is_unknown_not_a_proof`` and
+       ``test_plan_width_too_small_is_infeasible`` in
+       ``tests/test_router.py``.
+   * - DR-26
+     - budgets
+     - high
+     - At the measured rate the four flip-flop bits of the cell list need
+       about 30 min of characterisation against a 20-minute line.
+     - Cheaper constraint searches, 3 min at both corners for a sequential
+       slice and 1 min for a combinational one, and the schedule re-divided.
+     - Open: the flip-flop views come in a later issue, which times one
+       five-load deck of the extracted toggle flip-flop.
+

@@ -3,12 +3,14 @@
 isopitch generates pitch-matched slices for IHP SG13G2 counter columns. A
 hand-written transistor netlist (CDL) is split into channel-connected groups,
 each group is ordered in its own slots, and one global CP-SAT decision problem
-orders the groups along a one-row slice whose width is a whole number of
-0.48 um tracks. A channel router places the gaps and routes every net on Metal2
-trunks and risers. The slice is drawn with klayout.db from the kit's own rule
-values and shipped with its LEF, Liberty and Verilog views. Slices keep free the Metal1
-tracks that the column plan gives to column nets, so they tile into a column of
-exactly the pixel pitch.
+orders the groups along a one-row slice at the width that the column plan gives
+it, a whole number of 0.48 um tracks. A router wires the placed slice on a grid
+of poly, Metal1 and Metal2: candidate routes from negotiated shortest paths,
+one CP-SAT choice among them, and exact CP-SAT windows where the choice fails.
+The slice is drawn with klayout.db from the kit's own rule values and shipped
+with its LEF, Liberty and Verilog views. Slices keep free the Metal1 tracks that
+the column plan gives to column nets, so they tile into a column of exactly the
+pixel pitch.
 
 ## Fresh machine
 
@@ -24,10 +26,24 @@ in `build/verilog`. The second runs the tests, the independent layout checker,
 a repeat build that must give the same GDS bytes, and the sign-off. `.ci/run`
 runs both.
 
-`make bench` runs the generator on the kit's own netlists, with the checker and
-the kit's DRC and LVS on every layout, and writes `build/bench/report.md`. It
-takes several minutes and is not part of CI. The kit netlists are benchmark
-inputs only, and no layout made from them enters the library.
+A slice is built at its `tracks` in `cells/plan.toml`, and a cell outside the
+plan at a width given on the command line:
+
+```
+.venv/bin/python -m isopitch.build CELL --cdl F --plan cells/plan.toml --out DIR [--tracks N]
+```
+
+A width that is too small fails with a message to widen the plan, and a width
+where no layout was found within the counts fails as UNKNOWN with the nets still
+in conflict. `make narrow` tries each width below the plan's and reports the
+status of each; the plan is narrowed only to a width that was laid out.
+
+`make bench` runs the generator on the kit's own netlists at their kit width
+and one track less, and routes the kit's own placement of sg13g2_dfrbp_1, with
+the checker and the kit's DRC and LVS on every layout, and writes
+`build/bench/report.md`. It takes about 20 minutes and is not part of CI. The kit
+netlists and placements are benchmark inputs only, and no layout made from them
+enters the library.
 
 The machine must have the kit under `$PDK_ROOT/ihp-sg13g2`, and ngspice,
 Icarus Verilog, Yosys and the sign-off command `signoff` on the PATH. The
@@ -88,7 +104,9 @@ same way and writes `doc/comparison.md`. It is not part of CI.
 
 | folder | contents |
 |---|---|
-| `isopitch/` | rule table, column plan, netlist reader, groups, local and global placement, channel router, geometry, checker, LEF writer, characteriser, Liberty and Verilog writers, kit comparison, benchmark |
+| `isopitch/generate/` | the slice generator: rule table, frame, netlist reader, groups, local results, global order, router, drawing |
+| `isopitch/check/` | the independent checker and its GDS reader |
+| `isopitch/` | column plan, build command, LEF writer, characteriser, Liberty and Verilog writers, kit comparison, benchmark, kit placement reader |
 | `cells/` | CDL, generated Verilog, the Liberty functions (`liberty.toml`) and the column plan (`plan.toml`) |
 | `lef/`, `lib/` | committed abstracts and Liberty, equal to what `make lef` and `make lib` rebuild |
 | `benches/` | function entries of the kit cells that the comparison characterises |

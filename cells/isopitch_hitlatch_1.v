@@ -20,12 +20,12 @@ module isopitch_hitlatch_1 (D, GATE, Q);
 	// Timing
 
 	specify
-		(D => Q) = (0.1540, 0.2224);
-		(posedge GATE => (Q +: D)) = (0.1378, 0.2629);
-		$setuphold (negedge GATE, posedge D, 0.0938, -0.0781);
-		$setuphold (negedge GATE, negedge D, 0.1250, -0.1094);
+		(D => Q) = (0.1330, 0.2131);
+		(posedge GATE => (Q +: D)) = (0.1261, 0.2272);
+		$setuphold (negedge GATE, posedge D, 0.0859, -0.0703);
+		$setuphold (negedge GATE, negedge D, 0.1250, -0.1172);
 `ifndef YOSYS
-		$width (posedge GATE, 0.1641);
+		$width (posedge GATE, 0.1406);
 `endif
 	endspecify
 

@@ -715,6 +715,20 @@ def test_shared_activ_under_narrower_endcap(tmp_path, table):
     assert "but one must span the narrower finger at 2.1 to 2.7 um" in messages
 
 
+def test_shared_gates_joined_by_poly(tmp_path, table):
+    # A poly bar under the row joins both gates, so one poly polygon crosses both channels.
+    shapes, labels = shared_reference()
+    shapes[GATPOLY].append((400, 1890, 1040, 2020))
+    assert run_shared(tmp_path, table, shapes, labels) == []
+
+
+def test_shared_gates_joined_by_poly_still_see_their_own_channel(tmp_path, table):
+    shapes, labels = shared_reference(wide_top=(60, 2700, 950, 3000))
+    shapes[GATPOLY].append((400, 1890, 1040, 2020))
+    found = [item for item in run_shared(tmp_path, table, shapes, labels) if item.rule == "shared"]
+    assert "channel at x 0.975 um is not a box" in " ".join(item.message for item in found)
+
+
 def test_shared_gate_missing(tmp_path, table):
     shapes, labels = shared_reference()
     shapes[GATPOLY].remove((910, 1920, 1040, 2880))

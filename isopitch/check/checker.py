@@ -806,7 +806,9 @@ def shared_entry_findings(entry, activ, poly, cont, limits):
         if strip is None:
             found.append(finding("shared", point, f"{where}: no GatPoly at gate x {um(gate)} um"))
             continue
-        under = diffusion & db.Region(strip)
+        # poly may join this gate to the other one, whose channel is not this gate's business
+        column = db.Region(db.Box(gate - pitch // 2, -FAR, gate + pitch // 2, FAR))
+        under = diffusion & db.Region(strip) & column
         channel = polygon_at(under, point)
         if channel is None:
             found.append(finding("shared", point,

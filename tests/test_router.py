@@ -104,6 +104,18 @@ def test_too_close_just_inside_and_past_each_spacing(frame, rules, layer):
         assert too_close(layer, box, (0, 200 + gap, 200, 400 + gap), limits) is close
 
 
+@pytest.mark.parametrize("first, second, rule", [("DiffCont", "GatPoly", "Cnt_f"), ("GatPoly", "DiffCont", "Cnt_f"),
+                                                  ("DiffCont", "Cont", "Cnt_b"), ("DiffCont", "DiffCont", "Cnt_b")])
+def test_diffusion_contact_keeps_its_rules_in_both_orders(frame, rules, first, second, rule):
+    limits = grid_rules(rules, frame)
+    limit = rules.nm(rule)
+    box = (0, 0, 160, 160)
+    for gap, close in ((limit - 5, True), (limit, False)):
+        assert too_close(first, box, (160 + gap, 0, 320 + gap, 160), limits, second) is close
+    # these hold within one net as well
+    assert limits.pairs[(first, second)] == (limit, True)
+
+
 @pytest.mark.parametrize("layer", SPACINGS)
 def test_grid_conflicts_follow_each_spacing(frame, rules, layer):
     grid = Grid(frame, grid_rules(rules, frame), 3, Fixed())

@@ -5,7 +5,6 @@ from dataclasses import dataclass, field
 import klayout.db as db
 from ortools.sat.python import cp_model
 
-from .groups import SUPPLIES
 from .solver import SolveError, decide
 
 POLY, METAL1, METAL2, CONT, VIA1, ACTIV = "GatPoly", "Metal1", "Metal2", "Cont", "Via1", "Activ"
@@ -17,7 +16,7 @@ BUCKET = 600                      # nm, spatial index cell
 
 @dataclass(frozen=True)
 class RouterLimits:
-    rounds: int = 40              # negotiation rounds, each routing every net once
+    rounds: int = 40              # negotiation rounds
     choice_every: int = 4         # rounds between two choices over the candidates
     windows: int = 2              # exact windows tried before the slice is UNKNOWN
     window_margin: int = 3        # columns a window reaches past its conflict core
@@ -29,6 +28,10 @@ class RouterLimits:
     retries: int = 8              # shortest-path tries for one net in one round
     patience: int = 10            # rounds without fewer clashes before the negotiation stops
     window_clashes: int = 2       # clashing pairs past which no window is tried
+    pressure: float = 0.5         # cost factor a clashing net adds in the first round
+    pressure_growth: float = 1.6  # factor on the pressure each round
+    history: float = 1.0          # cost an element of a clash gains each round
+    reroute_all: bool = False     # route every net again each round, not only the clashing ones
     growth: int = 8               # wires a short piece may grow by
 
 
@@ -65,9 +68,11 @@ def overlaps(a, b):
     return a[0] < b[2] and b[0] < a[2] and a[1] < b[3] and b[1] < a[3]
 
 
-def too_close(layer, box, other, rules):
-    """Whether two shapes on one layer break its spacing; the one rule behind every conflict."""
-    return distance(box, other) < rules.spacing[layer]
+def too_close(layer, box, other, rules, other_layer=None):
+    """Whether two shapes stand closer than the spacing between their layers, the test that the
+    conflict table applies to every pair of shapes."""
+    limit, _ = rules.pairs[(layer, other_layer or layer)]
+    return distance(box, other) < limit
 
 
 def centred(x, y, half_x, half_y):
@@ -112,7 +117,7 @@ class Rules:
     via: int
     via_m1: tuple
     via_m2: tuple
-    space: dict                   # layer pair -> least distance between different nets
+    space: dict                   # wire layer -> least distance between different nets
     cut_space: dict               # cut layer -> least distance, one net or two
     poly_activ: int               # Gat.d
     cont_activ: int               # Cnt.e, a gate contact to Activ
@@ -829,7 +834,7 @@ class Router:
 
     def route(self):
         names = sorted(self.nets, key=lambda name: (-len(self.nets[name].terminals), name))
-        pressure = 0.5
+        pressure = self.limits.pressure
         best, since = None, 0
         clashing = set(names)
         for round_ in range(1, self.limits.rounds + 1):
@@ -853,11 +858,11 @@ class Router:
             self.log.append(("round", round_, len(clashes)))
             if not clashes:
                 return dict(self.trees)
-            clashing = {net for pair in clashes for net in pair}
+            clashing = set(names) if self.limits.reroute_all else {net for pair in clashes for net in pair}
             for elements in clashes.values():
                 for index in elements:
-                    self.history[index] += 1.0
-            pressure *= 1.6
+                    self.history[index] += self.limits.history
+            pressure *= self.limits.pressure_growth
             if best is None or len(clashes) < best:
                 best, since = len(clashes), 0
             else:
@@ -1005,12 +1010,14 @@ class Router:
             for node in boundary:
                 index = grid.node_element[node]
                 if (net, index) not in use:
+                    self.log.append(("window edge", net, node))
                     return None
                 model.Add(use[(net, index)] == 1)
             self._flow(model, net, use, groups)
 
         solver = decide(model, self.limits.window_conflicts, self.seed, "window routing", self.tally, "window")
         if solver is None:
+            self.log.append(("window INFEASIBLE", window, nets))
             return None
         result = {}
         for net in nets:

@@ -4,7 +4,7 @@ import klayout.db as db
 
 from . import layers
 from .groups import SUPPLIES
-from .layout import activ_region, draw_frame, draw_tap
+from .layout import activ_region, draw_frame
 from .place import column_x
 from .router import (CONT, DCONT, DIFFUSION, METAL1, METAL2, POLY, VIA1, WIRES, Fixed, Grid, Net, Router,
                      RouterLimits, Terminal, grid_rules, terminal_nodes)

@@ -339,8 +339,8 @@ placement.
   5 nm short of M1.b, so such a pair takes four rows. Two other row sets were
   tried on `isopitch_hitlatch_1` at 11 tracks, without windows: rows every
   0.06 um routed none of the first six orders, and rows added at M1.b from
-  each level none of the first eight, where rows every 0.12 um route two of
-  the first ten. Neither was kept.
+  each level none of the first eight, where rows every 0.12 um route the
+  eighth. Neither was kept.
 - A diffusion pin is joined by the contacts that its route needs, often one,
   and the other cuts of the finger are not drawn.
 - Groups take whole slots in both rows, so an NMOS-only finger of one group

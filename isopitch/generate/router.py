@@ -7,7 +7,7 @@ from ortools.sat.python import cp_model
 
 from .solver import SolveError, decide
 
-POLY, METAL1, METAL2, CONT, VIA1, ACTIV = "GatPoly", "Metal1", "Metal2", "Cont", "Via1", "Activ"
+POLY, METAL1, METAL2, CONT, VIA1 = "GatPoly", "Metal1", "Metal2", "Cont", "Via1"
 DCONT = "DiffCont"                # a Cont on Activ, drawn on Cont
 DIFFUSION = "Diffusion"           # a diffusion pin, joined to Metal1 by its contacts
 WIRES = (POLY, METAL1, METAL2)

@@ -41,7 +41,7 @@ status of each; the plan is narrowed only to a width that was laid out.
 `make bench` runs the generator on the kit's own netlists at their kit width
 and one track less, and routes the kit's own placement of sg13g2_dfrbp_1, with
 the checker and the kit's DRC and LVS on every layout, and writes
-`build/bench/report.md`. It takes about 20 minutes and is not part of CI. The kit
+`build/bench/report.md`. It took 16 minutes with 4 builds at once and is not part of CI. The kit
 netlists and placements are benchmark inputs only, and no layout made from them
 enters the library.
 

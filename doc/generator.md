@@ -217,6 +217,8 @@ command, one at a time, on the same tree.
 Against the channel router's layouts (8.89 fF in the driver and 9.50 fF in the
 latch, in these notes until commit e94e59c) the wiring capacitance falls to 5.72
 and 6.31 fF, because Metal1 and poly now carry most nets and Metal2 only a few.
+The channel router built the driver in 14.6 s and the latch with its 0.75 um
+output PMOS in 18.6 s (commit d1f2b04, one build a core beside other jobs).
 
 `isopitch_coldrv_2` stays at 12 tracks. At 11 tracks with its free track the
 global problem finds no order of the groups, even with 16 local results a

@@ -176,7 +176,9 @@ corners took 84 s (tt) and 96 s (ss), 3.0 min in all. On commit a0a3d08, with a
 3 by 3 table searched to 1 ps over the whole range at every entry, the same
 two slices took 271 and 272 s, and the characterisation stage of `.ci/run` on
 four clean clones took 558 to 703 s. On a clean clone of commit aa4b993,
-pinned to 2 cores, the stage took 206 s (115 s tt, 87 s ss).
+pinned to 2 cores, the stage took 206 s (115 s tt, 87 s ss). On a clean clone
+of commit 087b5a7, with the slices of the grid router and the latch's 1.12 um
+output PMOS, it took 192 s (101 s tt, 88 s ss).
 
 The flip-flop slices have no layout, so no extracted netlist and no time of
 their own here (`part:deck-timing` in `signoff/pending`). Runs of the

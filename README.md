@@ -80,9 +80,9 @@ The column driver misses its goal; see `signoff/pending`.
 The two flip-flop slices of the first release, `isopitch_tffr_1` (CLK T
 RESET_B Q Q_N) and `isopitch_srmux_1` (CLK LOAD P SI Q), have their CDL in
 `cells/` and their Liberty functions in `cells/liberty.toml`, but no layout
-yet: the generator routes no order of either (`doc/generator.md`, Results). So
-they have no LEF, Liberty, Verilog or sign-off, and `signoff/pending` lists
-them.
+yet: at 30 tracks the grid router routes none of the first 20 orders of either
+(`doc/generator.md`, Results). So they have no LEF, Liberty, Verilog or
+sign-off, and `signoff/pending` lists them.
 
 ## Views
 

@@ -345,9 +345,10 @@ placement.
   eighth. Neither was kept.
 - Metal1 rows stop 0.48 um from the top and bottom edges, above the tap pads'
   height, although the pads stand only in the supply columns. Rows down to
-  half of M1.b from the edges were tried: the latch built its fourth order in
-  41 s against its fifth in 21 s, and the kit's placement of sg13g2_dfrbp_1
-  still stalled with two clashes or more. It was not kept.
+  half of M1.b from the edges were tried: the latch built its fourth order (in
+  41 s beside a CI run, against its fifth in 21 s on a quieter machine), and
+  the kit's placement of sg13g2_dfrbp_1 still stalled with two clashes or
+  more. It was not kept.
 - A diffusion pin is joined by the contacts that its route needs, often one,
   and the other cuts of the finger are not drawn.
 - Groups take whole slots in both rows, so an NMOS-only finger of one group

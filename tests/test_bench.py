@@ -1,4 +1,3 @@
-import os
 import subprocess
 from datetime import datetime, timezone
 from pathlib import Path
@@ -35,7 +34,6 @@ def test_lef_without_site_definition_fails(tmp_path):
         kit_widths(lef)
 
 
-@pytest.mark.skipif(not os.environ.get("PDK_ROOT"), reason="PDK_ROOT is not set")
 def test_kit_lef_widths():
     widths = kit_widths(kit_lef_path())
     assert widths["sg13g2_inv_1"] == 3
@@ -179,7 +177,6 @@ def test_kit_placement_in_fewer_slots_fails():
         spread_placement(fingers, 3, by_finger, 2)
 
 
-@pytest.mark.skipif(not os.environ.get("PDK_ROOT"), reason="PDK_ROOT is not set")
 def test_missing_kit_cell_fails(tmp_path, capsys):
     assert bench.main(["--kit-placement", "nokit_cell", "--tracks", "29", "--out", str(tmp_path)]) == 1
     error = capsys.readouterr().err

@@ -25,6 +25,7 @@ class RouterLimits:
     window_nets: int = 3          # nets routed afresh in one window
     conflicts: int = 100000       # each choice
     window_conflicts: int = 5000  # each window
+    window_repairs: int = 4       # answers of one window cut away for breaking a net's own rules
     retries: int = 8              # shortest-path tries for one net in one round
     patience: int = 10            # rounds without fewer clashes before the negotiation stops
     window_clashes: int = 2       # clashing pairs past which no window is tried
@@ -482,6 +483,7 @@ class Router:
         self.keys = {name: set() for name in self.nets}
         self.trees = {}
         self.bad = set()          # elements near a failed route's own rule break
+        self.blockers = set()     # nets that hold a window's edge
         self.users = {}           # element -> {net: count} of trees that use it or stand in conflict with it
 
     # SHORTEST PATHS
@@ -897,11 +899,17 @@ class Router:
                 window = (max(0, low - reach), min(len(self.grid.xs) - 1, high + reach))
                 self.counts.windows += 1
                 nets = self._window_nets(core, window)
-                try:
-                    solved = self._window(nets, window)
-                except SolveError:
-                    # a window that runs out of its count proves nothing and routes nothing
-                    solved = None
+                for _ in range(2):
+                    self.blockers = set()
+                    try:
+                        solved = self._window(nets, window)
+                    except SolveError:
+                        # a window that runs out of its count proves nothing and routes nothing
+                        solved = None
+                    # a net that holds the window's edge is routed afresh with it, once
+                    if solved is not None or not self.blockers:
+                        break
+                    nets = nets | self.blockers
                 self.log.append(("window", window, sorted(nets), solved is not None))
                 if solved is not None:
                     break
@@ -979,7 +987,7 @@ class Router:
             for index in kept[net]:
                 for other in grid.conflict[index] | {index}:
                     for second, literal in by_index.get(other, ()):
-                        if second != net:
+                        if second != net or other in grid.cut_conflict[index]:
                             model.Add(literal == 0)
         # one net an element, and an element in conflict with another only where one net holds both
         held = {}
@@ -1011,24 +1019,36 @@ class Router:
                 index = grid.node_element[node]
                 if (net, index) not in use:
                     self.log.append(("window edge", net, node))
+                    self.blockers = {other for other, tree in self.trees.items()
+                                     if other not in core and tree & (grid.conflict[index] | {index})}
                     return None
                 model.Add(use[(net, index)] == 1)
             self._flow(model, net, use, groups)
 
-        solver = decide(model, self.limits.window_conflicts, self.seed, "window routing", self.tally, "window")
-        if solver is None:
-            self.log.append(("window INFEASIBLE", window, nets))
-            return None
-        result = {}
-        for net in nets:
-            chosen = {index for (n, index), literal in use.items() if n == net and solver.Value(literal)}
-            # a tree on the chosen elements drops the loops that a decision problem may leave
-            tree = self._tree(net, 0.0, within=kept[net] | chosen)
-            if tree is None:
-                self.log.append(("window tree", net, self.why))
+        # a net's own rules (notches, least areas) are checked on each answer, and an answer that
+        # breaks them is cut away where it breaks them before the window is solved again
+        for _ in range(self.limits.window_repairs + 1):
+            solver = decide(model, self.limits.window_conflicts, self.seed, "window routing", self.tally, "window")
+            if solver is None:
+                self.log.append(("window INFEASIBLE", window, nets))
                 return None
-            result[net] = tree
-        return result
+            result = {}
+            for net in nets:
+                chosen = {index for (n, index), literal in use.items() if n == net and solver.Value(literal)}
+                # a tree on the chosen elements drops the loops that a decision problem may leave
+                self.bad = set()
+                tree = self._tree(net, 0.0, within=kept[net] | chosen)
+                if tree is None:
+                    self.log.append(("window tree", net, self.why))
+                    cut = [use[(net, index)] for index in sorted(self.bad & chosen)]
+                    if not cut:
+                        return None
+                    model.AddBoolOr([literal.Not() for literal in cut])
+                    break
+                result[net] = tree
+            else:
+                return result
+        return None
 
     def _groups(self, net, kept, window):
         """Node sets inside the window that the window must join: each pin, and each piece of the

@@ -252,6 +252,35 @@ def test_build_stops_with_the_nets_still_in_conflict(frame, rules):
     assert named and set(named) <= cell_nets(buffer)
 
 
+def test_window_routes_again_what_has_a_route(frame, rules, monkeypatch):
+    # Every window over a routed slice has an answer, since the routes it holds are one; each
+    # answer keeps the nets' own rules, and the slice has no clash after it.
+    from isopitch.generate import wiring
+    kept = {}
+    route = Router.route
+
+    def keep(router):
+        trees = route(router)
+        router.trees = dict(trees)
+        kept["router"] = router
+        return trees
+
+    monkeypatch.setattr(Router, "route", keep)
+    generate(cell("solver_buffer"), frame, rules, 6)
+    router = kept["router"]
+    router.limits = RouterLimits(window_nets=6)
+    last = len(router.grid.xs) - 1
+    for window in ((0, last // 2), (last // 2, last), (0, last)):
+        nets = router._window_nets(set(), window)
+        solved = router._window(nets, window)
+        assert solved is not None, (window, router.log[-1:])
+        for net, tree in solved.items():
+            router._place(net, router.trees.pop(net), -1)
+            router.trees[net] = tree
+            router._place(net, tree, 1)
+        assert router._clashes() == {}
+
+
 # SPLIT SLOT
 def test_split_slot_contacts_both_gates_in_its_column(frame, rules):
     low, high = frame.gate_rows

@@ -538,7 +538,7 @@ class Router:
                     heapq.heappush(heap, (step, other))
         return None
 
-    def _tree(self, net, pressure, within=None):
+    def _tree(self, net, pressure, within=None, grow=True):
         """A Steiner tree: the nearest pin joined to the tree one at a time, on the elements
         `within` where they are given."""
         grid = self.grid
@@ -575,7 +575,7 @@ class Router:
             reached = pending.pop(k)
             if physical.pop(k):
                 tree_nodes.update(reached)
-        return self._finish(net, used)
+        return self._finish(net, used, grow, within)
 
     def _walk_end(self, start, path):
         node = start
@@ -584,12 +584,13 @@ class Router:
             node = b if a == node else a
         return node
 
-    def _finish(self, net, used):
-        """Port stub, same-net cut spacing and least areas; None where they cannot be met."""
+    def _finish(self, net, used, grow=True, within=None):
+        """Port stub, same-net cut spacing and least areas; None where they cannot be met. Without
+        growing, the least areas and notches are left to `_grown`."""
         grid = self.grid
         used = set(used)
         if self.nets[net].port:
-            site = self._site(net, used)
+            site = self._site(net, used, within)
             if site is None:
                 self.why = "no site for the port's pin"
                 self.bad |= {index for index in used if grid.elements[index].layer == METAL2}
@@ -600,7 +601,11 @@ class Router:
             self.bad |= clashing
             self.why = "two cuts of the net too close"
             return None
-        used = self._areas(net, used)
+        return self._grown(net, used) if grow else frozenset(used)
+
+    def _grown(self, net, used):
+        grid = self.grid
+        used = self._areas(net, set(used))
         if used is None:
             self.why = "a piece short of its least area"
             return None
@@ -638,7 +643,7 @@ class Router:
                         self.bad.add(index)
         return ok
 
-    def _site(self, net, used):
+    def _site(self, net, used, within=None):
         """Metal2 that holds the port's pin: a run on a level from the route to a site, with no
         riser of the net beside the pin."""
         grid = self.grid
@@ -657,10 +662,14 @@ class Router:
                     a, b = (METAL2, k, j), (METAL2, k + 1, j)
                     stub |= {next(i for other, i in grid.adjacent[a] if other == b),
                              grid.node_element[a], grid.node_element[b]}
+                if within is not None and not stub <= within:
+                    continue
                 if all(grid.allows(index, net) for index in stub):
-                    if best is None or len(stub - used) < len(best - used):
-                        best = stub
-        return best
+                    # a stub over another net's route counts as longer than any clear one
+                    key = (any(self._taken(index, net) for index in stub - used), len(stub - used))
+                    if best is None or key < best[0]:
+                        best = (key, stub)
+        return best[1] if best else None
 
     def _risers(self, used):
         grid = self.grid
@@ -734,6 +743,9 @@ class Router:
                     continue
                 end = grid.node_element[other]
                 if not (grid.allows(index, net) and grid.allows(end, net)):
+                    continue
+                # a piece grows clear of the other nets' routes
+                if self._taken(index, net) or self._taken(end, net):
                     continue
                 back = (node[0], 2 * node[1] - other[1], 2 * node[2] - other[2])
                 straight = any(o == back and grid.elements[i].kind == "wire" and i in used
@@ -1032,23 +1044,70 @@ class Router:
             if solver is None:
                 self.log.append(("window INFEASIBLE", window, nets))
                 return None
-            result = {}
+            # the window's nets leave their old routes, and each new tree is placed as it is made,
+            # so that pieces grown for their least area keep clear of the trees made before
+            # every net of the window stands on the answer while each tree is made from it, so
+            # that a port's stub and a grown piece keep clear of the others
+            chosen, placed = {}, {}
             for net in nets:
-                chosen = {index for (n, index), literal in use.items() if n == net and solver.Value(literal)}
+                chosen[net] = {index for (n, index), literal in use.items() if n == net and solver.Value(literal)}
+                self._place(net, self.trees[net], -1)
+                placed[net] = frozenset(kept[net] | chosen[net])
+                self._place(net, placed[net], 1)
+            result, failed = {}, None
+            for net in nets:
                 # a tree on the chosen elements drops the loops that a decision problem may leave
                 self.bad = set()
-                tree = self._tree(net, 0.0, within=kept[net] | chosen)
+                self._place(net, placed[net], -1)
+                tree = self._tree(net, 0.0, within=placed[net], grow=False)
+                self._place(net, placed[net], 1)
                 if tree is None:
-                    self.log.append(("window tree", net, self.why))
-                    cut = [use[(net, index)] for index in sorted(self.bad & chosen)]
-                    if not cut:
-                        return None
-                    model.AddBoolOr([literal.Not() for literal in cut])
+                    failed = (net, chosen[net])
                     break
                 result[net] = tree
-            else:
+            # short pieces grow once every new tree stands, clear of all of them
+            for net in nets if failed is None else []:
+                self._place(net, placed[net], -1)
+                placed[net] = result[net]
+                self._place(net, placed[net], 1)
+            for net in list(result) if failed is None else []:
+                self.bad = set()
+                self._place(net, placed[net], -1)
+                grown = self._grown(net, result[net])
+                if grown is None:
+                    self._place(net, placed[net], 1)
+                    failed = (net, chosen[net])
+                    break
+                result[net] = placed[net] = grown
+                self._place(net, placed[net], 1)
+            meets = failed is None and self._meets(result)
+            for net in nets:
+                self._place(net, placed[net], -1)
+                self._place(net, self.trees[net], 1)
+            if failed is None and not meets:
                 return result
+            if meets:
+                # pieces grown for their least area may still meet a route made after them
+                self.log.append(("window grown into a route", window, nets))
+                return None
+            net, chosen = failed
+            self.log.append(("window tree", net, self.why))
+            cut = [use[(net, index)] for index in sorted(self.bad & chosen)]
+            if not cut:
+                return None
+            model.AddBoolOr([literal.Not() for literal in cut])
         return None
+
+    def _meets(self, result):
+        trees = dict(self.trees)
+        trees.update(result)
+        for net, tree in result.items():
+            reach = set()
+            for index in tree:
+                reach |= self.grid.conflict[index] | {index}
+            if any(other != net and reach & elements for other, elements in trees.items()):
+                return True
+        return False
 
     def _groups(self, net, kept, window):
         """Node sets inside the window that the window must join: each pin, and each piece of the
@@ -1114,19 +1173,22 @@ class Router:
                 model.Add(flow <= demand * literal)
                 balance.setdefault(u, []).append(-flow)
                 balance.setdefault(v, []).append(flow)
+        # each group is a hub joined to its nodes both ways, since its nodes are joined outside
+        # the window or by the pin's own shape: the first hub feeds the network, every other
+        # one keeps one unit, and flow may pass through a hub from one of its nodes to another
         for k, nodes in enumerate(groups):
-            arcs = []
+            hub = []
             for node in sorted(nodes):
                 if node not in node_literal:
                     continue
-                arc = model.NewIntVar(0, demand, "")
-                model.Add(arc <= demand * node_literal[node])
-                arcs.append(arc)
-                # the first group feeds the network, every other group drains one unit
-                balance.setdefault(node, []).append(arc if k == 0 else -arc)
-            if not arcs:
+                into, out = model.NewIntVar(0, demand, ""), model.NewIntVar(0, demand, "")
+                model.Add(into <= demand * node_literal[node])
+                model.Add(out <= demand * node_literal[node])
+                balance.setdefault(node, []).extend([-into, out])
+                hub.extend([into, -out])
+            if not hub:
                 model.AddBoolOr([])
                 return
-            model.Add(sum(arcs) == (demand if k == 0 else 1))
+            model.Add(sum(hub) == (-demand if k == 0 else 1))
         for node, terms in balance.items():
             model.Add(sum(terms) == 0)

@@ -137,10 +137,11 @@ index of the shapes, so no pair far apart is ever tested.
 Each route is legal on its own before it is offered: its own cuts keep their
 spacing, every piece of poly, Metal1 and Metal2, merged with the net's fixed
 shapes, holds Gat.e, M1.d or Mn.d (a short piece grows wire by wire along its
-layer), and the net's pieces, closed where they stand closer than the space,
-keep the least width and leave no notch. A port gets a Metal2 pin on a level,
-centred on a track, long enough for a Via1 landing and with no riser of its own
-net beside it.
+layer, clear of the other nets' present routes), and the net's pieces, closed
+where they stand closer than the space, keep the least width and leave no
+notch. A port gets a Metal2 pin on a level, centred on a track, long enough for
+a Via1 landing and with no riser of its own net beside it; a stub clear of
+other routes is taken before a shorter one that is not.
 
 ### Candidates and the choice
 
@@ -163,12 +164,22 @@ the order holds.
 When the negotiation stalls with one or two clashes left, the columns around
 the clash, three past it on each side, are routed exactly. The nets of the clash
 and the nets that run most inside the window, three in all, are routed afresh on
-the window's nodes and elements, each net connected as a flow from one of its
-pieces to the others, with one net an element and the conflicts as clauses. The
-parts of those nets outside the window and every other net are held. A window
-that is INFEASIBLE grows by four columns once. Its routes are cut down to trees
-on the elements it chose. A slice whose rounds and windows run out is UNKNOWN,
-and the build stops with the cell's name and the nets still in conflict.
+the window's nodes and elements, with one net an element and the conflicts as
+clauses. The parts of those nets outside the window and every other net are
+held. Each net is connected as a flow: every pin and every held piece that
+meets the window is a hub joined both ways to its nodes, so flow may also pass
+from one node of a held piece to another. Where a held piece of a net outside
+the window ends on a node that another net holds, that net joins the window
+once.
+
+An answer is cut down to a tree for each net on the elements it chose, with
+every net of the window standing on its answer while the trees are made, so
+that a port's stub and a piece grown for its least area keep clear of the
+others. An answer that breaks a net's own rules (a notch, a neck, a short piece
+or two cuts too close) is cut away where it breaks them, and the window is
+solved again, up to four times. A window that is INFEASIBLE grows by four
+columns once. A slice whose rounds and windows run out is UNKNOWN, and the build
+stops with the cell's name and the nets still in conflict.
 
 ## Solver policy
 
@@ -181,7 +192,7 @@ and the build stops with the cell's name and the nets still in conflict.
 | conflicts, each window | 5,000 |
 | orders (with their local results) routed at one width | 20 |
 | rounds | 40, or 10 without fewer clashes |
-| windows | 2, each grown once, with at most 3 nets |
+| windows | 2, each grown once, with at most 3 nets and the nets that hold its edge, and 4 answers cut away |
 
 Every step is a decision problem with no objective. The global problem is
 solved at the plan's width, and an order that does not route is excluded and

@@ -424,7 +424,8 @@ the slice generator.
        ``test_exhausted_local_limit_stops_the_build`` in
        ``tests/test_generator.py``;
        ``test_choice_takes_the_shorter_of_two_paths``,
-       ``test_window_route_holds_no_loop`` and
+       ``test_window_route_holds_no_loop``,
+       ``test_window_routes_again_what_has_a_route`` and
        ``test_build_stops_with_the_nets_still_in_conflict`` in
        ``tests/test_router.py``.
    * - DR-25

@@ -20,10 +20,10 @@ module isopitch_hitlatch_1 (D, GATE, Q);
 	// Timing
 
 	specify
-		(D => Q) = (0.1330, 0.2131);
-		(posedge GATE => (Q +: D)) = (0.1261, 0.2272);
-		$setuphold (negedge GATE, posedge D, 0.0859, -0.0703);
-		$setuphold (negedge GATE, negedge D, 0.1250, -0.1172);
+		(D => Q) = (0.1279, 0.2043);
+		(posedge GATE => (Q +: D)) = (0.1208, 0.2243);
+		$setuphold (negedge GATE, posedge D, 0.0859, -0.0664);
+		$setuphold (negedge GATE, negedge D, 0.1172, -0.1016);
 `ifndef YOSYS
 		$width (posedge GATE, 0.1406);
 `endif

@@ -212,22 +212,22 @@ of each. The plan is narrowed only to a width that was laid out.
 
 ## Results
 
-From `make views` and `signoff run signoff/isopitch.toml` on commit 526d33c
-(8 cores). The sign-off passes drc, abutment, lvs, pex, lef, original, rebuilt,
-liberty, arcs, logic and faults. Build times are single runs of the build
-command, one at a time, on the same tree.
+From `make views` and `signoff run signoff/isopitch.toml` on the tree of commit
+0040b2d (8 cores). The sign-off passes drc, abutment, lvs, pex, lef, original,
+rebuilt, liberty, arcs, logic and faults. Build times are single runs of the
+build command, one at a time on a core of their own, beside the benchmark.
 
 | cell | tracks | area (um2) | goal (um2) | groups | orders tried | build (s) | wiring (fF) |
 |---|---|---|---|---|---|---|---|
-| `isopitch_coldrv_2` | 12 | 22.118 | 18.144 | 3 | 1 | 3.5 | 5.72 |
-| `isopitch_hitlatch_1` | 11 | 20.275 | 30.8448 | 4 | 5 | 21 | 6.31 |
+| `isopitch_coldrv_2` | 12 | 22.118 | 18.144 | 3 | 1 | 3.8 | 5.78 |
+| `isopitch_hitlatch_1` | 11 | 20.275 | 30.8448 | 4 | 9 | 35 | 6.76 |
 | `isopitch_fill_1` | 1 | 1.843 | | | | | 0.10 |
 | `isopitch_fill_2` | 2 | 3.686 | | | | | 0.13 |
 | `isopitch_fill_4` | 4 | 7.373 | | | | | 0.19 |
 
 Against the channel router's layouts (8.89 fF in the driver and 9.50 fF in the
-latch, in these notes until commit e94e59c) the wiring capacitance falls to 5.72
-and 6.31 fF, because Metal1 and poly now carry most nets and Metal2 only a few.
+latch, in these notes until commit e94e59c) the wiring capacitance falls to 5.78
+and 6.76 fF, because Metal1 and poly now carry most nets and Metal2 only a few.
 The channel router built the driver in 14.6 s and the latch with its 0.75 um
 output PMOS in 18.6 s (commit d1f2b04, one build a core beside other jobs).
 
@@ -241,12 +241,12 @@ ten slots, and 11 tracks hold nine.
 
 `isopitch_hitlatch_1` now drives Q from a 1.12 um PMOS, as sg13g2_dlhq_1 does.
 The channel router needed 253 s and 36 orders for that drawing. The grid router
-routes its fifth order at 11 tracks. The latch has 14 transistors against the
+routes its ninth order at 11 tracks. The latch has 14 transistors against the
 18 of the kit cell: a GATE inverter, a clocked inverter from D and one from the
 loop node y onto the storage node x, the loop inverter and the output inverter,
 both on x.
 
-`make narrow` on commit 526d33c reports 11 and 10 tracks of the driver and 10
+`make narrow` on commit 0040b2d reports 11 and 10 tracks of the driver and 10
 and 9 tracks of the latch as UNKNOWN, each because the groups cannot be ordered
 with the local results found and a group reached its count of four. The plan
 keeps 12 and 11 tracks.
@@ -307,39 +307,44 @@ the least width for the first width that routed.
 | sg13g2_dlhq_1 | 17 | UNKNOWN at 14 | | 100 | 157.2 |
 | sg13g2_dfrbp_1 | 29 | UNKNOWN at 23 (order only) | | | 43.2 |
 
-After, with the grid router: `make bench` on commit 526d33c (run of
-2026-12-20 17:12 UTC, 8 cores, 4 builds at once, beside other generator runs).
-Each width is built on its own; orders are those tried at that width.
+After, with the grid router: `make bench` on commit 0040b2d (run of
+2026-12-20 18:25 UTC, 8 cores, 3 builds at once, beside the library's own
+rebuild and a window trial). Each width is built on its own; orders are those
+tried at that width.
 
 | netlist | kit width | one track less | kit width | one track wider | checker, kit DRC, kit LVS | orders | rounds | windows | wall time (s) |
 |---|---|---|---|---|---|---|---|---|---|
-| sg13g2_inv_1 | 3 | UNKNOWN | 3 | | pass | 3 | 2 | 0 | 3.6 |
-| sg13g2_nand2_1 | 4 | UNKNOWN | 4 | | pass | 3 | 3 | 0 | 10.8 |
-| sg13g2_nor2_1 | 4 | UNKNOWN | 4 | | pass | 3 | 4 | 0 | 14.5 |
-| sg13g2_a21oi_1 | 5 | UNKNOWN | UNKNOWN | 6 | pass | 1 | 4 | 0 | 2.2 |
-| sg13g2_xor2_1 | 8 | UNKNOWN | 8 | | pass | 2 | 10 | 0 | 16.3 |
-| sg13g2_ebufn_2 | 10 | UNKNOWN | UNKNOWN | 11 | pass | 7 | 6 | 0 | 40.5 |
-| sg13g2_mux2_1 | 10 | UNKNOWN | 10 | | pass (see below) | 12 | 17 | 2 | 78.5 |
-| sg13g2_dlhq_1 | 17 | 16 | 17 | | pass at both | 1 and 2 | 15 and 23 | 1 and 0 | 10.1 and 15.5 |
-| sg13g2_dfrbp_1 | 29 | UNKNOWN | UNKNOWN | UNKNOWN | | 20 each | | | 440, 431, 458 |
-| sg13g2_dfrbp_1, kit placement | 29 | | UNKNOWN | UNKNOWN at 30 | | | 40 | 0 | 12.7 and 14.8 |
+| sg13g2_inv_1 | 3 | UNKNOWN | 3 | | pass | 3 | 2 | 0 | 6.9 |
+| sg13g2_nand2_1 | 4 | UNKNOWN | 4 | | pass | 1 | 6 | 0 | 2.3 |
+| sg13g2_nor2_1 | 4 | UNKNOWN | 4 | | pass | 1 | 2 | 0 | 1.7 |
+| sg13g2_a21oi_1 | 5 | UNKNOWN | UNKNOWN | 6 | pass | 1 | 4 | 0 | 1.7 |
+| sg13g2_xor2_1 | 8 | UNKNOWN | 8 | | pass | 2 | 5 | 0 | 5.2 |
+| sg13g2_ebufn_2 | 10 | UNKNOWN | UNKNOWN | 11 | pass | 1 | 11 | 0 | 3.0 |
+| sg13g2_mux2_1 | 10 | UNKNOWN | 10 | | pass | 15 | 15 | 1 | 97.7 |
+| sg13g2_dlhq_1 | 17 | 16 | 17 | | pass at both | 1 and 1 | 5 and 21 | 0 and 0 | 4.4 and 7.1 |
+| sg13g2_dfrbp_1 | 29 | UNKNOWN | UNKNOWN | UNKNOWN | | 20 each | | | 306, 229, 382 |
+| sg13g2_dfrbp_1, kit placement | 29 | | UNKNOWN | UNKNOWN at 30 | | | 40 | 0 | 11.0 and 15.2 |
 
 The figures of a routed row are those of its narrowest layout, and the wall
 time of an UNKNOWN row is that of its build. Every netlist but sg13g2_dfrbp_1
 gets a layout at its kit width or one track wider, and sg13g2_dlhq_1 one track
-narrower than the kit's. Every layout passes the kit's DRC and LVS. The checker
-of that run reported one finding on sg13g2_mux2_1: two gates that poly joins
-share a diffusion, and the check of the channel under each gate read the other
-gate's channel through the joined poly. The check now reads each gate's own
-column, and the same GDS passes it. The narrower widths stop within about 2 s,
-because the groups cannot be ordered with the local results found; each of
+narrower than the kit's. Every layout passes the checker and the kit's DRC and
+LVS. At their kit widths sg13g2_a21oi_1 and sg13g2_ebufn_2 try every order
+that exists (4 and 16) and none routes. The narrower widths stop within about
+2 s, because the groups cannot be ordered with the local results found; each of
 them is UNKNOWN, not a proof, since a group reached its count.
 
+An earlier run on commit 526d33c, before the window fixes of 0040b2d, gave the
+same widths, except that its checker flagged a shared diffusion in
+sg13g2_mux2_1 under two gates that poly joins; the check read the other gate's
+channel through the joined poly, and now reads each gate's own column.
+
 sg13g2_dfrbp_1 gets no layout, from its netlist or from the kit's own
-placement. On the kit's placement the negotiation leaves 3 to 7 clashes between
-Db, RESET_B, clkneg, net4, net6, net7 and net9 in the middle of the cell, and in
-a separate run an exact window over columns 5 to 21 with those seven nets and
-clkpos was INFEASIBLE with the rest of the routes held (signoff/pending,
+placement. On the kit's placement the negotiation stalls with several clashes
+between Db, RESET_B, clkneg, clkpos, net4, net6, net7 and net9 in the middle of
+the cell. In separate runs with larger windows (commit 0040b2d), an exact window
+over columns 12 to 27 with nine nets and one over columns 8 to 31 with eleven
+nets were INFEASIBLE with the rest of the routes held (signoff/pending,
 generator:kit-placement). The router is therefore at fault before any
 placement.
 

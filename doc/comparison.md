@@ -11,20 +11,20 @@ Delays are read at an input slew of 0.08 ns (20 to 80 %) and external loads of 0
 | figure | slice tt | kit tt | kit Liberty tt | slice ss | kit ss |
 |---|---:|---:|---:|---:|---:|
 | area (um2) | 22.1184 | 18.1440 | 18.1440 | 22.1184 | 18.1440 |
-| A to Z rise, 0.006 pF (ns) | 0.1053 | 0.0996 | 0.1076 | 0.1253 | 0.1181 |
-| A to Z fall, 0.006 pF (ns) | 0.1225 | 0.0984 | 0.1060 | 0.1454 | 0.1155 |
-| A to Z rise, 0.06 pF (ns) | 0.2620 | 0.2577 | 0.2689 | 0.3247 | 0.3196 |
-| A to Z fall, 0.06 pF (ns) | 0.2380 | 0.2117 | 0.2268 | 0.2970 | 0.2644 |
-| A to Z energy, 0.006 pF (pJ) | 0.0227 | 0.0179 | 0.0175 | 0.0227 | 0.0178 |
-| A to Z energy, 0.06 pF (pJ) | 0.0244 | 0.0193 | 0.0195 | 0.0243 | 0.0192 |
+| A to Z rise, 0.006 pF (ns) | 0.1072 | 0.0996 | 0.1076 | 0.1278 | 0.1181 |
+| A to Z fall, 0.006 pF (ns) | 0.1252 | 0.0984 | 0.1060 | 0.1488 | 0.1155 |
+| A to Z rise, 0.06 pF (ns) | 0.2641 | 0.2577 | 0.2689 | 0.3275 | 0.3196 |
+| A to Z fall, 0.06 pF (ns) | 0.2411 | 0.2117 | 0.2268 | 0.3009 | 0.2644 |
+| A to Z energy, 0.006 pF (pJ) | 0.0235 | 0.0179 | 0.0175 | 0.0236 | 0.0178 |
+| A to Z energy, 0.06 pF (pJ) | 0.0253 | 0.0193 | 0.0195 | 0.0252 | 0.0192 |
 | leakage, cell (pW) | 210.6 | 216.9 | 236.4 | 1073.2 | 1125.2 |
 | leakage, !A&!TE_B (pW) | 310.7 | 305.2 | 331.2 | 1521.3 | 1468.3 |
 | leakage, A&!TE_B (pW) | 225.7 | 240.4 | 289.2 | 895.1 | 1000.6 |
 | leakage, !A&TE_B (pW) | 95.4 | 105.0 | 138.4 | 803.4 | 906.8 |
 
 - `isopitch_coldrv_2` takes 22.1184 um2 against 18.1440 um2 for `sg13g2_ebufn_2` (1.22 times).
-- Its delays are 1.02 to 1.24 times the kit cell's at tt and 1.02 to 1.26 times at ss.
-- Its energies are 1.26 to 1.27 times the kit cell's at tt and 1.27 to 1.28 times at ss.
+- Its delays are 1.02 to 1.27 times the kit cell's at tt and 1.02 to 1.29 times at ss.
+- Its energies are 1.31 to 1.32 times the kit cell's at tt and 1.32 times at ss.
 - Its leakage figures are 0.91 to 1.02 times the kit cell's at tt and 0.89 to 1.04 times at ss.
 - Our run of `sg13g2_ebufn_2` differs from the kit Liberty by at most 7 % in delay, 2 % in energy and 24 % in leakage at tt.
 
@@ -33,36 +33,36 @@ Delays are read at an input slew of 0.08 ns (20 to 80 %) and external loads of 0
 | figure | slice tt | kit tt | kit Liberty tt | slice ss | kit ss |
 |---|---:|---:|---:|---:|---:|
 | area (um2) | 20.2752 | 30.8448 | 30.8448 | 20.2752 | 30.8448 |
-| D to Q rise, 0.006 pF (ns) | 0.1330 | 0.2184 | 0.2178 | 0.1621 | 0.2700 |
-| D to Q fall, 0.006 pF (ns) | 0.2131 | 0.1930 | 0.1950 | 0.2614 | 0.2392 |
-| D to Q rise, 0.06 pF (ns) | 0.2952 | 0.3687 | 0.3715 | 0.3702 | 0.4632 |
-| D to Q fall, 0.06 pF (ns) | 0.3711 | 0.3143 | 0.3199 | 0.4722 | 0.4058 |
-| D to Q energy, 0.006 pF (pJ) | 0.0302 | 0.0379 | 0.0298 | 0.0302 | 0.0379 |
-| D to Q energy, 0.06 pF (pJ) | 0.0309 | 0.0385 | 0.0306 | 0.0309 | 0.0385 |
-| GATE to Q rise, 0.006 pF (ns) | 0.1261 | 0.2024 | 0.1919 | 0.1522 | 0.2498 |
-| GATE to Q fall, 0.006 pF (ns) | 0.2272 | 0.2140 | 0.2003 | 0.2791 | 0.2653 |
-| GATE to Q rise, 0.06 pF (ns) | 0.2871 | 0.3527 | 0.3455 | 0.3588 | 0.4431 |
-| GATE to Q fall, 0.06 pF (ns) | 0.3818 | 0.3353 | 0.3251 | 0.4854 | 0.4319 |
-| GATE to Q energy, 0.006 pF (pJ) | 0.0254 | 0.0443 | 0.0259 | 0.0259 | 0.0444 |
-| GATE to Q energy, 0.06 pF (pJ) | 0.0261 | 0.0449 | 0.0267 | 0.0265 | 0.0450 |
+| D to Q rise, 0.006 pF (ns) | 0.1279 | 0.2184 | 0.2178 | 0.1555 | 0.2700 |
+| D to Q fall, 0.006 pF (ns) | 0.2043 | 0.1930 | 0.1950 | 0.2503 | 0.2392 |
+| D to Q rise, 0.06 pF (ns) | 0.2899 | 0.3687 | 0.3715 | 0.3632 | 0.4632 |
+| D to Q fall, 0.06 pF (ns) | 0.3630 | 0.3143 | 0.3199 | 0.4618 | 0.4058 |
+| D to Q energy, 0.006 pF (pJ) | 0.0287 | 0.0379 | 0.0298 | 0.0288 | 0.0379 |
+| D to Q energy, 0.06 pF (pJ) | 0.0293 | 0.0385 | 0.0306 | 0.0292 | 0.0385 |
+| GATE to Q rise, 0.006 pF (ns) | 0.1208 | 0.2024 | 0.1919 | 0.1455 | 0.2498 |
+| GATE to Q fall, 0.006 pF (ns) | 0.2243 | 0.2140 | 0.2003 | 0.2753 | 0.2653 |
+| GATE to Q rise, 0.06 pF (ns) | 0.2817 | 0.3527 | 0.3455 | 0.3518 | 0.4431 |
+| GATE to Q fall, 0.06 pF (ns) | 0.3794 | 0.3353 | 0.3251 | 0.4821 | 0.4319 |
+| GATE to Q energy, 0.006 pF (pJ) | 0.0251 | 0.0443 | 0.0259 | 0.0255 | 0.0444 |
+| GATE to Q energy, 0.06 pF (pJ) | 0.0256 | 0.0449 | 0.0267 | 0.0260 | 0.0450 |
 | leakage, cell (pW) | 222.6 | 306.9 | 368.5 | 1435.7 | 2058.1 |
 | leakage, D&GATE (pW) | 175.1 | 291.7 | 368.7 | 1407.3 | 1937.6 |
 | leakage, !D&GATE (pW) | 237.6 | 324.5 | 381.8 | 1551.9 | 2243.6 |
 | leakage, !D&!GATE&!Q (pW) | 255.1 | 304.5 | 353.8 | 1347.9 | 1993.3 |
 
 - `isopitch_hitlatch_1` takes 20.2752 um2 against 30.8448 um2 for `sg13g2_dlhq_1` (0.66 times).
-- Its delays are 0.61 to 1.18 times the kit cell's at tt and 0.60 to 1.16 times at ss.
-- Its energies are 0.57 to 0.80 times the kit cell's at tt and 0.58 to 0.80 times at ss.
+- Its delays are 0.59 to 1.15 times the kit cell's at tt and 0.58 to 1.14 times at ss.
+- Its energies are 0.57 to 0.76 times the kit cell's at tt and 0.58 to 0.76 times at ss.
 - Its leakage figures are 0.60 to 0.84 times the kit cell's at tt and 0.68 to 0.73 times at ss.
 - Our run of `sg13g2_dlhq_1` differs from the kit Liberty by at most 7 % in delay, 71 % in energy and 21 % in leakage at tt.
 
 ## Sources
 
 - slice tt: committed lib/isopitch_typ_1p20V_25C.lib, made by `make lib`
-- kit tt: characterised by `make comparison` at commit 4a2d0c6 with local changes on 2026-12-20, runs in build/comparison, library build/comparison/kit_cells_typ_1p20V_25C.lib
+- kit tt: characterised by `make comparison` at commit 5cffccc on 2026-12-20, runs in build/comparison, library build/comparison/kit_cells_typ_1p20V_25C.lib
 - kit Liberty tt: kit Liberty sg13g2_stdcell_typ_1p20V_25C, revision 0.1.4
 - slice ss: committed lib/isopitch_slow_1p20V_125C.lib, made by `make lib`
-- kit ss: characterised by `make comparison` at commit 4a2d0c6 with local changes on 2026-12-20, runs in build/comparison, library build/comparison/kit_cells_slow_1p20V_125C.lib
+- kit ss: characterised by `make comparison` at commit 5cffccc on 2026-12-20, runs in build/comparison, library build/comparison/kit_cells_slow_1p20V_125C.lib
 
 Three points differ in the kit Liberty:
 

@@ -249,10 +249,11 @@ later, and one changed the solver policy.
        four tracks (1.92 um) cannot hold three contacted PMOS gates in one
        diffusion (1.83 um plus Act.b).
      - Held for this generator: an AND at the NAND sizes of sg13g2_and2_1 is
-       INFEASIBLE at 5 tracks and routes at 6 (11.06 um2). Open against
+       UNKNOWN at 4 tracks and routes at 5 (9.216 um2) on the grid router,
+       where the channel router needed 6 (11.06 um2). Open against
        ``isopitch_enable_1``. The height study must take every locked area
        limit as a constraint.
-     - ``test_two_input_and_needs_six_tracks`` in ``tests/test_solver.py``
+     - ``test_two_input_and_needs_five_tracks`` in ``tests/test_solver.py``
        measures it. The fix is open with the height study and
        ``isopitch_enable_1``.
    * - 4
@@ -353,10 +354,10 @@ design notes of the slice generator.
        two-input AND needs 6 tracks (11.06 um2).
      - A planned miss at the default height. The study weighs the 7-track
        height.
-     - ``test_two_input_and_needs_six_tracks`` in ``tests/test_solver.py``
-       measures it again with the two-level generator (INFEASIBLE at 5
-       tracks, 6 tracks). The pending row of ``isopitch_enable_1`` stays, and
-       the study is open.
+     - ``test_two_input_and_needs_five_tracks`` in ``tests/test_solver.py``
+       measures it again with the grid router (UNKNOWN at 4 tracks, laid out
+       at 5 tracks, 9.216 um2). The pending row of ``isopitch_enable_1``
+       stays, and the study is open.
 
 Review of the router revision
 -----------------------------

@@ -55,16 +55,14 @@ def test_built_slice_passes_the_checker(tmp_path, rules, tracks, free):
 
 
 # SECOND REVIEW, CASE 3
-def test_two_input_and_needs_six_tracks(frame, rules):
+def test_two_input_and_needs_five_tracks(frame, rules):
     # Measured, not a bar: the enable gate's area limit is 9.072 um2, and five tracks at this
-    # height already give 9.216 um2. At five tracks the groups can be ordered, but neither
-    # order routes, so the width is UNKNOWN rather than INFEASIBLE.
+    # height already give 9.216 um2. At four tracks the groups cannot be ordered with the local
+    # results found, and a group reached its count, so that width is UNKNOWN, not INFEASIBLE.
     and2 = cell("case3_and2")
-    log = []
-    with pytest.raises(SolveError, match="case3_and2: UNKNOWN at 5 tracks, the 2 orders that exist did not route"):
-        generate(and2, frame, rules, 5, log=log)
-    assert [status for _, status, *_ in log] == ["UNROUTED", "UNROUTED", "INFEASIBLE"]
+    with pytest.raises(SolveError, match="case3_and2: UNKNOWN at 4 tracks, the groups cannot be ordered"):
+        generate(and2, frame, rules, 4)
 
-    result = generate(and2, frame, rules, 6)
-    assert result.tracks == 6
+    result = generate(and2, frame, rules, 5)
+    assert result.tracks == 5
     assert result.tracks * 0.48 * 3.84 > 9.072

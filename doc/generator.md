@@ -369,7 +369,7 @@ placement.
   and the other cuts of the finger are not drawn.
 - Groups take whole slots in both rows, so an NMOS-only finger of one group
   never shares a slot with a PMOS-only finger of another.
-- A two-input AND at the sizes of sg13g2_and2_1 needs 6 tracks here
-  (`tests/cases/case3_and2.cdl`); at 5 tracks neither of its two orders
-  routes, which puts its area of 11.06 um2 over the 9.072 um2 limit of the
-  enable gate.
+- A two-input AND at the sizes of sg13g2_and2_1 (`tests/cases/case3_and2.cdl`)
+  is laid out at 5 tracks, where the channel router needed 6. Its area of
+  9.216 um2 is still over the 9.072 um2 limit of the enable gate, and at 4
+  tracks its groups cannot be ordered with the local results found (UNKNOWN).

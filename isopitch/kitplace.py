@@ -6,8 +6,9 @@ import klayout.db as db
 import networkx as nx
 from networkx.algorithms import isomorphism
 
+from .check.gdsread import LayoutError, load_cell
 from .generate.groups import fingers_of
-from .generate.layers import (ACTIV, BOUNDARY, CONT, GATPOLY, METAL1, METAL1_LABEL, METAL2, METAL2_LABEL, NWELL,
+from .generate.layers import (ACTIV, CONT, GATPOLY, METAL1, METAL1_LABEL, METAL2, METAL2_LABEL, NWELL,
                               PSD, VIA1)
 from .generate.netlist import NetlistError, read_cdl
 from .generate.place import Placement
@@ -15,7 +16,6 @@ from .generate.place import Placement
 KIT_GDS = Path("ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds")
 METAL1_TEXT = (8, 1)
 ALIGN_NM = 100          # NMOS and PMOS gates on separate poly still share a slot this close
-DBU_UM = 0.001
 
 
 class KitPlaceError(Exception):
@@ -99,26 +99,12 @@ def _default_gds():
 # KIT LAYOUT
 
 def _read_kit_cell(gds_path, cell_name):
-    if not gds_path.is_file():
-        raise KitPlaceError(f"{gds_path}: no such file")
-    layout = db.Layout()
     try:
-        layout.read(str(gds_path))
-    except Exception as error:
-        raise KitPlaceError(f"{gds_path}: KLayout cannot read the file ({error})") from None
-    if abs(layout.dbu - DBU_UM) > 1e-9:
-        raise KitPlaceError(f"{gds_path}: database unit is {layout.dbu:g} um, not {DBU_UM:g} um")
-    cell = layout.cell(cell_name)
-    if cell is None:
-        raise KitPlaceError(f"{gds_path}: no cell named {cell_name}")
-
-    def flat(spec):
-        return db.Region(cell.begin_shapes_rec(layout.layer(*spec))).merged()
-
-    activ, poly, nwell, psd = flat(ACTIV), flat(GATPOLY), flat(NWELL), flat(PSD)
-    boundary = flat(BOUNDARY)
-    if boundary.is_empty():
-        raise KitPlaceError(f"{gds_path}: cell {cell_name} has no boundary on {BOUNDARY[0]}/{BOUNDARY[1]}")
+        view = load_cell(gds_path, cell_name)
+    except LayoutError as error:
+        raise KitPlaceError(str(error)) from None
+    layout, cell = view.layout, view.cell
+    activ, poly, nwell, psd = (view.region(spec) for spec in (ACTIV, GATPOLY, NWELL, PSD))
 
     # connectivity
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
@@ -183,7 +169,7 @@ def _read_kit_cell(gds_path, cell_name):
             left_piece=sides[0], right_piece=sides[1]))
     if not gates:
         raise KitPlaceError(f"{cell_name}: the kit layout has no transistors")
-    return gates, names, boundary.bbox().width()
+    return gates, names, view.box.width()
 
 
 def _piece_at(pieces, point):

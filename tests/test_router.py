@@ -303,7 +303,7 @@ def test_split_slot_contacts_both_gates_in_its_column(frame, rules):
     # 0.36 um apart the poly pads stand 60 nm apart
     assert gate_contact(grid, 1, high - 120) in grid.conflict[a]
 
-    nets = [Net(net, [terminal_nodes(grid, Terminal(net, "gate", 1, span, None))], True)
+    nets = [Net(net, [terminal_nodes(grid, Terminal(net, 1, span, None))], True)
             for net, span in spans.items()]
     trees = Router(grid, nets).route()
     assert contacts(grid, trees["A"]) == [(1, low)]

@@ -60,17 +60,22 @@ def draw_frame(canvas, frame, width):
     canvas.label(layers.METAL2_LABEL, "VDD", width // 2, height)
 
 
-def draw_tap(canvas, frame, x, edge):
+def tap_boxes(frame, x, edge):
     """Cont and Via1 from a rail's tap strip and rail to a Metal1 pad inside the slice."""
     def span(low, high):
         return (low, high) if edge == 0 else (frame.height - high, frame.height - low)
 
     half_cut = frame.cont // 2
     half_via = frame.via // 2
-    canvas.box(layers.CONT, x - half_cut, *span(*frame.tap_cont)[:1], x + half_cut, span(*frame.tap_cont)[1])
-    canvas.box(layers.VIA1, x - half_via, span(*frame.tap_via)[0], x + half_via, span(*frame.tap_via)[1])
     low, high = span(*frame.tap_pad)
-    canvas.box(layers.METAL1, x - frame.tap_pad_half, low, x + frame.tap_pad_half, high)
+    return [(layers.CONT, (x - half_cut, span(*frame.tap_cont)[0], x + half_cut, span(*frame.tap_cont)[1])),
+            (layers.VIA1, (x - half_via, span(*frame.tap_via)[0], x + half_via, span(*frame.tap_via)[1])),
+            (layers.METAL1, (x - frame.tap_pad_half, low, x + frame.tap_pad_half, high))]
+
+
+def draw_tap(canvas, frame, x, edge):
+    for spec, box in tap_boxes(frame, x, edge):
+        canvas.box(spec, *box)
 
 
 def draw_fill(canvas, frame, width, tap_tracks):

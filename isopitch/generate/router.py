@@ -177,8 +177,9 @@ class Fixed:
 
 @dataclass(frozen=True)
 class Terminal:
+    """A gate's fixed poly, which the router reaches through the poly nodes on it."""
+
     net: str
-    kind: str                     # "gate" or "diffusion"
     column: int
     span: tuple                   # y range of the fixed shape that the router reaches
     point: tuple                  # (x, y, layer) on the fixed shape, for the checker
@@ -411,12 +412,12 @@ class Net:
 
 
 def terminal_nodes(grid, terminal):
-    layer = POLY if terminal.kind == "gate" else METAL1
-    half = grid.rules.poly_half if layer == POLY else grid.rules.m1_half
+    """Poly nodes of a gate's column that lie on its fixed poly."""
+    half = grid.rules.poly_half
     nodes = set()
     for j, y in enumerate(grid.ys):
         if terminal.span[0] <= y - half and y + half <= terminal.span[1]:
-            node = (layer, terminal.column, j)
+            node = (POLY, terminal.column, j)
             if grid.allows(grid.node_element[node], terminal.net):
                 nodes.add(node)
     return nodes
@@ -892,8 +893,9 @@ class Router:
             if stalled:
                 break
         # a window settles a clash or two, not a crowd
-        if len(self._clashes()) > self.limits.window_clashes:
-            raise Unrouted({net for pair in self._clashes() for net in pair}, self.counts)
+        clashes = self._clashes()
+        if len(clashes) > self.limits.window_clashes:
+            raise Unrouted({net for pair in clashes for net in pair}, self.counts)
         return self._windows()
 
     # EXACT WINDOWS

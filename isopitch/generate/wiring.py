@@ -4,7 +4,7 @@ import klayout.db as db
 
 from . import layers
 from .groups import SUPPLIES
-from .layout import activ_region, draw_frame
+from .layout import activ_region, draw_frame, tap_boxes
 from .place import column_x
 from .router import (CONT, DCONT, DIFFUSION, METAL1, METAL2, POLY, VIA1, WIRES, Fixed, Grid, Net, Router,
                      RouterLimits, Terminal, grid_rules, terminal_nodes)
@@ -108,7 +108,7 @@ def gate_terminals(frame, placement):
                 span = (frame.p_top - finger.width - frame.endcap, frame.p_top + frame.endcap)
             x = column_x(frame, 2 * slot + 1)
             middle = (span[0] + span[1]) // 2
-            gates.append(Terminal(finger.gate, "gate", 2 * slot + 1, span, (x, middle, "GatPoly")))
+            gates.append(Terminal(finger.gate, 2 * slot + 1, span, (x, middle, "GatPoly")))
     return gates
 
 
@@ -153,16 +153,16 @@ def fixed_shapes(frame, rules, placement, diffusion, gates, width, free_tracks):
         for low, high in pin.cuts:
             fixed.cuts.append((x - frame.cont // 2, low, x + frame.cont // 2, high))
         strap = strap_box(frame, rules, pin)
+        edge = 0 if pin.row == "nmos" else frame.height
         wires[METAL1].append((strap, pin.net))
-        if pin.supply:
-            for box in tap_boxes(frame, x, 0 if pin.row == "nmos" else frame.height, strap):
-                layer, shape = box
-                if layer == METAL1:
-                    wires[METAL1].append((shape, pin.net))
-                elif layer == CONT:
-                    fixed.cuts.append(shape)
-                else:
-                    fixed.vias.append(shape)
+        for spec, box in tap_boxes(frame, x, edge):
+            if spec == layers.METAL1:
+                wires[METAL1].append((box, pin.net))
+            elif spec == layers.CONT:
+                fixed.cuts.append(box)
+            else:
+                fixed.vias.append(box)
+        wires[METAL1].append((tap_join(frame, x, edge, strap), pin.net))
     for edge, net in ((0, "VSS"), (frame.height, "VDD")):
         wires[METAL2].append(((0, edge - frame.rail_half, width, edge + frame.rail_half), net))
     for track in free_tracks:
@@ -172,22 +172,11 @@ def fixed_shapes(frame, rules, placement, diffusion, gates, width, free_tracks):
     return fixed
 
 
-def tap_boxes(frame, x, edge, strap):
-    """Tap Cont, Via1 and Metal1 pad at a rail, with the Metal1 that joins the pad to the strap."""
-    def span(low, high):
-        return (low, high) if edge == 0 else (frame.height - high, frame.height - low)
-
-    half_cut, half_via = frame.cont // 2, frame.via // 2
-    low, high = span(*frame.tap_pad)
-    boxes = [(CONT, (x - half_cut,) + (span(*frame.tap_cont)[0],) + (x + half_cut, span(*frame.tap_cont)[1])),
-             (VIA1, (x - half_via, span(*frame.tap_via)[0], x + half_via, span(*frame.tap_via)[1])),
-             (METAL1, (x - frame.tap_pad_half, low, x + frame.tap_pad_half, high))]
+def tap_join(frame, x, edge, strap):
+    """Metal1 that joins a supply strap to its tap pad at the rail."""
     if edge == 0:
-        boxes.append((METAL1, (x - frame.m1_wire_half, frame.tap_pad[0], x + frame.m1_wire_half, strap[3])))
-    else:
-        boxes.append((METAL1, (x - frame.m1_wire_half, strap[1], x + frame.m1_wire_half,
-                               frame.height - frame.tap_pad[0])))
-    return boxes
+        return (x - frame.m1_wire_half, frame.tap_pad[0], x + frame.m1_wire_half, strap[3])
+    return (x - frame.m1_wire_half, strap[1], x + frame.m1_wire_half, frame.height - frame.tap_pad[0])
 
 
 def route_slice(frame, rules, cell, placement, inner, width, free_tracks=(), limits=RouterLimits(),

@@ -2,8 +2,11 @@ PYTHON ?= .venv/bin/python
 BUILD := build
 PLAN := cells/plan.toml
 SLICES := isopitch_coldrv_2 isopitch_hitlatch_1
+FLOPS := isopitch_tffr_1 isopitch_srmux_1
 FILLS := isopitch_fill_1 isopitch_fill_2 isopitch_fill_4
-CELLS := $(SLICES) $(FILLS)
+# the flip-flops are laid out and abstracted; their Liberty and models come later
+CHARACTERISED := $(SLICES) $(FILLS)
+CELLS := $(SLICES) $(FLOPS) $(FILLS)
 CHARACTERISER := $(addprefix isopitch/,characterise.py flop.py spice.py logic.py liberty.py generate/netlist.py)
 VIEWS := $(addprefix isopitch/,verilog.py comparison.py bench.py)
 SOURCES := $(filter-out $(CHARACTERISER) $(VIEWS),$(wildcard isopitch/*.py isopitch/generate/*.py)) isopitch/generate/netlist.py $(PLAN)
@@ -13,7 +16,7 @@ LIMITS := signoff/isopitch.limits.toml
 TYP_LIB := isopitch_typ_1p20V_25C.lib
 SLOW_LIB := isopitch_slow_1p20V_125C.lib
 LIBS := $(BUILD)/lib/$(TYP_LIB) $(BUILD)/lib/$(SLOW_LIB)
-MODELS := $(CELLS:%=$(BUILD)/verilog/%.v)
+MODELS := $(CHARACTERISED:%=$(BUILD)/verilog/%.v)
 JOBS ?= $(shell nproc)
 SHELL := /bin/bash
 
@@ -33,6 +36,12 @@ $(BUILD)/gds/isopitch_fill_%.gds: cells/isopitch_fill_%.cdl $(SOURCES)
 
 $(BUILD)/gds/%.gds: cells/%.cdl $(SOURCES)
 	$(PYTHON) -m isopitch.build $* --cdl $< --plan $(PLAN) --out $(BUILD)/gds
+
+# no counter row yet: at 30 tracks the toggle flip-flop does not route with the four
+# column-net tracks kept free (signoff/pending), so it is built at the pitch without them
+TFFR_TRACKS := 30
+$(BUILD)/gds/isopitch_tffr_1.gds: cells/isopitch_tffr_1.cdl $(SOURCES)
+	$(PYTHON) -m isopitch.build isopitch_tffr_1 --cdl $< --plan $(PLAN) --out $(BUILD)/gds --tracks $(TFFR_TRACKS)
 
 # ABSTRACTS
 lef: $(LEF)
@@ -54,11 +63,11 @@ $(BUILD)/extracted/%.spice: $(BUILD)/gds/%.gds cells/%.cdl
 lib: $(LIBS)
 
 $(BUILD)/lib/$(TYP_LIB): $(SLICES:%=$(BUILD)/extracted/%.spice) $(LEF) cells/liberty.toml $(CHARACTERISER)
-	$(call timed,characterisation tt,$(PYTHON) -m isopitch.characterise $(CELLS) --limits $(LIMITS) \
+	$(call timed,characterisation tt,$(PYTHON) -m isopitch.characterise $(CHARACTERISED) --limits $(LIMITS) \
 	  --corner tt --jobs $(JOBS) --runs $(BUILD)/char --out $@)
 
 $(BUILD)/lib/$(SLOW_LIB): $(SLICES:%=$(BUILD)/extracted/%.spice) $(LEF) cells/liberty.toml $(CHARACTERISER)
-	$(call timed,characterisation ss,$(PYTHON) -m isopitch.characterise $(CELLS) --limits $(LIMITS) \
+	$(call timed,characterisation ss,$(PYTHON) -m isopitch.characterise $(CHARACTERISED) --limits $(LIMITS) \
 	  --corner ss --jobs $(JOBS) --runs $(BUILD)/char --out $@)
 
 # Verilog models take their delays from the committed typical Liberty
@@ -114,9 +123,11 @@ bench:
 # Each slice at every width below the plan's, down to the lower bound; not part of check.
 .PHONY: narrow
 narrow:
-	@status=0; for cell in $(SLICES); do \
+	@status=0; for cell in $(SLICES) isopitch_srmux_1; do \
 	  $(PYTHON) -m isopitch.build $$cell --cdl cells/$$cell.cdl --plan $(PLAN) --narrow || status=1; \
-	done; exit $$status
+	done; \
+	$(PYTHON) -m isopitch.build isopitch_tffr_1 --cdl cells/isopitch_tffr_1.cdl --plan $(PLAN) \
+	  --tracks $(TFFR_TRACKS) --narrow || status=1; exit $$status
 
 # FAULT BUILDS
 fault-rules:

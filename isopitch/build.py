@@ -9,7 +9,8 @@ from .generate.frame import make_frame
 from .generate.groups import channel_groups, fingers_of
 from .generate.local import local_results
 from .generate.netlist import NetlistError, read_cdl
-from .generate.place import GlobalPlacer, Placement, Span, banned_slots, slots_for_width, width_for_slots
+from .generate.place import (GapBound, GlobalPlacer, Placement, Span, SpanOrders, banned_slots, order_fits,
+                             slots_for_width, width_for_slots)
 from .generate.router import RouterLimits, Unrouted
 from .generate.rules import RuleError, RuleTable
 from .generate.solver import SolveError, Tally
@@ -25,6 +26,8 @@ class Infeasible(Exception):
 class Limits:
     local_results: int = 4        # local results a group at each width, mirror images not counted
     placements: int = 20          # placements routed at one width before the build stops
+    span_step: int = 2            # columns by which the bound on the sum of net spans rises
+    orders: int = 2000            # orders taken from the enumeration by span at one width
     conflicts: int = 100000       # each local and global solve
     router: RouterLimits = RouterLimits()
 
@@ -37,6 +40,8 @@ class Layout:
     placements_tried: int
     groups: list
     tally: object
+    span_sum: int = 0
+    span_steps: int = 0
 
 
 def local_spans(frame, inner, result):
@@ -105,25 +110,49 @@ def generate(cell, frame, rules, tracks, free_tracks=(), limits=Limits(), log=No
     slots = slots_for_width(frame, width)
     free = tuple(t for t in free_tracks if t < tracks)
     banned = banned_slots(frame, slots, free)
-    placer = GlobalPlacer(frame, groups, options, spans, set(), slots, banned, len(frame.levels),
+    gap = GapBound.of(frame, rules, options)
+    placer = GlobalPlacer(frame, groups, options, spans, slots, banned, gap if gap.binds() else None,
                           limits.conflicts, tally=tally)
-    unrouted = None
-    for attempt in range(1, limits.placements + 1):
+
+    def solve(bound, order=None):
+        placer.set_span_bound(bound)
         try:
-            placement = placer.solve()
+            return placer.solve(order)
         except SolveError as error:
-            raise SolveError(f"{cell.name}: {error} at {tracks} tracks") from None
+            raise SolveError(f"{cell.name}: {error} at {tracks} tracks, span sum {bound}") from None
+
+    # any order at all, with no bound on the spans
+    if solve(placer.span_ceiling) is None:
+        log.append((tracks, "INFEASIBLE", 0))
+        if capped:
+            raise SolveError(f"{cell.name}: UNKNOWN at {tracks} tracks, the groups cannot be ordered "
+                             f"with the local results found, but {' '.join(capped)} reached the "
+                             f"count of {limits.local_results}, so this is no proof")
+        raise Infeasible(f"{cell.name}: INFEASIBLE at {tracks} tracks, the groups cannot be ordered "
+                         "in the slots; widen the plan")
+
+    # orders cheapest first by their span floor; each is placed under a span bound that rises
+    # from its floor one step at a time while INFEASIBLE
+    unrouted = None
+    attempt = 0
+    steps = 0
+    for enumerated, (floor, order) in enumerate(SpanOrders(frame, groups, options, spans, slots), start=1):
+        if enumerated > limits.orders:
+            break
+        if not order_fits(frame, order, options, slots, banned):
+            continue
+        bound = floor
+        placement = solve(bound, order)
         if placement is None:
-            log.append((tracks, "INFEASIBLE", attempt - 1))
-            if attempt > 1:
-                raise SolveError(f"{cell.name}: UNKNOWN at {tracks} tracks, the {attempt - 1} orders "
-                                 f"that exist did not route ({unrouted})")
-            if capped:
-                raise SolveError(f"{cell.name}: UNKNOWN at {tracks} tracks, the groups cannot be ordered "
-                                 f"with the local results found, but {' '.join(capped)} reached the "
-                                 f"count of {limits.local_results}, so this is no proof")
-            raise Infeasible(f"{cell.name}: INFEASIBLE at {tracks} tracks, the groups cannot be ordered "
-                             "in the slots; widen the plan")
+            # an order that free tracks keep out of the slice at any bound is passed over
+            loosest = solve(placer.span_ceiling, order)
+            if loosest is None:
+                continue
+            while placement is None and bound < loosest.span_sum:
+                bound = min(bound + limits.span_step, loosest.span_sum)
+                steps += 1
+                placement = solve(bound, order)
+        attempt += 1
         route_log = []
         try:
             wiring = route_slice(frame, rules, cell, placement, inner, width, free, limits.router,
@@ -131,14 +160,19 @@ def generate(cell, frame, rules, tracks, free_tracks=(), limits=Limits(), log=No
         except Unrouted as error:
             unrouted = error
             log.append((tracks, "UNROUTED", attempt, error.counts))
-            placer.exclude_order(placement)
+            if attempt >= limits.placements:
+                raise SolveError(f"{cell.name}: UNKNOWN at {tracks} tracks, {limits.placements} orders did "
+                                 f"not route and the limit on orders ran out; last {unrouted}") from None
             continue
         except SolveError as error:
             raise SolveError(f"{cell.name}: {error} at {tracks} tracks") from None
         log.append((tracks, "ROUTED", attempt, wiring.counts))
-        return Layout(cell.name, tracks, wiring, attempt, groups, tally)
-    raise SolveError(f"{cell.name}: UNKNOWN at {tracks} tracks, {limits.placements} orders did not route "
-                     f"and the limit on orders ran out; last {unrouted}")
+        return Layout(cell.name, tracks, wiring, attempt, groups, tally, placement.span_sum, steps)
+    if enumerated > limits.orders:
+        raise SolveError(f"{cell.name}: UNKNOWN at {tracks} tracks, {limits.orders} orders by span were "
+                         f"enumerated and {attempt} of them placed did not route; last {unrouted}")
+    raise SolveError(f"{cell.name}: UNKNOWN at {tracks} tracks, the {attempt} orders that exist did not "
+                     f"route ({unrouted})")
 
 
 def counts(result):
@@ -153,6 +187,8 @@ def counts(result):
             "choices": routed.choices,
             "conflict_pairs": routed.conflict_pairs,
             "windows": routed.windows,
+            "span_sum": result.span_sum,
+            "span_steps": result.span_steps,
             "conflicts": sum(tally.conflicts.values())}
 
 
@@ -209,25 +245,25 @@ def build_cell(name, cdl, plan, rules, out_dir, tracks=None, limits=Limits()):
     return summary
 
 
-def narrow(name, cdl, plan, rules, limits=Limits()):
-    """Status of each width below the plan's, down to the lower bound: (tracks, status, message)."""
+def narrow(name, cdl, plan, rules, tracks=None, limits=Limits()):
+    """Status of each width below the plan's (or below `tracks` for a cell outside the plan),
+    down to the lower bound: (tracks, status, message)."""
     params = plan.parameters
     frame = make_frame(rules, params.track_nm, params.height_nm, params.nmos_width)
     placed = [s for r in plan.rows for s in r.slices if s.cell == name]
-    if not placed:
-        raise ValueError(f"{name} is not in the plan")
-    free = plan.free_tracks(name)
+    top = slice_tracks(name, plan, tracks)
+    free = plan.free_tracks(name) if placed else []
     cell = read_cdl(cdl, name)
     rows = []
-    for tracks in range(placed[0].tracks - 1, least_tracks(frame, cell, limits) - 1, -1):
+    for width in range(top - 1, least_tracks(frame, cell, limits) - 1, -1):
         try:
-            result = generate(cell, frame, rules, tracks, free, limits)
-            rows.append((tracks, "ROUTED", f"order {result.placements_tried}"))
+            result = generate(cell, frame, rules, width, free, limits)
+            rows.append((width, "ROUTED", f"order {result.placements_tried}"))
         except Infeasible as error:
-            rows.append((tracks, "INFEASIBLE", str(error)))
+            rows.append((width, "INFEASIBLE", str(error)))
             break
         except SolveError as error:
-            rows.append((tracks, "UNKNOWN", str(error)))
+            rows.append((width, "UNKNOWN", str(error)))
     return rows
 
 
@@ -239,7 +275,7 @@ def main(argv=None):
     parser.add_argument("--out", default="build/gds")
     parser.add_argument("--tracks", help="width of a cell that is not in the plan")
     parser.add_argument("--narrow", action="store_true",
-                        help="try each width below the plan's and report its status")
+                        help="try each width below the plan's (or below --tracks) and report its status")
     args = parser.parse_args(argv)
     try:
         tracks = None
@@ -249,8 +285,8 @@ def main(argv=None):
             tracks = int(args.tracks)
         plan = read_plan(args.plan)
         if args.narrow:
-            for tracks, status, message in narrow(args.cell, args.cdl, plan, RuleTable.load()):
-                print(f"{args.cell} {tracks} {status} {message}")
+            for width, status, message in narrow(args.cell, args.cdl, plan, RuleTable.load(), tracks):
+                print(f"{args.cell} {width} {status} {message}")
             return 0
         summary = build_cell(args.cell, args.cdl, plan, RuleTable.load(), args.out, tracks)
     except (NetlistError, PlanError, RuleError, SolveError, Infeasible, ValueError) as error:

@@ -148,7 +148,7 @@ def test_orders_that_run_out_are_unknown(frame, rules):
     log = []
     with pytest.raises(SolveError, match="UNKNOWN at 4 tracks, the 2 orders that exist did not route"):
         generate(cell("solver_buffer"), frame, rules, 4, limits=Limits(router=CLASHING), log=log)
-    assert [status for _, status, *_ in log] == ["UNROUTED", "UNROUTED", "INFEASIBLE"]
+    assert [status for _, status, *_ in log] == ["UNROUTED", "UNROUTED"]
 
 
 def second_result_only(frame, monkeypatch, cell_):
@@ -179,7 +179,8 @@ def second_result_only(frame, monkeypatch, cell_):
 def test_cell_routes_only_with_its_second_local_result(frame, rules, monkeypatch):
     buffer = cell("solver_buffer")
     first, seen = second_result_only(frame, monkeypatch, buffer)
-    result = generate(buffer, frame, rules, 6, limits=Limits(local_results=2))
+    # orders come cheapest first, and every one with a first result is tried before
+    result = generate(buffer, frame, rules, 6, limits=Limits(local_results=2, placements=100))
     assert result.placements_tried == len(seen) > 1
     assert not set(seen[-1]) & first
 

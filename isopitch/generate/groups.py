@@ -74,7 +74,8 @@ def channel_groups(cell):
     """Channel-connected groups, cut at the supplies and, where too large, at transmission gates.
 
     A transmission gate inside a group of more than a compute section becomes a group of
-    its own, so the devices on either side of it fall apart into groups of their own.
+    its own, so the devices on either side of it fall apart into groups of their own. Two
+    such gates that share an output and take swapped controls stay together as one group.
     """
     fingers = fingers_of(cell)
     by_name = {finger.name: finger for finger in fingers}
@@ -104,9 +105,24 @@ def _cut(members):
 
     # a finger may sit in two gates (parallel pass devices); keep each finger once
     seen = set()
+    pairs = []
     for nmos, pmos in gates:
         pair = [f for f in (nmos, pmos) if f.name not in seen]
         seen.update(f.name for f in pair)
         if pair:
-            pieces.append(pair)
+            pairs.append(pair)
+
+    # two gates on one output with swapped controls are a 2:1 multiplexer, one group, so
+    # that each control can keep one column in both rows
+    merged = set()
+    for i, first in enumerate(pairs):
+        for j, second in enumerate(pairs[:i]):
+            if i in merged or j in merged or len(first) != 2 or len(second) != 2:
+                continue
+            (n1, p1), (n2, p2) = first, second
+            shared = ({n1.source, n1.drain} & {n2.source, n2.drain}) - set(SUPPLIES)
+            if shared and n1.gate == p2.gate and p1.gate == n2.gate and n1.gate != p1.gate:
+                pieces.append(second + first)
+                merged.update((i, j))
+    pieces.extend(pair for index, pair in enumerate(pairs) if index not in merged)
     return pieces

@@ -53,6 +53,11 @@ class LocalResult:
     def key(self):
         return tuple(sorted(self.fingers.items()))
 
+    def splits(self):
+        """Slots whose NMOS and PMOS take different gates."""
+        nmos, pmos = self.row("nmos"), self.row("pmos")
+        return sum(1 for slot in nmos if slot in pmos and nmos[slot][0].gate != pmos[slot][0].gate)
+
 
 def narrow_test(frame):
     def narrow(width):
@@ -126,11 +131,13 @@ class LocalPlacer:
 
         # one poly per slot: equal gates, or a split slot with narrow PMOS around it
         wide = [f for f in rows["pmos"] if not narrow(f.width)]
+        splits = []
         for nmos in rows["nmos"]:
             for pmos in rows["pmos"]:
                 if nmos.gate == pmos.gate:
                     continue
                 same = self._same(nmos, pmos)
+                splits.append(same)
                 if pmos in wide:
                     model.Add(same == 0)
                     continue
@@ -140,6 +147,16 @@ class LocalPlacer:
                         model.Add(self.slot[other.name] == self.slot[pmos.name] + step).OnlyEnforceIf(apart)
                         model.Add(self.slot[other.name] != self.slot[pmos.name] + step).OnlyEnforceIf(apart.Not())
                         model.AddBoolOr([same.Not(), apart.Not()])
+
+        # split slots stay within a bound that the enumeration raises while INFEASIBLE
+        self.split_ceiling = min(len(rows["nmos"]), len(rows["pmos"]))
+        self.split_bound = model.NewIntVar(0, self.split_ceiling, "split_bound")
+        model.Add(sum(splits) <= self.split_bound)
+
+    def set_split_bound(self, bound):
+        domain = self.model.Proto().variables[self.split_bound.Index()].domain
+        domain[0] = bound
+        domain[1] = bound
 
     def _is(self, var, value):
         return var if value else var.Not()
@@ -186,9 +203,12 @@ def local_results(frame, group, inner, count, conflicts, spare=1, tally=None):
     """Up to `count` local results at the least width that has one, and up to `count` more
     at each of the `spare` widths above it, where an inner gap lets a net cross the row.
 
-    Each result is found under exclusion cuts of the ones before and of their mirror
-    images, since the global problem turns every basic cell both ways. Returns the
-    results and the number of local solves.
+    At each width the results come with the fewest split slots first: the bound on split
+    slots starts at none and rises by one while the problem is INFEASIBLE, because a split
+    slot's two gate contacts leave no line across its column in the gap. Each result is
+    found under exclusion cuts of the ones before and of their mirror images, since the
+    global problem turns every basic cell both ways. Returns the results and the number
+    of local solves.
     """
     rows = max(group.count("nmos"), group.count("pmos"))
     total = len(group.fingers)
@@ -199,11 +219,17 @@ def local_results(frame, group, inner, count, conflicts, spare=1, tally=None):
     while slots <= total + rows:
         placer = LocalPlacer(frame, group, slots, inner, conflicts, tally=tally)
         found = 0
+        bound = 0
+        placer.set_split_bound(bound)
         while found < count:
             solves += 1
             result = placer.solve()
             if result is None:
-                break
+                if bound >= placer.split_ceiling:
+                    break
+                bound += 1
+                placer.set_split_bound(bound)
+                continue
             results.append(result)
             found += 1
             placer.exclude(result.fingers)

@@ -745,16 +745,16 @@ class Router:
                 end = grid.node_element[other]
                 if not (grid.allows(index, net) and grid.allows(end, net)):
                     continue
-                # a piece grows clear of the other nets' routes
-                if self._taken(index, net) or self._taken(end, net):
-                    continue
+                # a piece grows clear of the other nets' routes where it can; over them it
+                # makes a clash that the negotiation settles
+                taken = self._taken(index, net) or self._taken(end, net)
                 back = (node[0], 2 * node[1] - other[1], 2 * node[2] - other[2])
                 straight = any(o == back and grid.elements[i].kind == "wire" and i in used
                                for o, i in grid.adjacent.get(node, ()))
-                steps.append((not straight, element.cost, index, end))
+                steps.append((taken, not straight, element.cost, index, end))
         if not steps:
             return None
-        _, _, index, end = min(steps)
+        *_, index, end = min(steps)
         return {index, end}
 
     # USE AND CONFLICTS

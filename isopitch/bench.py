@@ -42,7 +42,11 @@ KIT_CELLS = [
     "sg13g2_mux2_1",
     "sg13g2_dlhq_1",
     "sg13g2_dfrbp_1",
+    "sg13g2_dfrbpq_1",
 ]
+
+# A flip-flop that is not in the project is also built at the pitch of the column.
+PITCH_WIDTHS = {"sg13g2_dfrbpq_1": 30}
 
 # The kit's own placement is routed at these widths, so that a router fault can be told
 # from a placer fault.
@@ -313,8 +317,9 @@ class CellRun:
         return f"{self.netlist.cell} at {self.tracks} tracks{placed}"
 
 
-def bench_runs(netlists, kit_sites, kit_placements=KIT_PLACEMENTS):
-    """Every netlist at its kit width and at one track less, then the kit placements."""
+def bench_runs(netlists, kit_sites, kit_placements=KIT_PLACEMENTS, pitch_widths=PITCH_WIDTHS):
+    """Every netlist at its kit width and at one track less, at the pitch where it is listed,
+    then the kit placements."""
     runs = []
     for netlist in netlists:
         sites = kit_sites.get(netlist.cell)
@@ -325,6 +330,8 @@ def bench_runs(netlists, kit_sites, kit_placements=KIT_PLACEMENTS):
         runs.append(CellRun(netlist, sites, "kit"))
         if sites > 1:
             runs.append(CellRun(netlist, sites - 1, "less"))
+        if netlist.cell in pitch_widths:
+            runs.append(CellRun(netlist, pitch_widths[netlist.cell], "pitch"))
     for netlist in netlists:
         for tracks in kit_placements.get(netlist.cell, ()):
             runs.append(CellRun(netlist, tracks, f"placed_{tracks}", kit_placed=True))

@@ -136,6 +136,12 @@ def test_each_netlist_at_kit_width_and_one_track_less(monkeypatch, tmp_path):
     assert all(run.checker == "PASS" for run in runs)
 
 
+def test_flip_flop_outside_the_project_is_also_built_at_the_pitch():
+    netlist = Netlist("sg13g2_dfrbpq_1", KIT_CDL, 30)
+    runs = bench_runs([netlist], {"sg13g2_dfrbpq_1": 27})
+    assert [(run.tracks, run.width_set) for run in runs] == [(27, "kit"), (26, "less"), (30, "pitch")]
+
+
 def test_no_layout_at_kit_width_is_tried_one_track_wider(tmp_path):
     routed, failed = (CellRun(Netlist(cell, KIT_CDL, 2), 10, "kit") for cell in ("sg13g2_inv_1", "sg13g2_ebufn_2"))
     routed.summary = {"tracks": "10"}

@@ -20,10 +20,10 @@ module isopitch_hitlatch_1 (D, GATE, Q);
 	// Timing
 
 	specify
-		(D => Q) = (0.1279, 0.2043);
-		(posedge GATE => (Q +: D)) = (0.1208, 0.2243);
-		$setuphold (negedge GATE, posedge D, 0.0859, -0.0664);
-		$setuphold (negedge GATE, negedge D, 0.1172, -0.1016);
+		(D => Q) = (0.1346, 0.2173);
+		(posedge GATE => (Q +: D)) = (0.1252, 0.2342);
+		$setuphold (negedge GATE, posedge D, 0.0938, -0.0742);
+		$setuphold (negedge GATE, negedge D, 0.1250, -0.1172);
 `ifndef YOSYS
 		$width (posedge GATE, 0.1406);
 `endif

@@ -405,8 +405,16 @@ the slice generator.
        the whole finger, so Metal1 can cross a diffusion row between
        contacts. The flip-flop CDLs at the compute sizes come with their
        layouts.
-     - Open: the failing pair as a case and the flip-flop slices belong to
-       the issue that lays out the flip-flops. The grid tests are
+     - Closed. The failing pair is ``tests/cases/place_slave_pair.cdl``,
+       laid out at 9 tracks and clean in the checker
+       (``test_slave_stage_with_its_inverter_builds_and_passes_the_checker``
+       in ``tests/test_placement.py``). Local results come with the fewest
+       split slots first (``test_clocked_inverter_takes_its_least_split_count_first``,
+       ``test_toggle_select_is_one_group_without_a_split_slot``). Both
+       flip-flops, with their keepers, clocked feedback and inner stages at
+       0.42 um, are laid out at 30 tracks and pass drc, abutment, lvs, pex,
+       lef and original (commit 2a5b658, see the slice generator's design
+       notes, Flip-flops). The grid tests are
        ``test_gate_contact_keeps_cnt_e_from_activ`` and
        ``test_grid_conflicts_follow_each_spacing`` in
        ``tests/test_router.py``.

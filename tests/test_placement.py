@@ -143,8 +143,7 @@ def test_clocked_inverter_takes_its_least_split_count_first(frame):
 
 # SLAVE STAGE
 def test_slave_stage_with_its_inverter_builds_and_passes_the_checker(rules, tmp_path):
-    # eight tracks route too, but only after each order too wide for six slots has climbed
-    # to the span ceiling, thousands of solves
+    # nine tracks route in a few seconds; eight route too, in about ten
     plan = plan_from_data({"parameters": {"pitch": 9}, "row": [{"name": "row", "slices": [
         {"cell": "place_slave_pair", "x": 0, "tracks": 9}]}]})
     assert build_cell("place_slave_pair", CASES / "place_slave_pair.cdl", plan, rules, tmp_path)["tracks"] == 9

@@ -35,8 +35,9 @@ plan at a width given on the command line:
 
 A width that is too small fails with a message to widen the plan, and a width
 where no layout was found within the counts fails as UNKNOWN with the nets still
-in conflict. `make narrow` tries each width below the plan's and reports the
-status of each; the plan is narrowed only to a width that was laid out.
+in conflict. `make narrow` tries each width below the plan's (below `--tracks`
+for a cell outside the plan) and reports the status of each; the plan is
+narrowed only to a width that was laid out.
 
 `make bench` runs the generator on the kit's own netlists at their kit width
 and one track less, and routes the kit's own placement of sg13g2_dfrbp_1, with
@@ -70,6 +71,8 @@ replaces them is not built yet.
 |---|---|---|---|---|---|
 | `isopitch_coldrv_2` | tri-state column driver, Z follows A while TE_B is low | A TE_B Z VDD VSS | 12 | 22.118 | 18.144 |
 | `isopitch_hitlatch_1` | hit latch, Q follows D while GATE is high | D GATE Q VDD VSS | 11 | 20.275 | 30.8448 |
+| `isopitch_tffr_1` | toggle flip-flop with active-low reset, Q toggles on the rising CLK edge while T is high | CLK T RESET_B Q Q_N VDD VSS | 30 | 55.296 | 67.1328 |
+| `isopitch_srmux_1` | readout bit, a D flip-flop on the rising CLK edge whose D is P while LOAD is high, else SI | CLK LOAD P SI Q VDD VSS | 30 | 55.296 | 70.7616 |
 | `isopitch_fill_1` | fill, no devices | VDD VSS | 1 | 1.843 | |
 | `isopitch_fill_2` | fill, no devices | VDD VSS | 2 | 3.686 | |
 | `isopitch_fill_4` | fill, no devices | VDD VSS | 4 | 7.373 | |
@@ -77,12 +80,13 @@ replaces them is not built yet.
 Areas are from `signoff run signoff/isopitch.toml` on the build of this tree.
 The column driver misses its goal; see `signoff/pending`.
 
-The two flip-flop slices of the first release, `isopitch_tffr_1` (CLK T
-RESET_B Q Q_N) and `isopitch_srmux_1` (CLK LOAD P SI Q), have their CDL in
-`cells/` and their Liberty functions in `cells/liberty.toml`, but no layout
-yet: at 30 tracks the grid router routes none of the first 20 orders of either
-(`doc/generator.md`, Results). So they have no LEF, Liberty, Verilog or
-sign-off, and `signoff/pending` lists them.
+The two flip-flops are laid out and have their LEF, and pass every drawn check
+of the sign-off. Their Liberty and Verilog are not built yet, so the
+characterisation and the logic, liberty and arcs checks leave them out, and
+`signoff/pending` lists them. `isopitch_srmux_1` stands in the readout row of
+the column plan. `isopitch_tffr_1` does not route at 30 tracks with the four
+column-net tracks kept free, so it is built at the pitch outside the plan and
+the counter row is missing (`doc/generator.md`, Flip-flops).
 
 ## Views
 

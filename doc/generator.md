@@ -59,8 +59,11 @@ Each connected set is a channel-connected group: a static gate, a clocked
 inverter, or a transmission gate with the node it drives. A group with more
 than four fingers in a row (a compute section) is cut at its transmission
 gates, which become groups of their own, so the devices on either side of a
-gate fall apart. A group that is still larger spans neighbouring basic cells
-that share a diffusion, and is ordered as one local problem.
+gate fall apart. Two such gates that share one output and take swapped
+controls (the toggle select of `isopitch_tffr_1`, T and tn) stay together as
+one group of two fingers a row, because only then can each control keep one
+column in both rows. A group that is still larger spans neighbouring basic
+cells that share a diffusion, and is ordered as one local problem.
 
 ## Local results
 
@@ -78,7 +81,10 @@ decision problem:
 The width starts at the longer row and rises until a result exists. Results are
 then collected under exclusion cuts of the ones before and of their mirror
 images, up to the count at that width and up to the count again one slot wider,
-where an inner gap lets a net cross the row.
+where an inner gap lets a net cross the row. At each width a bound on the split
+slots starts at none and rises by one while the problem is INFEASIBLE, so the
+results with the fewest split slots come first. A split slot's two gate
+contacts leave no Metal1 or poly line across its column in the gap.
 
 ## Global problem
 
@@ -89,6 +95,44 @@ facing nets in each row where both have a finger and no split gate beside a wide
 PMOS, or leave a gap slot. The group widths plus one slot for each junction that
 does not abut must fit the slots of the width. No group covers a slot whose
 gate or diffusion column falls in the band of a free track.
+
+The orders are offered to it one at a time, cheapest first, from an exact
+enumeration:
+
+- The cost of an order is its split slots first, then the floor of its sum of
+  net spans. The floor counts, column step by column step, the nets with a pin
+  on both sides, with free tracks set aside, so no placement of the order goes
+  below it.
+- A dynamic programme over the set of groups placed from the left (ending in one
+  group with one local result) gives the least cost of every prefix, and a
+  best-first walk back from the full set yields whole orders in cost order. A
+  suffix that leaves too few slots for the groups still to come is dropped, and
+  an order that the free tracks keep out of the slice is passed over before any
+  solve.
+- Each order is posed to the global problem with its sum of net spans bounded
+  by its floor. While that is INFEASIBLE the bound rises by two columns (one
+  slot), up to the span of the order's loosest placement. An order that does not
+  route is set aside and the next one taken.
+
+The enumeration takes the place of the channel era's exclusion cuts: with the
+bound as a constraint, the global problem alone could not prove a bound below
+its optimum within its conflicts (`isopitch_srmux_1` at 30 tracks, UNKNOWN at
+every bound from 40 to 96 columns after 100,000 conflicts, feasible at 100), so
+a rising bound there stopped every build.
+
+The gap's capacity is a second bound. A net whose NMOS gates all stand on one
+side of a column and its PMOS gates all on the other must cross that column,
+and the crossings at a column may not exceed the lines that pass it: the six
+Metal2 levels, Metal1 over the whole height inside the edge clearance, and poly
+wherever neither Activ nor a gate with its end cap stands, from the fingers as
+placed. Counted on poly and Metal1 in the gap alone, as the design first had
+it, the bound would not be a proof, because the router also crosses on the two
+Metal2 levels in the gap and on Metal1 over the rows. No contact pad is taken
+away either, since none is forced to a height. So counted, a column holds 17 to
+27 lines, and the flip-flops have 10 (`isopitch_tffr_1`, sg13g2_dfrbp_1,
+sg13g2_dfrbpq_1) or 11 (`isopitch_srmux_1`) nets with gates in both rows. The
+bound is posed (a cumulative over the columns) only where it can bind, which is
+in none of these cells.
 
 The channel router's placement rules (at most six nets across a column, and an
 empty slot for each gate-less net that crosses the rows past two) went with it.
@@ -190,21 +234,25 @@ stops with the cell's name and the nets still in conflict.
 | local results a group | 4 at the least width and 4 one slot wider, mirror images not counted |
 | conflicts, each local and global solve and each choice | 100,000 |
 | conflicts, each window | 5,000 |
-| orders (with their local results) routed at one width | 20 |
+| orders taken from the enumeration at one width | 2,000 |
+| orders routed at one width | 20 |
+| step of the span bound | 2 columns |
 | rounds | 40, or 10 without fewer clashes |
 | windows | 2, each grown once, with at most 3 nets and the nets that hold its edge, and 4 answers cut away |
 
 Every step is a decision problem with no objective. The global problem is
-solved at the plan's width, and an order that does not route is excluded and
-the global problem solved again. INFEASIBLE at the first solve fails the build
-with a message to widen the plan, and it is called a proof only when no group's
-enumeration reached its count; otherwise the build says that the local results
-reached their count and stops as UNKNOWN. A local or global solve that runs out
-of conflicts stops the build. A choice or window that runs out of its count
-gives nothing and is never taken as a route. Orders that run out, or every
-order that exists failing to route, stop the build as UNKNOWN with the nets
-still in conflict. The build prints its groups, basic cells, solves, rounds,
-candidates, choices, conflict pairs, windows and conflicts.
+first solved at the plan's width with no bound on the spans. INFEASIBLE there
+fails the build with a message to widen the plan, and it is called a proof only
+when no group's enumeration reached its count; otherwise the build says that
+the local results reached their count and stops as UNKNOWN. The orders are then
+taken from the enumeration, each with its rising span bound. A local or global
+solve that runs out of conflicts stops the build. A choice or window that runs
+out of its count gives nothing and is never taken as a route. Orders that run
+out, or every order that exists failing to route, stop the build as UNKNOWN
+with the nets still in conflict. The build prints its groups, basic cells,
+solves, rounds, candidates, choices, conflict pairs, windows, the span sum of
+the order that routed, the steps by which the span bounds rose over all orders
+tried, and the conflicts.
 
 `make narrow` tries each width below the plan's for every slice, down to the
 width that the narrowest local results need side by side, and prints the status
@@ -212,24 +260,27 @@ of each. The plan is narrowed only to a width that was laid out.
 
 ## Results
 
-From `make views` and `signoff run signoff/isopitch.toml` on the tree of commit
-0040b2d (8 cores). The sign-off passes drc, abutment, lvs, pex, lef, original,
-rebuilt, liberty, arcs, logic and faults. Build times are single runs of the
-build command, one at a time on a core of their own, beside the benchmark.
+From `make all` and `signoff run signoff/isopitch.toml --only
+drc,lvs,pex,lef,original,abutment` on the tree of commit 2a5b658 (8 cores), with
+the LEF copied over the committed one. Every slice passes drc, abutment, lvs,
+pex, lef and original, and the checker. Build times are single runs of the
+generator on that tree, one build a core beside the benchmark.
 
-| cell | tracks | area (um2) | goal (um2) | groups | orders tried | build (s) | wiring (fF) |
-|---|---|---|---|---|---|---|---|
-| `isopitch_coldrv_2` | 12 | 22.118 | 18.144 | 3 | 1 | 3.8 | 5.78 |
-| `isopitch_hitlatch_1` | 11 | 20.275 | 30.8448 | 4 | 9 | 35 | 6.76 |
-| `isopitch_fill_1` | 1 | 1.843 | | | | | 0.10 |
-| `isopitch_fill_2` | 2 | 3.686 | | | | | 0.13 |
-| `isopitch_fill_4` | 4 | 7.373 | | | | | 0.19 |
+| cell | tracks | area (um2) | goal (um2) | groups | order routed | build (s) | span sum | wiring (fF) |
+|---|---|---|---|---|---|---|---|---|
+| `isopitch_coldrv_2` | 12 | 22.118 | 18.144 | 3 | 2 | 72 | 44 | 6.73 |
+| `isopitch_hitlatch_1` | 11 | 20.275 | 30.8448 | 4 | 1 | 3.2 | 29 | 6.28 |
+| `isopitch_tffr_1` | 30 | 55.296 | 67.1328 | 9 | 4 | 99 | 159 | 20.05 |
+| `isopitch_srmux_1` | 30 | 55.296 | 70.7616 | 8 | 1 | 6.9 | 107 | 13.69 |
+| `isopitch_fill_1` | 1 | 1.843 | | | | | | 0.15 |
+| `isopitch_fill_2` | 2 | 3.686 | | | | | | 0.22 |
+| `isopitch_fill_4` | 4 | 7.373 | | | | | | 0.21 |
 
-Against the channel router's layouts (8.89 fF in the driver and 9.50 fF in the
-latch, in these notes until commit e94e59c) the wiring capacitance falls to 5.78
-and 6.76 fF, because Metal1 and poly now carry most nets and Metal2 only a few.
-The channel router built the driver in 14.6 s and the latch with its 0.75 um
-output PMOS in 18.6 s (commit d1f2b04, one build a core beside other jobs).
+Both flip-flops meet their goals and stand 2.68 um2 over sg13g2_dfrbp_1 alone
+(52.6176 um2). The driver's
+first order now fails and its second routes after one window, which costs most
+of its 72 s (3.8 s at commit 0040b2d, where the CP-SAT order came first). The
+fill slices changed with the plan's new free tracks.
 
 `isopitch_coldrv_2` stays at 12 tracks. At 11 tracks with its free track the
 global problem finds no order of the groups, even with 16 local results a
@@ -239,26 +290,46 @@ and the two input inverters), and three stacks leave Z at one end of the stack
 group, so only one inverter can abut it. With the free track in slot 0 that is
 ten slots, and 11 tracks hold nine.
 
-`isopitch_hitlatch_1` now drives Q from a 1.12 um PMOS, as sg13g2_dlhq_1 does.
-The channel router needed 253 s and 36 orders for that drawing. The grid router
-routes its ninth order at 11 tracks. The latch has 14 transistors against the
-18 of the kit cell: a GATE inverter, a clocked inverter from D and one from the
-loop node y onto the storage node x, the loop inverter and the output inverter,
-both on x.
-
-`make narrow` on commit 0040b2d reports 11 and 10 tracks of the driver and 10
-and 9 tracks of the latch as UNKNOWN, each because the groups cannot be ordered
-with the local results found and a group reached its count of four. The plan
-keeps 12 and 11 tracks.
+`isopitch_hitlatch_1` drives Q from a 1.12 um PMOS, as sg13g2_dlhq_1 does. The
+latch has 14 transistors against the 18 of the kit cell: a GATE inverter, a
+clocked inverter from D and one from the loop node y onto the storage node x,
+the loop inverter and the output inverter, both on x.
 
 ### Flip-flops
 
-Neither flip-flop slice has a layout yet. On the grid router at 30 tracks
-(the tree of commit 526d33c, one build a core), 20 orders of each fail and the
-build stops as UNKNOWN: `isopitch_tffr_1` after 507 s and `isopitch_srmux_1`
-after 432 s, with most of their nets still in conflict when the negotiation
-stalls. Their placement for routing and the compute sizes of their keepers and
-clocked feedback come with the flip-flop slices.
+Both flip-flops keep 0.74/0.75 um for the clock inverter and the output
+inverters, and `isopitch_srmux_1` also for its slave stage. Every other device
+is at 0.42 um: the select, the master with its keeper, the feedback gate on m
+(the reset NAND in `isopitch_tffr_1`), the slave keeper and the inverter from s
+to qi, and in `isopitch_tffr_1` also the slave stage. Three changes made them
+route at 30 tracks, each measured on the toggle flip-flop:
+
+- With the first sizes (the slave stage and the inverter from s to qi still at
+  0.74/0.75 um) and the CP-SAT order, `isopitch_srmux_1` routed its third order
+  (54 s) and `isopitch_tffr_1` none of 20 (UNKNOWN, 392 s), most nets still in
+  conflict.
+- Local results with the fewest split slots first, and the toggle select as one
+  group, left three to nine clashes at the end of an order's negotiation
+  instead of ten to twelve. The
+  select's first result now has T and tn each in one column of both rows, with
+  qi and s crossing between the rows.
+- The slave stage at 0.42 um gave the narrow fingers that the last clashes
+  needed: the fourth order routed. With only the inverter from s to qi at
+  0.42 um, four orders failed. Raising the router's rounds, windows, history
+  or pressure routed none of the first three orders.
+
+A short piece that could grow only over another net's route used to fail the
+net in the first round, which dropped whole orders ("a piece short of its least
+area"). It now grows over the route and leaves a clash for the negotiation.
+
+`isopitch_srmux_1` stands in the readout row with the four column-net tracks
+kept free (0, 1, 28 and 29, which ban slots 0, 1, 25 and 26). `isopitch_tffr_1`
+does not route with them: 20 orders fail, UNKNOWN after 432 s. So the plan has
+no counter row yet, and CI builds the toggle flip-flop at 30 tracks outside the
+plan (signoff/pending, generator:tffr-counter-row). The column nets moved from
+tracks 0, 13, 17 and 19 to the edges, where four tracks ban four slots instead
+of eight, and the driver row was rearranged around them with its slices
+unchanged.
 
 With the channel router (commit d1f2b04), one build a core:
 

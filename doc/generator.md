@@ -354,7 +354,9 @@ risers only in the pins' own columns, and no Metal1 or poly across the rows.
 ## Benchmark
 
 `make bench` builds every kit netlist at its kit width and at one track less,
-and one track wider where the kit width gives no layout. It also routes the
+and one track wider where the kit width gives no layout. sg13g2_dfrbpq_1, a
+flip-flop that the project does not have, is also built at the pitch of 30
+tracks. It also routes the
 kit's own placement of sg13g2_dfrbp_1 (device columns and orientations read
 from the kit's layout at run time, centred in our slots) at 29 and 30 tracks,
 so that a router fault can be told from a placer fault. Every layout goes
@@ -362,62 +364,67 @@ through the checker and the kit's DRC and LVS, and the report is written to
 `build/bench/report.md`. Widths are in tracks of 0.48 um against the kit's
 sites of 0.48 um, at a height of 3.84 um against the kit's 3.78 um.
 
-Before, with the channel router: `make bench` on commit e94e59c (run of
-2026-12-20 15:58 UTC, 8 cores, 4 builds at once), which searched upwards from
-the least width for the first width that routed.
-
-| netlist | kit width | tracks | checker, kit DRC, kit LVS | orders | wall time (s) |
-|---|---|---|---|---|---|
-| sg13g2_inv_1 | 3 | 4 | pass | 1 | 2.2 |
-| sg13g2_nand2_1 | 4 | 4 | pass | 2 | 2.8 |
-| sg13g2_nor2_1 | 4 | 4 | pass | 2 | 2.3 |
-| sg13g2_a21oi_1 | 5 | 6 | pass | 1 | 7.9 |
-| sg13g2_xor2_1 | 8 | 9 | pass | 1 | 64.3 |
-| sg13g2_ebufn_2 | 10 | UNKNOWN at 11 | | 100 | 325.2 |
-| sg13g2_mux2_1 | 10 | 11 | pass | 37 | 149.0 |
-| sg13g2_dlhq_1 | 17 | UNKNOWN at 14 | | 100 | 157.2 |
-| sg13g2_dfrbp_1 | 29 | UNKNOWN at 23 (order only) | | | 43.2 |
-
-After, with the grid router: `make bench` on commit 0040b2d (run of
-2026-12-20 18:25 UTC, 8 cores, 3 builds at once, beside the library's own
-rebuild and a window trial). Each width is built on its own; orders are those
-tried at that width.
+Before the placement for routing: `make bench` on commit 6fb0889 (run of
+2026-12-20 19:22 UTC, 8 cores, 3 builds at once, beside flip-flop trials). The
+global problem ordered the groups by CP-SAT alone and excluded each order that
+did not route.
 
 | netlist | kit width | one track less | kit width | one track wider | checker, kit DRC, kit LVS | orders | rounds | windows | wall time (s) |
 |---|---|---|---|---|---|---|---|---|---|
-| sg13g2_inv_1 | 3 | UNKNOWN | 3 | | pass | 3 | 2 | 0 | 6.9 |
-| sg13g2_nand2_1 | 4 | UNKNOWN | 4 | | pass | 1 | 6 | 0 | 2.3 |
+| sg13g2_inv_1 | 3 | UNKNOWN | 3 | | pass | 3 | 2 | 0 | 6.0 |
+| sg13g2_nand2_1 | 4 | UNKNOWN | 4 | | pass | 1 | 6 | 0 | 1.8 |
 | sg13g2_nor2_1 | 4 | UNKNOWN | 4 | | pass | 1 | 2 | 0 | 1.7 |
-| sg13g2_a21oi_1 | 5 | UNKNOWN | UNKNOWN | 6 | pass | 1 | 4 | 0 | 1.7 |
-| sg13g2_xor2_1 | 8 | UNKNOWN | 8 | | pass | 2 | 5 | 0 | 5.2 |
-| sg13g2_ebufn_2 | 10 | UNKNOWN | UNKNOWN | 11 | pass | 1 | 11 | 0 | 3.0 |
-| sg13g2_mux2_1 | 10 | UNKNOWN | 10 | | pass | 15 | 15 | 1 | 97.7 |
-| sg13g2_dlhq_1 | 17 | 16 | 17 | | pass at both | 1 and 1 | 5 and 21 | 0 and 0 | 4.4 and 7.1 |
-| sg13g2_dfrbp_1 | 29 | UNKNOWN | UNKNOWN | UNKNOWN | | 20 each | | | 306, 229, 382 |
-| sg13g2_dfrbp_1, kit placement | 29 | | UNKNOWN | UNKNOWN at 30 | | | 40 | 0 | 11.0 and 15.2 |
+| sg13g2_a21oi_1 | 5 | UNKNOWN | UNKNOWN | 6 | pass | 1 | 4 | 0 | 2.0 |
+| sg13g2_xor2_1 | 8 | UNKNOWN | 8 | | pass | 2 | 5 | 0 | 3.4 |
+| sg13g2_ebufn_2 | 10 | UNKNOWN | UNKNOWN | 11 | pass | 1 | 11 | 0 | 4.0 |
+| sg13g2_mux2_1 | 10 | UNKNOWN | 10 | | pass | 15 | 15 | 1 | 92.2 |
+| sg13g2_dlhq_1 | 17 | 16 | 17 | | pass at both | 1 and 1 | 5 and 21 | 0 and 0 | 3.7 and 8.4 |
+| sg13g2_dfrbp_1 | 29 | UNKNOWN | UNKNOWN | UNKNOWN | | 20 each | | | 420, 267, 479 |
+| sg13g2_dfrbp_1, kit placement | 29 | | UNKNOWN | UNKNOWN at 30 | | | | | 14.8 and 18.9 |
+
+After: `make bench` on commit e667210, whose generator is that of 2a5b658 (run
+of 2026-12-20 20:49 UTC, 8 cores, 3 builds at once, beside the library's
+rebuild and the narrow runs). sg13g2_dfrbpq_1 was added, at its kit width, one
+track less, one track wider and the pitch of 30 tracks.
+
+| netlist | kit width | one track less | kit width | one track wider | checker, kit DRC, kit LVS | orders | rounds | windows | span sum | wall time (s) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| sg13g2_inv_1 | 3 | UNKNOWN | 3 | | pass | 1 | 2 | 0 | 0 | 1.7 |
+| sg13g2_nand2_1 | 4 | UNKNOWN | 4 | | pass | 1 | 2 | 0 | 2 | 2.1 |
+| sg13g2_nor2_1 | 4 | UNKNOWN | 4 | | pass | 1 | 4 | 0 | 2 | 1.6 |
+| sg13g2_a21oi_1 | 5 | UNKNOWN | 5 | | pass | 1 | 7 | 0 | 6 | 2.6 |
+| sg13g2_xor2_1 | 8 | UNKNOWN | 8 | | pass | 1 | 5 | 0 | 27 | 3.0 |
+| sg13g2_ebufn_2 | 10 | UNKNOWN | 10 | | pass | 2 | 17 | 0 | 52 | 6.9 |
+| sg13g2_mux2_1 | 10 | UNKNOWN | UNKNOWN | 11 | pass | 16 | 14 | 2 | 32 | 161.4 |
+| sg13g2_dlhq_1 | 17 | 16 | 17 | | pass at both | 1 and 1 | 18 and 18 | 0 and 0 | 56 and 56 | 9.4 and 6.0 |
+| sg13g2_dfrbp_1 | 29 | UNKNOWN | UNKNOWN | UNKNOWN | | 20 each | | | | 343, 333, 368 |
+| sg13g2_dfrbpq_1 | 27 | UNKNOWN | UNKNOWN | UNKNOWN, and UNKNOWN at 30 | | 20 each | | | | 328, 364, 310, 412 |
+| sg13g2_dfrbp_1, kit placement | 29 | | UNKNOWN | UNKNOWN at 30 | | | | | | 11.8 and 16.0 |
 
 The figures of a routed row are those of its narrowest layout, and the wall
-time of an UNKNOWN row is that of its build. Every netlist but sg13g2_dfrbp_1
-gets a layout at its kit width or one track wider, and sg13g2_dlhq_1 one track
-narrower than the kit's. Every layout passes the checker and the kit's DRC and
-LVS. At their kit widths sg13g2_a21oi_1 and sg13g2_ebufn_2 try every order
-that exists (4 and 16) and none routes. The narrower widths stop within about
-2 s, because the groups cannot be ordered with the local results found; each of
-them is UNKNOWN, not a proof, since a group reached its count.
+time of an UNKNOWN row is that of its build. Every layout passes the checker
+and the kit's DRC and LVS. sg13g2_a21oi_1 and sg13g2_ebufn_2 now get a layout
+at their kit widths, and sg13g2_dlhq_1 at one track under it as before.
+sg13g2_mux2_1 lost its kit width: its first 20 orders by split slots and span
+do not route at 10 tracks, where the CP-SAT order found one at the fifteenth.
+The narrower widths stop within about 2 s, because the groups cannot be
+ordered with the local results found; each of them is UNKNOWN, not a proof,
+since a group reached its count.
 
-An earlier run on commit 526d33c, before the window fixes of 0040b2d, gave the
-same widths, except that its checker flagged a shared diffusion in
-sg13g2_mux2_1 under two gates that poly joins; the check read the other gate's
-channel through the joined poly, and now reads each gate's own column.
+Neither kit flip-flop gets a layout: sg13g2_dfrbp_1 at 28 to 30 tracks and
+sg13g2_dfrbpq_1 at 26 to 28 and at 30 tracks are UNKNOWN after 20 orders each,
+with D, Db, RESET_B, clkneg, clkpos, net2, net4 and net5 still in conflict in
+sg13g2_dfrbp_1. Its CDL keeps 0.74 um NMOS and 1.0 to 1.12 um PMOS for the
+clock inverters and the slave's transmission gate, where our toggle flip-flop
+needed 0.42 um in its slave stage to route at 30 tracks.
 
-sg13g2_dfrbp_1 gets no layout, from its netlist or from the kit's own
-placement. On the kit's placement the negotiation stalls with several clashes
-between Db, RESET_B, clkneg, clkpos, net4, net6, net7 and net9 in the middle of
-the cell. In separate runs with larger windows (commit 0040b2d), an exact window
-over columns 12 to 27 with nine nets and one over columns 8 to 31 with eleven
-nets were INFEASIBLE with the rest of the routes held (signoff/pending,
-generator:kit-placement). The router is therefore at fault before any
-placement.
+sg13g2_dfrbp_1 gets no layout from the kit's own placement either. The
+negotiation stalls with clashes between Db, RESET_B, net3, net4, net5, net6 and
+net7 in the middle of the cell. In separate runs with larger windows (commit
+0040b2d), an exact window over columns 12 to 27 with nine nets and one over
+columns 8 to 31 with eleven nets were INFEASIBLE with the rest of the routes
+held (signoff/pending, generator:kit-placement). The router is therefore at
+fault before any placement.
 
 ## Known limits
 

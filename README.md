@@ -40,9 +40,10 @@ for a cell outside the plan) and reports the status of each; the plan is
 narrowed only to a width that was laid out.
 
 `make bench` runs the generator on the kit's own netlists at their kit width
-and one track less, and routes the kit's own placement of sg13g2_dfrbp_1, with
-the checker and the kit's DRC and LVS on every layout, and writes
-`build/bench/report.md`. It took 16 minutes with 4 builds at once and is not part of CI. The kit
+and one track less (and sg13g2_dfrbpq_1 also at the pitch), and routes the
+kit's own placement of sg13g2_dfrbp_1, with the checker and the kit's DRC and
+LVS on every layout, and writes `build/bench/report.md`. The run on commit
+e667210 took 20 minutes with 3 builds at once. It is not part of CI. The kit
 netlists and placements are benchmark inputs only, and no layout made from them
 enters the library.
 

@@ -178,10 +178,12 @@ two slices took 271 and 272 s, and the characterisation stage of `.ci/run` on
 four clean clones took 558 to 703 s. On a clean clone of commit aa4b993,
 pinned to 2 cores, the stage took 206 s (115 s tt, 87 s ss). On a clean clone
 of commit 087b5a7, with the slices of the grid router and the latch's 1.12 um
-output PMOS, it took 192 s (101 s tt, 88 s ss).
+output PMOS, it took 192 s (101 s tt, 88 s ss). On a clean clone of commit
+5b4f1e4, with the slices of the placement for routing, it took 243 s (114 s tt,
+124 s ss).
 
-The flip-flop slices have no layout, so no extracted netlist and no time of
-their own here (`part:deck-timing` in `signoff/pending`). Runs of the
+The flip-flop slices are laid out now, but they are not characterised yet, so
+they have no time of their own here (`part:deck-timing` in `signoff/pending`). Runs of the
 characteriser on their hand-written CDL, with no wiring, gave 50 runs a corner
 for `isopitch_tffr_1` and 42 at tt for `isopitch_srmux_1`. One run of both at
 ss, pinned to 2 cores with `JOBS=2` beside generator jobs on other cores, took

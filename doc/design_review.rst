@@ -448,7 +448,11 @@ the slice generator.
        The claims in the design notes of the slice generator are corrected.
      - ``test_capped_enumeration_is_unknown_not_a_proof`` and
        ``test_plan_width_too_small_is_infeasible`` in
-       ``tests/test_router.py``.
+       ``tests/test_router.py``. In ``make bench`` on commit e667210 every
+       width one track under a kit width that the groups could not fill is
+       reported as UNKNOWN, "no proof", since a group reached its count; the
+       slice generator's design notes mark the older INFEASIBLE results of
+       the flip-flops as capped and no proof.
    * - DR-26
      - budgets
      - high

@@ -376,3 +376,12 @@ def test_missing_or_garbled_netlist_fails(tmp_path, capsys, cdl, message):
     status, error = run(capsys, tmp_path, "router_garbled", cdl, CASES / "router_plan_narrow.toml")
     assert status == 1
     assert message in error
+
+
+# NARROW
+def test_narrow_below_the_command_line_width_of_a_cell_outside_the_plan(capsys, tmp_path):
+    status = main(["router_split", "--cdl", str(CASES / "router_split.cdl"),
+                   "--plan", str(CASES / "router_plan_narrow.toml"), "--tracks", "5", "--narrow"])
+    lines = capsys.readouterr().out.splitlines()
+    assert status == 0
+    assert [line.split()[1:3] for line in lines] == [["4", "ROUTED"], ["3", "UNKNOWN"]]

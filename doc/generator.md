@@ -310,9 +310,8 @@ route at 30 tracks, each measured on the toggle flip-flop:
   conflict.
 - Local results with the fewest split slots first, and the toggle select as one
   group, left three to nine clashes at the end of an order's negotiation
-  instead of ten to twelve. The
-  select's first result now has T and tn each in one column of both rows, with
-  qi and s crossing between the rows.
+  instead of ten to twelve. The select's first result now has T and tn each in
+  one column of both rows, with qi and s crossing between the rows.
 - The slave stage at 0.42 um gave the narrow fingers that the last clashes
   needed: the fourth order routed. With only the inverter from s to qi at
   0.42 um, four orders failed. Raising the router's rounds, windows, history
@@ -324,12 +323,16 @@ area"). It now grows over the route and leaves a clash for the negotiation.
 
 `isopitch_srmux_1` stands in the readout row with the four column-net tracks
 kept free (0, 1, 28 and 29, which ban slots 0, 1, 25 and 26). `isopitch_tffr_1`
-does not route with them: 20 orders fail, UNKNOWN after 432 s. So the plan has
-no counter row yet, and CI builds the toggle flip-flop at 30 tracks outside the
-plan (signoff/pending, generator:tffr-counter-row). The column nets moved from
-tracks 0, 13, 17 and 19 to the edges, where four tracks ban four slots instead
-of eight, and the driver row was rearranged around them with its slices
-unchanged.
+does not route with them: 20 orders fail, UNKNOWN after 432 s. Two trials on
+that case did not help either: the clock inverter at 0.42 um as well (20 orders
+fail, 440 s), and windows started from the round with the fewest clashes
+instead of the last round (two orders came down to one clash, and their windows
+were INFEASIBLE; that change also slowed the driver to 155 s and was not kept).
+So the plan has no counter row yet, and CI builds the toggle flip-flop at 30
+tracks outside the plan (signoff/pending, generator:tffr-counter-row). The
+column nets moved from tracks 0, 13, 17 and 19 to the edges, where four tracks
+ban four slots instead of eight, and the driver row was rearranged around them,
+each slice keeping its own free tracks.
 
 With the channel router (commit d1f2b04), one build a core:
 

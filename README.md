@@ -73,7 +73,7 @@ replaces them is not built yet.
 | `isopitch_coldrv_2` | tri-state column driver, Z follows A while TE_B is low | A TE_B Z VDD VSS | 12 | 22.118 | 18.144 |
 | `isopitch_hitlatch_1` | hit latch, Q follows D while GATE is high | D GATE Q VDD VSS | 11 | 20.275 | 30.8448 |
 | `isopitch_tffr_1` | toggle flip-flop with active-low reset, Q toggles on the rising CLK edge while T is high | CLK T RESET_B Q Q_N VDD VSS | 30 | 55.296 | 67.1328 |
-| `isopitch_srmux_1` | readout bit, a D flip-flop on the rising CLK edge whose D is P while LOAD is high, else SI | CLK LOAD P SI Q VDD VSS | 30 | 55.296 | 70.7616 |
+| `isopitch_srmux_1` | readout bit, a D flip-flop on the rising CLK edge whose D is P while LOAD is high, else SI | CLK LOAD P SI Q VDD VSS | 27 | 49.766 | 70.7616 |
 | `isopitch_fill_1` | fill, no devices | VDD VSS | 1 | 1.843 | |
 | `isopitch_fill_2` | fill, no devices | VDD VSS | 2 | 3.686 | |
 | `isopitch_fill_4` | fill, no devices | VDD VSS | 4 | 7.373 | |

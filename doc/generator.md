@@ -271,13 +271,15 @@ generator on that tree, one build a core beside the benchmark.
 | `isopitch_coldrv_2` | 12 | 22.118 | 18.144 | 3 | 2 | 72 | 44 | 6.73 |
 | `isopitch_hitlatch_1` | 11 | 20.275 | 30.8448 | 4 | 1 | 3.2 | 29 | 6.28 |
 | `isopitch_tffr_1` | 30 | 55.296 | 67.1328 | 9 | 4 | 99 | 159 | 20.05 |
-| `isopitch_srmux_1` | 30 | 55.296 | 70.7616 | 8 | 1 | 6.9 | 107 | 13.69 |
+| `isopitch_srmux_1` | 27 | 49.766 | 70.7616 | 8 | 1 | 9.5 | 107 | 13.61 |
 | `isopitch_fill_1` | 1 | 1.843 | | | | | | 0.15 |
 | `isopitch_fill_2` | 2 | 3.686 | | | | | | 0.22 |
 | `isopitch_fill_4` | 4 | 7.373 | | | | | | 0.21 |
 
-Both flip-flops meet their goals and stand 2.68 um2 over sg13g2_dfrbp_1 alone
-(52.6176 um2). The driver's
+Both flip-flops meet their goals. Against sg13g2_dfrbp_1 alone (52.6176 um2)
+the toggle flip-flop is 2.68 um2 larger and the readout bit 2.85 um2 smaller.
+The readout bit's row is from a second build at its narrowest width (below),
+with the checks of the other slices run again on it. The driver's
 first order now fails and its second routes after one window, which costs most
 of its 72 s (3.8 s at commit 0040b2d, where the CP-SAT order came first). The
 fill slices changed with the plan's new free tracks.
@@ -321,9 +323,11 @@ A short piece that could grow only over another net's route used to fail the
 net in the first round, which dropped whole orders ("a piece short of its least
 area"). It now grows over the route and leaves a clash for the negotiation.
 
-`isopitch_srmux_1` stands in the readout row with the four column-net tracks
-kept free (0, 1, 28 and 29, which ban slots 0, 1, 25 and 26). `isopitch_tffr_1`
-does not route with them: 20 orders fail, UNKNOWN after 432 s. Two trials on
+`isopitch_srmux_1` routes at 30 tracks with the four column-net tracks kept
+free (0, 1, 28 and 29, which ban slots 0, 1, 25 and 26), and at 27 tracks with
+the two of them that it covers. It stands in the readout row at 27 tracks, with
+a two-track and a one-track fill over tracks 28 and 29. `isopitch_tffr_1`
+does not route with the four free tracks: 20 orders fail, UNKNOWN after 432 s. Two trials on
 that case did not help either: the clock inverter at 0.42 um as well (20 orders
 fail, 440 s), and windows started from the round with the fewest clashes
 instead of the last round (two orders came down to one clash, and their windows

@@ -278,8 +278,8 @@ generator on that tree, one build a core beside the benchmark.
 
 Both flip-flops meet their goals. Against sg13g2_dfrbp_1 alone (52.6176 um2)
 the toggle flip-flop is 2.68 um2 larger and the readout bit 2.85 um2 smaller.
-The readout bit's row is from a second build at its narrowest width (below),
-with the checks of the other slices run again on it. The driver's
+The readout bit's row is from the build of commit 4cbc4cf at its narrowest width
+(below), where the same checks were run again on every slice. The driver's
 first order now fails and its second routes after one window, which costs most
 of its 72 s (3.8 s at commit 0040b2d, where the CP-SAT order came first). The
 fill slices changed with the plan's new free tracks.

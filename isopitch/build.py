@@ -28,6 +28,7 @@ class Limits:
     placements: int = 20          # placements routed at one width before the build stops
     span_step: int = 2            # columns by which the bound on the sum of net spans rises
     orders: int = 2000            # orders taken from the enumeration by span at one width
+    order_states: int = 200000    # partial orders that the enumeration may hold
     conflicts: int = 100000       # each local and global solve
     router: RouterLimits = RouterLimits()
 
@@ -136,7 +137,17 @@ def generate(cell, frame, rules, tracks, free_tracks=(), limits=Limits(), log=No
     unrouted = None
     attempt = 0
     steps = 0
-    for enumerated, (floor, order) in enumerate(SpanOrders(frame, groups, options, spans, slots), start=1):
+    orders = iter(SpanOrders(frame, groups, options, spans, slots, limits.order_states))
+    enumerated = 0
+    while True:
+        try:
+            floor, order = next(orders)
+        except StopIteration:
+            break
+        except SolveError as error:
+            raise SolveError(f"{cell.name}: UNKNOWN at {tracks} tracks, {error}; {attempt} orders were "
+                             f"placed and did not route") from None
+        enumerated += 1
         if enumerated > limits.orders:
             break
         if not order_fits(frame, order, options, slots, banned):
@@ -169,8 +180,8 @@ def generate(cell, frame, rules, tracks, free_tracks=(), limits=Limits(), log=No
         log.append((tracks, "ROUTED", attempt, wiring.counts))
         return Layout(cell.name, tracks, wiring, attempt, groups, tally, placement.span_sum, steps)
     if enumerated > limits.orders:
-        raise SolveError(f"{cell.name}: UNKNOWN at {tracks} tracks, {limits.orders} orders by span were "
-                         f"enumerated and {attempt} of them placed did not route; last {unrouted}")
+        raise SolveError(f"{cell.name}: UNKNOWN at {tracks} tracks, {limits.orders} orders by span were taken, "
+                         f"{attempt} of them were placed and did not route; last {unrouted}")
     raise SolveError(f"{cell.name}: UNKNOWN at {tracks} tracks, the {attempt} orders that exist did not "
                      f"route ({unrouted})")
 

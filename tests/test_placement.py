@@ -9,6 +9,7 @@ from isopitch.check.checker import check
 from isopitch.generate.groups import channel_groups
 from isopitch.generate.local import local_results
 from isopitch.generate.netlist import NetlistError, read_cdl
+from isopitch.generate.solver import SolveError
 from isopitch.generate.place import GapBound, GlobalPlacer, SpanOrders, banned_slots, gap_lines, slots_for_width
 from isopitch.generate.wiring import inner_nets
 from isopitch.plan import plan_from_data
@@ -156,3 +157,8 @@ def test_slave_stage_with_its_inverter_builds_and_passes_the_checker(rules, tmp_
 def test_garbled_width_fails():
     with pytest.raises(NetlistError, match="place_garbled_width.cdl:5: MP0: cannot read w=0.4x2u as a number"):
         read_cdl(CASES / "place_garbled_width.cdl")
+
+
+def test_walk_over_orders_stops_at_its_count(frame, rules):
+    with pytest.raises(SolveError, match="UNKNOWN at 8 tracks, the walk over orders by span reached its count of 2"):
+        generate(cell("place_chain"), frame, rules, 8, limits=Limits(order_states=2))

@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 from ortools.sat.python import cp_model
 
 from .local import KINDS, narrow_test
-from .solver import decide
+from .solver import SolveError, decide
 
 
 @dataclass
@@ -404,9 +404,10 @@ class SpanOrders:
     all of its local results hold it.
     """
 
-    def __init__(self, frame, groups, options, spans, slots=None):
+    def __init__(self, frame, groups, options, spans, slots=None, states=None):
         self.frame = frame
         self.slots = slots
+        self.states = states            # partial orders the walk may hold before it gives up
         self.names = [group.name for group in groups]
         self.options = options
         self.spans = spans
@@ -519,9 +520,14 @@ class SpanOrders:
             # the cost of this state less its best prefix is what the suffix adds
             added = bound - self.best[mask][(index, k)]
             for (other, j), cost in sorted(self.best[rest].items()):
-                edge = self._edge(rest, other, j, index, k)
                 width = used + self._width(other, j) + (0 if self._fit(other, j, index, k) else 1)
+                if self.slots is not None and width + room[rest & ~(1 << other)] > self.slots:
+                    continue
+                edge = self._edge(rest, other, j, index, k)
                 serial += 1
+                if self.states is not None and serial > self.states:
+                    raise SolveError(f"the walk over orders by span reached its count of {self.states} "
+                                     "partial orders")
                 heapq.heappush(heap, (cost + edge + added, serial, rest, (other, j), tail, width))
 
     def _width(self, index, k):

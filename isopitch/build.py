@@ -179,11 +179,12 @@ def generate(cell, frame, rules, tracks, free_tracks=(), limits=Limits(), log=No
             raise SolveError(f"{cell.name}: {error} at {tracks} tracks") from None
         log.append((tracks, "ROUTED", attempt, wiring.counts))
         return Layout(cell.name, tracks, wiring, attempt, groups, tally, placement.span_sum, steps)
+    last = f"; last {unrouted}" if unrouted else ""
     if enumerated > limits.orders:
         raise SolveError(f"{cell.name}: UNKNOWN at {tracks} tracks, {limits.orders} orders by span were taken, "
-                         f"{attempt} of them were placed and did not route; last {unrouted}")
+                         f"{attempt} of them were placed and did not route{last}")
     raise SolveError(f"{cell.name}: UNKNOWN at {tracks} tracks, the {attempt} orders that exist did not "
-                     f"route ({unrouted})")
+                     f"route{last}")
 
 
 def counts(result):

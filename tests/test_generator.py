@@ -144,6 +144,11 @@ def test_orders_past_their_count_stop_the_build(frame, rules):
         generate(cell("solver_buffer"), frame, rules, 6, limits=Limits(placements=3, router=CLASHING))
 
 
+def test_orders_taken_past_their_count_stop_the_build(frame, rules):
+    with pytest.raises(SolveError, match="UNKNOWN at 6 tracks, 1 orders by span were taken, 1 of them were placed"):
+        generate(cell("solver_buffer"), frame, rules, 6, limits=Limits(orders=1, router=CLASHING))
+
+
 def test_orders_that_run_out_are_unknown(frame, rules):
     log = []
     with pytest.raises(SolveError, match="UNKNOWN at 4 tracks, the 2 orders that exist did not route"):

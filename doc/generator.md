@@ -338,6 +338,21 @@ column nets moved from tracks 0, 13, 17 and 19 to the edges, where four tracks
 ban four slots instead of eight, and the driver row was rearranged around them,
 each slice keeping its own free tracks.
 
+### Narrow widths
+
+`make narrow` on commit 5a093a4, each slice in a process of its own:
+
+| slice | plan width | widths tried | result |
+|---|---|---|---|
+| `isopitch_srmux_1` | 27 | 26 to 20 | UNKNOWN at each: at 26 and 25 none of 2,000 orders fits the slots beside the free tracks, at 24 the walk over orders reaches its count, at 23 the global problem runs out of conflicts, and from 22 down the groups cannot be ordered with capped local results |
+| `isopitch_tffr_1` | 30 (outside the plan) | 29 to 21 | UNKNOWN at 29 to 25 after 20 orders each (about 6 to 7 min a width), at 24 and 23 the walk over orders reaches its count, and at 22 and 21 the groups cannot be ordered with capped local results |
+| `isopitch_hitlatch_1` | 11 | 10 and 9 | UNKNOWN, the groups cannot be ordered with capped local results |
+| `isopitch_coldrv_2` | 12 | 11 and 10 | UNKNOWN, the same |
+
+Before the readout bit was narrowed, single builds on commit 2a5b658 laid it
+out at 29, 28 and 27 tracks in about 10 s each, so its plan width is 27. No
+UNKNOWN in this table is a proof that the width is too small.
+
 With the channel router (commit d1f2b04), one build a core:
 
 | drawing | transistors | groups | result |

@@ -57,6 +57,27 @@ def local_spans(frame, inner, result):
     return {net: Span(*value) for net, value in spans.items()}
 
 
+def local_options(frame, groups, inner, limits=Limits(), tally=None):
+    """Each group's local results with their mirror images, as (result, mirrored), the net
+    spans of each, and the groups whose enumeration reached its count."""
+    options, spans = {}, {}
+    capped = []
+    for group in groups:
+        results, _ = local_results(frame, group, inner, limits.local_results, limits.conflicts, tally=tally)
+        if len(results) >= limits.local_results:
+            capped.append(group.name)
+        choices = []
+        for result in results:
+            choices.append((result, False))
+            mirror = result.mirrored()
+            if mirror.key() != result.key():
+                choices.append((mirror, True))
+        options[group.name] = choices
+        for index, (placed, _) in enumerate(choices):
+            spans[(group.name, index)] = local_spans(frame, inner, placed)
+    return options, spans, capped
+
+
 def least_tracks(frame, cell, limits=Limits()):
     """Tracks that the groups need side by side with their narrowest local results."""
     inner = inner_nets(cell)
@@ -86,25 +107,10 @@ def generate(cell, frame, rules, tracks, free_tracks=(), limits=Limits(), log=No
     groups = channel_groups(cell)
 
     # LOCAL RESULTS
-    options, spans = {}, {}
-    capped = []
-    for group in groups:
-        try:
-            results, _ = local_results(frame, group, inner, limits.local_results, limits.conflicts,
-                                       tally=tally)
-        except SolveError as error:
-            raise SolveError(f"{cell.name}: {error}") from None
-        if len(results) >= limits.local_results:
-            capped.append(group.name)
-        choices = []
-        for result in results:
-            choices.append((result, False))
-            mirror = result.mirrored()
-            if mirror.key() != result.key():
-                choices.append((mirror, True))
-        options[group.name] = choices
-        for index, (placed, _) in enumerate(choices):
-            spans[(group.name, index)] = local_spans(frame, inner, placed)
+    try:
+        options, spans, capped = local_options(frame, groups, inner, limits, tally)
+    except SolveError as error:
+        raise SolveError(f"{cell.name}: {error}") from None
 
     # ORDERS AT THIS WIDTH
     width = tracks * frame.track

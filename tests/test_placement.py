@@ -4,13 +4,14 @@ from pathlib import Path
 
 import pytest
 
-from isopitch.build import Limits, build_cell, generate, local_spans
+from isopitch import build
+from isopitch.build import Limits, build_cell, generate
 from isopitch.check.checker import check
 from isopitch.generate.groups import channel_groups
 from isopitch.generate.local import local_results
 from isopitch.generate.netlist import NetlistError, read_cdl
-from isopitch.generate.solver import SolveError
 from isopitch.generate.place import GapBound, GlobalPlacer, SpanOrders, banned_slots, gap_lines, slots_for_width
+from isopitch.generate.solver import SolveError
 from isopitch.generate.wiring import inner_nets
 from isopitch.plan import plan_from_data
 
@@ -25,21 +26,8 @@ def cell(name):
 def local_options(frame, cell_):
     """Groups, their local results each with its mirror image, and the net spans of each, as
     generate builds them."""
-    limits = Limits()
-    inner = inner_nets(cell_)
     groups = channel_groups(cell_)
-    options, spans = {}, {}
-    for group in groups:
-        results, _ = local_results(frame, group, inner, limits.local_results, limits.conflicts)
-        choices = []
-        for result in results:
-            choices.append((result, False))
-            mirror = result.mirrored()
-            if mirror.key() != result.key():
-                choices.append((mirror, True))
-        options[group.name] = choices
-        for index, (placed, _) in enumerate(choices):
-            spans[(group.name, index)] = local_spans(frame, inner, placed)
+    options, spans, _ = build.local_options(frame, groups, inner_nets(cell_))
     return groups, options, spans
 
 

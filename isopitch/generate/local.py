@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 from ortools.sat.python import cp_model
 
-from .solver import SolveError, decide
+from .solver import SolveError, decide, set_bound
 
 KINDS = ("nmos", "pmos")
 
@@ -154,9 +154,7 @@ class LocalPlacer:
         model.Add(sum(splits) <= self.split_bound)
 
     def set_split_bound(self, bound):
-        domain = self.model.Proto().variables[self.split_bound.Index()].domain
-        domain[0] = bound
-        domain[1] = bound
+        set_bound(self.model, self.split_bound, bound)
 
     def _is(self, var, value):
         return var if value else var.Not()

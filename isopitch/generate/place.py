@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 from ortools.sat.python import cp_model
 
 from .local import KINDS, narrow_test
-from .solver import SolveError, decide
+from .solver import SolveError, decide, set_bound
 
 
 @dataclass
@@ -333,16 +333,7 @@ class GlobalPlacer:
 
     def set_span_bound(self, bound):
         """Allow a sum of net spans of at most `bound` columns."""
-        domain = self.model.Proto().variables[self.bound.Index()].domain
-        domain[0] = bound
-        domain[1] = bound
-
-    def exclude_order(self, placement):
-        """Forbid an order of the groups with their local results, whatever the gaps between them."""
-        names = [name for name, _ in sorted(placement.groups.items(), key=lambda item: item[1][0])]
-        literals = [self.pick[name][option].Not() for name, (_, option, _) in placement.groups.items()]
-        literals += [self.follows[pair].Not() for pair in zip(names, names[1:])]
-        self.model.AddBoolOr(literals)
+        set_bound(self.model, self.bound, bound)
 
     def solve(self, order=None):
         """A placement, None when none exists, or SolveError when the limit ran out.
@@ -461,10 +452,6 @@ class SpanOrders:
     def _split_cost(self, index, k):
         return self.split_weight * self.options[self.names[index]][k][0].splits()
 
-    def _edge(self, mask, other, j, index, k):
-        inside, gap = self._steps(index, k, mask)
-        inside += self._split_cost(index, k)
-        return inside if self._fit(other, j, index, k) else inside + gap
 
     def _build(self):
         count = len(self.names)
@@ -519,11 +506,14 @@ class SpanOrders:
                 continue
             # the cost of this state less its best prefix is what the suffix adds
             added = bound - self.best[mask][(index, k)]
+            inside, gap = self._steps(index, k, rest)
+            inside += self._split_cost(index, k)
             for (other, j), cost in sorted(self.best[rest].items()):
-                width = used + self._width(other, j) + (0 if self._fit(other, j, index, k) else 1)
+                fit = self._fit(other, j, index, k)
+                width = used + self._width(other, j) + (0 if fit else 1)
                 if self.slots is not None and width + room[rest & ~(1 << other)] > self.slots:
                     continue
-                edge = self._edge(rest, other, j, index, k)
+                edge = inside if fit else inside + gap
                 serial += 1
                 if self.states is not None and serial > self.states:
                     raise SolveError(f"the walk over orders by span reached its count of {self.states} "

@@ -37,6 +37,13 @@ def decide(model, conflicts, seed, what, tally=None, step=None, fixed_search=Fal
     return solver
 
 
+def set_bound(model, var, value):
+    """Fix a bound variable to `value` between solves of the same model."""
+    domain = model.Proto().variables[var.Index()].domain
+    domain[0] = value
+    domain[1] = value
+
+
 def negate(literal):
     return 1 - literal if isinstance(literal, int) else literal.Not()
 

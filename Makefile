@@ -4,12 +4,10 @@ PLAN := cells/plan.toml
 SLICES := isopitch_coldrv_2 isopitch_hitlatch_1
 FLOPS := isopitch_tffr_1 isopitch_srmux_1
 FILLS := isopitch_fill_1 isopitch_fill_2 isopitch_fill_4
-# the flip-flops are laid out and abstracted; their Liberty and models come later
-CHARACTERISED := $(SLICES) $(FILLS)
+CHARACTERISED := $(SLICES) $(FLOPS) $(FILLS)
 CELLS := $(SLICES) $(FLOPS) $(FILLS)
-CHARACTERISER := $(addprefix isopitch/,characterise.py flop.py spice.py logic.py liberty.py generate/netlist.py)
-VIEWS := $(addprefix isopitch/,verilog.py comparison.py bench.py)
-SOURCES := $(filter-out $(CHARACTERISER) $(VIEWS),$(wildcard isopitch/*.py isopitch/generate/*.py)) isopitch/generate/netlist.py $(PLAN)
+CHARACTERISER := $(wildcard isopitch/characterise/*.py) isopitch/views/liberty.py isopitch/library.py isopitch/generate/netlist.py
+SOURCES := $(wildcard isopitch/generate/*.py) isopitch/build.py isopitch/plan.py $(PLAN)
 
 GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 LIMITS := signoff/isopitch.limits.toml
@@ -46,35 +44,38 @@ $(BUILD)/gds/isopitch_tffr_1.gds: cells/isopitch_tffr_1.cdl $(SOURCES)
 # ABSTRACTS
 lef: $(LEF)
 
-$(BUILD)/lef/isopitch_site.lef: isopitch/lef.py
+$(BUILD)/lef/isopitch_site.lef: isopitch/views/lef.py
 	@mkdir -p $(@D)
-	$(PYTHON) -c "from isopitch.lef import write_site_lef; write_site_lef('$@')"
+	$(PYTHON) -c "from isopitch.views.lef import write_site_lef; write_site_lef('$@')"
 
-$(BUILD)/lef/%.lef: $(BUILD)/gds/%.gds cells/%.cdl isopitch/lef.py isopitch/check/gdsread.py
+$(BUILD)/lef/%.lef: $(BUILD)/gds/%.gds cells/%.cdl isopitch/views/lef.py isopitch/check/gdsread.py
 	@mkdir -p $(@D)
-	$(PYTHON) -m isopitch.lef $< $* cells/$*.cdl $@
+	$(PYTHON) -m isopitch.views.lef $< $* cells/$*.cdl $@
 
 # EXTRACTION AND CHARACTERISATION
-extracted: $(SLICES:%=$(BUILD)/extracted/%.spice)
+EXTRACTED := $(SLICES:%=$(BUILD)/extracted/%.spice) $(FLOPS:%=$(BUILD)/extracted/%.spice)
+
+extracted: $(EXTRACTED)
 
 $(BUILD)/extracted/%.spice: $(BUILD)/gds/%.gds cells/%.cdl
 	signoff extract signoff/isopitch.toml $*
 
 lib: $(LIBS)
 
-$(BUILD)/lib/$(TYP_LIB): $(SLICES:%=$(BUILD)/extracted/%.spice) $(LEF) cells/liberty.toml $(CHARACTERISER)
-	$(call timed,characterisation tt,$(PYTHON) -m isopitch.characterise $(CHARACTERISED) --limits $(LIMITS) \
+$(BUILD)/lib/$(TYP_LIB): $(EXTRACTED) $(LEF) cells/liberty.toml $(CHARACTERISER)
+	$(call timed,characterisation tt,$(PYTHON) -m isopitch.library $(CHARACTERISED) --limits $(LIMITS) \
 	  --corner tt --jobs $(JOBS) --runs $(BUILD)/char --out $@)
 
-$(BUILD)/lib/$(SLOW_LIB): $(SLICES:%=$(BUILD)/extracted/%.spice) $(LEF) cells/liberty.toml $(CHARACTERISER)
-	$(call timed,characterisation ss,$(PYTHON) -m isopitch.characterise $(CHARACTERISED) --limits $(LIMITS) \
-	  --corner ss --jobs $(JOBS) --runs $(BUILD)/char --out $@)
+# the slow corner's constraint searches start from the typical tables
+$(BUILD)/lib/$(SLOW_LIB): $(BUILD)/lib/$(TYP_LIB) $(EXTRACTED) $(LEF) cells/liberty.toml $(CHARACTERISER)
+	$(call timed,characterisation ss,$(PYTHON) -m isopitch.library $(CHARACTERISED) --limits $(LIMITS) \
+	  --corner ss --typical $< --jobs $(JOBS) --runs $(BUILD)/char --out $@)
 
 # Verilog models take their delays from the committed typical Liberty
 models: $(MODELS)
 
-$(BUILD)/verilog/%.v: lib/$(TYP_LIB) isopitch/verilog.py
-	$(PYTHON) -m isopitch.verilog lib/$(TYP_LIB) $(@D) $*
+$(BUILD)/verilog/%.v: lib/$(TYP_LIB) isopitch/views/verilog.py
+	$(PYTHON) -m isopitch.views.verilog lib/$(TYP_LIB) $(@D) $*
 
 # copy the rebuilt views over the committed ones
 views: lef lib

@@ -12,12 +12,14 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from .characterise import CharacteriseError, Characteriser, lef_area, read_specs
-from .liberty import write_library
-from .logic import LogicError
+from .characterise.characteriser import Characteriser
+from .characterise.logic import LogicError
+from .characterise.spec import lef_area, read_specs
+from .characterise.spice import Runner, SpiceError, read_corners
+from .characterise.tables import CharacteriseError
 from .generate.netlist import NetlistError
-from .spice import Runner, SpiceError, read_corners
-from .verilog import LOAD_VARIABLES, SLEW_VARIABLES, LibertyError, check_units, read_liberty
+from .views.liberty import write_library
+from .views.verilog import LOAD_VARIABLES, SLEW_VARIABLES, LibertyError, check_units, read_liberty
 
 # POINTS
 SLEW = 0.08             # ns, 20 to 80 %

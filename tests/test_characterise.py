@@ -6,12 +6,14 @@ from pathlib import Path
 
 import pytest
 
-from isopitch import characterise
-from isopitch.characterise import (DRIVER_OFF, LOADS, RUN_BUDGET, SEARCH_RELATIVE, SEARCH_RESOLUTION, SEED_WINDOW, SETTLED, SLEWS, STANDING, CellSpec,
-                                   Characteriser, CharacteriseError, Output, Search, energy_pj, full_ramp,
-                                   lef_area, measure_tables, read_specs, sense_of, settled, side_states, stands)
-from isopitch.logic import Function
-from isopitch.spice import Corner, Deck, Runner, Trace, read_corners
+from isopitch.characterise import characteriser as char_module
+from isopitch.characterise.characteriser import (Characteriser, Search, energy_pj, measure_tables, sense_of, settled,
+                                                 side_states, stands)
+from isopitch.characterise.logic import Function
+from isopitch.characterise.spec import CellSpec, Output, lef_area, read_specs
+from isopitch.characterise.spice import Corner, Deck, Runner, Trace, read_corners
+from isopitch.characterise.tables import (Arc, Table, DRIVER_OFF, LOADS, RUN_BUDGET, SEARCH_RELATIVE, SEARCH_RESOLUTION,
+                                          SEED_WINDOW, SETTLED, SLEWS, STANDING, CharacteriseError, full_ramp)
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -47,8 +49,8 @@ def characteriser(spec, netlist, corner, folder):
 def short_tables(monkeypatch):
     """One slew and the two outer loads; the last load sets the settling time, so it stays."""
     slew = SLEWS[2]
-    monkeypatch.setattr(characterise, "SLEWS", (slew,))
-    monkeypatch.setattr(characterise, "LOADS", (LOADS[0], LOADS[-1]))
+    monkeypatch.setattr(char_module, "SLEWS", (slew,))
+    monkeypatch.setattr(char_module, "LOADS", (LOADS[0], LOADS[-1]))
     return slew
 
 
@@ -346,6 +348,70 @@ def test_constraints(width):
     assert near(tables[("hold_falling", "rise_constraint")], -0.12)
     assert near(tables[("hold_falling", "fall_constraint")], 0.05)
     assert near(tables[("min_pulse_width", "rise_constraint")], 0.7)
+
+
+def latch_typical(values):
+    """Typical tables of char_latch with every entry of a kind at one value."""
+    tables = {}
+    for kind, pin in (("setup", "D"), ("hold", "D")):
+        for name in ("rise_constraint", "fall_constraint"):
+            tables[(pin, "GATE", f"{kind}_falling", name)] = [[values[kind]] * 2] * 2
+    tables[("GATE", "GATE", "min_pulse_width", "rise_constraint")] = [[values["pulse"]] * 2]
+    return tables
+
+
+@pytest.mark.parametrize("scale", [1.0, 3.0])
+def test_constraints_start_from_the_typical_tables(scale):
+    spec = CellSpec("char_latch", "", ["D", "GATE", "Q", "VDD", "VSS"], ["D", "GATE"],
+                    {"Q": Output(Function("IQ"))}, latch={"enable": "GATE", "data_in": "D"})
+    setup, width = {1: 0.12, 0: 0.12}, {1: 0.7, 0: 0.7}
+    plain = LatchRunner(setup, width, 1.2)
+    Characteriser(spec, IDEAL, Corner("tt", "tt", 1.2, 25.0), plain).constraints("Q")
+    started = LatchRunner(setup, width, 1.2)
+    # the latch's hold is the mirror of its setup
+    characteriser = Characteriser(spec, IDEAL, Corner("ss", "ss", 1.2, 125.0), started,
+                                  latch_typical({"setup": 0.12, "hold": -0.12, "pulse": 0.7}))
+    characteriser.scale = scale
+    found = characteriser.constraints("Q")
+    tables = {(item.timing_type, name): table.values for item in found for name, table in item.tables.items()}
+    for key, threshold in ((("setup_falling", "rise_constraint"), 0.12), (("hold_falling", "fall_constraint"), -0.12),
+                           (("min_pulse_width", "rise_constraint"), 0.7)):
+        assert all(threshold - 1e-9 <= value <= threshold + SEARCH_RELATIVE * abs(value)
+                   for row in tables[key] for value in row)
+    # a true start saves steps; a start three times off still finds the threshold
+    assert started.count < plain.count if scale == 1.0 else started.count >= plain.count / 2
+
+
+def test_scale_is_the_mean_delay_ratio():
+    spec = ideal_spec("char_rcbuf")
+    typical = {("Z", "A", "combinational", "cell_rise"): [[0.1]], ("Z", "A", "combinational", "cell_fall"): [[0.2]]}
+    arc = Arc("Z", "A", "combinational", "positive_unate",
+              {"cell_rise": Table([[0.12]]), "cell_fall": Table([[0.3]])})
+    characteriser = Characteriser(spec, IDEAL, Corner("ss", "ss", 1.2, 125.0), None, typical)
+    characteriser.scale_from([arc])
+    assert characteriser.scale == pytest.approx((1.2 + 1.5) / 2)
+    typical[("Z", "A", "setup_rising", "rise_constraint")] = [[0.2, 0.3], [0.4, 0.5]]
+    assert characteriser.start("Z", "A", "setup_rising", "rise_constraint", 1, 0) == pytest.approx(0.4 * 1.35)
+
+
+def test_scale_without_typical_delays_fails():
+    characteriser = Characteriser(ideal_spec("char_rcbuf"), IDEAL, Corner("ss", "ss", 1.2, 125.0), None, {})
+    arc = Arc("Z", "A", "combinational", "positive_unate", {"cell_rise": Table([[0.12]])})
+    with pytest.raises(CharacteriseError, match="typical tables have none of its delays"):
+        characteriser.scale_from([arc])
+
+
+def test_start_of_a_table_the_typical_library_lacks_fails():
+    characteriser = Characteriser(ideal_spec("char_rcbuf"), IDEAL, Corner("ss", "ss", 1.2, 125.0), None, {})
+    characteriser.scale = 1.2
+    with pytest.raises(CharacteriseError, match="no hold_rising rise_constraint of D to CLK"):
+        characteriser.start("D", "CLK", "hold_rising", "rise_constraint", 0, 0)
+
+
+def test_no_typical_library_gives_no_start():
+    characteriser = Characteriser(ideal_spec("char_rcbuf"), IDEAL, Corner("tt", "tt", 1.2, 25.0), None)
+    characteriser.scale_from([])
+    assert characteriser.start("D", "CLK", "hold_rising", "rise_constraint", 0, 0) is None
 
 
 # IDEAL CELLS

@@ -2,12 +2,13 @@ import re
 
 import pytest
 
-from isopitch import characterise, flop
-from isopitch.characterise import (LOADS, RUN_BUDGET, SEARCH_RELATIVE, SEARCH_RESOLUTION, SLEW_HIGH, SLEW_LOW,
-                                   SLEWS, CellSpec, CharacteriseError, Output)
-from isopitch.flop import FlopCharacteriser, Stimulus
-from isopitch.logic import Function
-from isopitch.spice import Corner, Trace
+from isopitch.characterise import characteriser, flop
+from isopitch.characterise.flop import FlopCharacteriser, Stimulus
+from isopitch.characterise.logic import Function
+from isopitch.characterise.spec import CellSpec, Output, read_specs
+from isopitch.characterise.spice import Corner, Trace
+from isopitch.characterise.tables import (LOADS, RUN_BUDGET, SEARCH_RELATIVE, SEARCH_RESOLUTION, SLEW_HIGH, SLEW_LOW,
+                                          SLEWS, CharacteriseError)
 
 VDD = 1.2
 TT = Corner("tt", "tt", VDD, 25.0)
@@ -109,7 +110,7 @@ def test_bad_flop_spec_fails(tmp_path, entry, message):
         f'[char_dff]\n{entry}\noutputs = {{ Q = {{ function = "IQ" }} }}\n'
         'leakage = ["D&Q", "!D&!Q", "CLK&Q"]\n')
     with pytest.raises(CharacteriseError, match=message):
-        characterise.read_specs(tmp_path / "spec.toml", tmp_path)
+        read_specs(tmp_path / "spec.toml", tmp_path)
 
 
 # CONSTRAINTS OF AN IDEAL FLIP-FLOP
@@ -329,7 +330,7 @@ def test_clock_and_clear_delays_against_a_closed_form(monkeypatch):
     monkeypatch.setattr(flop, "SLEWS", (SLEWS[0],))
     monkeypatch.setattr(flop, "LOAD_GROUPS", ((LOADS[0],),))
     monkeypatch.setattr(flop, "LOADS", (LOADS[0],))
-    monkeypatch.setattr(characterise, "LOADS", (LOADS[0],))
+    monkeypatch.setattr(characteriser, "LOADS", (LOADS[0],))
     spec = tff_spec()
     delays = {("q", "rise"): 0.15, ("q", "fall"): 0.11, ("qn", "rise"): 0.23, ("qn", "fall"): 0.19}
     ramp = 0.1

@@ -1,6 +1,6 @@
 import pytest
 
-from isopitch.logic import Function, LogicError, states
+from isopitch.characterise.logic import Function, LogicError, states
 
 
 def table(text, names):

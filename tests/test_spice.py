@@ -4,9 +4,9 @@ from pathlib import Path
 
 import pytest
 
-from isopitch import spice
-from isopitch.spice import (RUN_LIMIT_S, STOP_OFFSET_NS, Corner, Deck, Runner, SpiceError, Trace, header, ramp,
-                            read_corners, read_trace, run_one)
+from isopitch.characterise import spice
+from isopitch.characterise.spice import (RUN_LIMIT_S, STOP_OFFSET_NS, Corner, Deck, Runner, SpiceError, Trace, header, ramp,
+                            read_corners, read_state, read_trace, run_one)
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -215,6 +215,54 @@ def test_operating_point(tmp_path, tt):
     trace = run_one(deck, tt, tmp_path)
     assert trace.at("v(mid)", 0.0) == pytest.approx(0.9)
     assert trace.at("i(vdd)", 0.0) == pytest.approx(-0.3e-3)
+
+
+def test_saved_state_holds_the_last_point(tmp_path, tt):
+    deck = rc_deck()
+    deck.save_state = True
+    trace = run_one(deck, tt, tmp_path)
+    # five time constants after the step
+    assert trace.state["v(out)"] == pytest.approx(1.2 * (1 - math.exp(-5)), rel=0.01)
+    assert trace.state["v(in)"] == pytest.approx(1.2)
+    assert trace.state["time"] == pytest.approx((5.0 + STOP_OFFSET_NS) * 1e-9)
+
+
+RAW = """Title: * case
+Plotname: Transient Analysis
+No. Variables: 2
+No. Points: 2
+Variables:
+	0	time	time
+	1	v(out)	voltage
+Values:
+ 0	0.000000e+00
+	0.000000e+00
+
+ 1	1.000000e-09
+	7.500000e-01
+"""
+
+
+def test_read_state_takes_the_last_point(tmp_path):
+    (tmp_path / "state.raw").write_text(RAW)
+    assert read_state(tmp_path / "state.raw") == {"time": 1e-9, "v(out)": 0.75}
+
+
+@pytest.mark.parametrize("change, reason", [
+    (("No. Points: 2", "No. Points: 3"), "4 values where 2 vectors of 3 points"),
+    (("\t7.500000e-01", "\tseven"), "cannot read the last point"),
+    (("Values:", "Numbers:"), "not an ASCII raw file"),
+    (("No. Variables: 2\n", ""), "not an ASCII raw file"),
+])
+def test_garbled_state_fails(tmp_path, change, reason):
+    (tmp_path / "state.raw").write_text(RAW.replace(*change))
+    with pytest.raises(SpiceError, match=reason):
+        read_state(tmp_path / "state.raw")
+
+
+def test_missing_state_fails(tmp_path):
+    with pytest.raises(SpiceError, match="ngspice wrote no state"):
+        read_state(tmp_path / "state.raw")
 
 
 def test_unknown_model_fails(tmp_path, tt):

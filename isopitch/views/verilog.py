@@ -9,8 +9,16 @@ from pathlib import Path
 TYPICAL_SLEW_NS = 0.1
 TYPICAL_LOAD_PF = 0.01
 
-DELAY_TYPES = ("combinational", "rising_edge", "three_state_enable", "three_state_disable")
-CHECK_TYPES = ("setup_falling", "hold_falling", "min_pulse_width")
+DELAY_TYPES = ("combinational", "rising_edge", "clear", "preset", "three_state_enable", "three_state_disable")
+CHECK_TYPES = (
+    "setup_rising",
+    "hold_rising",
+    "setup_falling",
+    "hold_falling",
+    "recovery_rising",
+    "removal_rising",
+    "min_pulse_width",
+)
 SENSES = ("positive_unate", "negative_unate", "non_unate")
 DIRECTIONS = ("input", "output", "inout")
 SLEW_VARIABLES = (
@@ -20,8 +28,9 @@ SLEW_VARIABLES = (
     "related_pin_transition",
 )
 LOAD_VARIABLES = ("total_output_net_capacitance",)
-UNSUPPORTED_CELL_GROUPS = ("ff", "ff_bank", "latch_bank", "statetable", "bus", "bundle")
+UNSUPPORTED_CELL_GROUPS = ("ff_bank", "latch_bank", "statetable", "bus", "bundle")
 LATCH_ATTRIBUTES = ("enable", "data_in")
+FLOP_ATTRIBUTES = ("clocked_on", "next_state", "clear", "preset")
 IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_]*\Z")
 NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?\Z")
 
@@ -304,7 +313,7 @@ def parse_function(text, known, path, line, what):
             return ("const", int(token))
         if token and IDENTIFIER.match(token):
             if token not in known:
-                fail(f"{token} is not an input pin or latch variable of the cell")
+                fail(f"{token} is not an input pin or state variable of the cell")
             return ("var", token)
         fail("ends too early" if not token else f"unexpected {token!r}")
 
@@ -399,10 +408,13 @@ class Arc:
 @dataclass
 class State:
     name: str
-    enable: tuple
-    data: tuple
+    enable: tuple  # latch only
+    data: tuple  # data_in of a latch, next_state of a flip-flop
     inverted: bool
     true_name: str
+    group: Group = None
+    clock: str = None  # flip-flop only
+    resets: tuple = ()  # flip-flop only, (pin, active level, level stored) of its clear or preset
 
 
 def check_units(library, path):
@@ -446,19 +458,22 @@ class CellModel:
         self.pins = []
         self.directions = {}
         self.pin_groups = {}
-        self.latches = []
+        self.storage = []
 
         for group in cell.groups:
             if group.kind in UNSUPPORTED_CELL_GROUPS:
                 self.fail(group, f"{group.kind} groups are not supported")
             if group.kind == "pin":
                 self.add_pin(group)
-            elif group.kind == "latch":
-                self.latches.append(group)
+            elif group.kind in ("latch", "ff"):
+                self.storage.append(group)
 
         self.states = {}
-        for latch in self.latches:
-            self.add_latch(latch)
+        for group in self.storage:
+            if group.kind == "latch":
+                self.add_latch(group)
+            else:
+                self.add_flop(group)
 
         self.inputs = [pin for pin in self.pins if self.directions[pin] in ("input", "inout")]
         self.known = set(self.inputs) | set(self.states)
@@ -478,6 +493,9 @@ class CellModel:
                 )
 
         self.arcs = [arc for pin in self.pins for arc in self.pin_arcs(pin)]
+        for state in self.states.values():
+            if state.clock is not None and not state.inverted:
+                self.check_flop_arcs(state)
 
     def fail(self, group, reason):
         raise LibertyError(self.path, group.line, f"cell {self.cell.name}: {reason}")
@@ -495,16 +513,20 @@ class CellModel:
             self.directions[name] = direction
             self.pin_groups[name] = group
 
-    def add_latch(self, group):
+    def state_names(self, group, attributes):
         for name in group.simple:
-            if name not in LATCH_ATTRIBUTES:
-                self.fail(group, f"latch attribute {name} is not supported")
+            if name not in attributes:
+                self.fail(group, f"{group.kind} attribute {name} is not supported")
         names = [name for name in group.names if name]
         if not names or len(names) > 2:
-            self.fail(group, "latch must name one or two state variables")
+            self.fail(group, f"{group.kind} must name one or two state variables")
         for name in names:
             if not IDENTIFIER.match(name) or name in self.directions or name in self.states:
-                self.fail(group, f"latch variable {name!r} clashes with a pin or is not a plain identifier")
+                self.fail(group, f"{group.kind} variable {name!r} clashes with a pin or is not a plain identifier")
+        return names
+
+    def add_latch(self, group):
+        names = self.state_names(group, LATCH_ATTRIBUTES)
         inputs = {pin for pin in self.pins if self.directions[pin] != "output"}
         expressions = {}
         for attribute in LATCH_ATTRIBUTES:
@@ -513,7 +535,51 @@ class CellModel:
                 self.fail(group, f"latch has no {attribute}")
             expressions[attribute] = parse_function(entry[0], inputs, self.path, entry[1], f"latch {attribute}")
         for position, name in enumerate(names):
-            self.states[name] = State(name, expressions["enable"], expressions["data_in"], position == 1, names[0])
+            self.states[name] = State(
+                name, expressions["enable"], expressions["data_in"], position == 1, names[0], group
+            )
+
+    def add_flop(self, group):
+        names = self.state_names(group, FLOP_ATTRIBUTES)
+        where = f"ff ({names[0]})"
+        inputs = {pin for pin in self.pins if self.directions[pin] != "output"}
+        for attribute in ("clocked_on", "next_state"):
+            if group.simple.get(attribute) is None:
+                self.fail(group, f"{where} has no {attribute}")
+
+        text, line = group.simple["clocked_on"]
+        node = parse_function(text, inputs, self.path, line, "clocked_on")
+        clock, level = self.control_pin(group, "clocked_on", node)
+        if not level:
+            self.fail(group, f"{where} is clocked on {text!r}; only rising-edge flip-flops are supported")
+        text, line = group.simple["next_state"]
+        data = parse_function(text, inputs | set(names), self.path, line, "next_state")
+
+        resets = []
+        for attribute, stored in (("clear", 0), ("preset", 1)):
+            entry = group.simple.get(attribute)
+            if entry is None:
+                continue
+            node = parse_function(entry[0], inputs, self.path, entry[1], attribute)
+            pin, active = self.control_pin(group, attribute, node)
+            if pin == clock:
+                self.fail(group, f"{where}: {attribute} pin {pin} is also the clock")
+            resets.append((pin, active, stored))
+        # Clear and preset together are refused. The always block sees only the edges that assert them, so releasing
+        # one while the other is still asserted would leave the model at the wrong level.
+        if len(resets) > 1:
+            self.fail(group, f"{where} has both clear and preset, which the model does not support")
+
+        for position, name in enumerate(names):
+            self.states[name] = State(name, None, data, position == 1, names[0], group, clock, tuple(resets))
+
+    def control_pin(self, group, attribute, node):
+        """Pin and active level of a clock, clear or preset given as one pin, plain or inverted."""
+        if node[0] == "var":
+            return node[1], 1
+        if node[0] == "not" and node[1][0] == "var":
+            return node[1][1], 0
+        self.fail(group, f"ff {attribute} {group.value(attribute)!r} is not one input pin at one level")
 
     def pin_arcs(self, pin):
         arcs = []
@@ -547,12 +613,15 @@ class CellModel:
     def body(self):
         gates = Gates()
         lines = []
-        used = set().union(*(variables(function) for function in self.functions.values()))
+        read = list(self.functions.values()) + [state.data for state in self.states.values() if state.clock]
+        used = set().union(*(variables(function) for function in read))
         inverted = [state.name for state in self.states.values() if state.inverted and state.name in used]
         for state in self.states.values():
             if state.inverted:
                 if state.name in inverted:
                     gates.lines.append(f"not ({state.name}, {state.true_name});")
+            elif state.clock is not None:
+                lines += self.flop_body(state) + [""]
             else:
                 enable = verilog_expression(state.enable)
                 data = verilog_expression(state.data)
@@ -568,6 +637,56 @@ class CellModel:
         declarations = [f"wire {', '.join(wires)};", ""] if wires else []
         return declarations + lines + gates.lines
 
+    def flop_body(self, state):
+        events = [f"posedge {state.clock}"]
+        branches = []
+        for pin, active, stored in state.resets:
+            events.append(f"{'posedge' if active else 'negedge'} {pin}")
+            branches += [f"\tif ({pin if active else '~' + pin})", f"\t\t{state.name} <= 1'b{stored};", "\telse"]
+        indent = "\t\t" if branches else "\t"
+        branches.append(f"{indent}{state.name} <= {verilog_expression(state.data)};")
+        return [f"reg {state.name};", "", f"always @({' or '.join(events)})"] + branches
+
+    def check_flop_arcs(self, state):
+        """Fails unless every arc and check of the flip-flop is given, with the tables that the model reads."""
+        present = {}
+        for arc in self.arcs:
+            present.setdefault((arc.kind, arc.related, arc.pin), arc)
+        needed = []
+        for pin, function in self.functions.items():
+            inverted = function[0] == "not"
+            if inverted:
+                function = function[1]
+            variable = self.states.get(function[1]) if function[0] == "var" else None
+            if variable is None or variable.true_name != state.name:
+                continue
+            inverted ^= variable.inverted
+            needed.append(("rising_edge", state.clock, pin, ("cell_rise", "cell_fall")))
+            for reset, _, stored in state.resets:
+                level = stored ^ inverted
+                needed.append(("preset" if level else "clear", reset, pin, ("cell_rise" if level else "cell_fall",)))
+        if not any(kind == "rising_edge" for kind, *_ in needed):
+            self.fail(state.group, f"ff ({state.name}) is the function of no output")
+
+        both = ("rise_constraint", "fall_constraint")
+        for pin in self.inputs:
+            if pin in variables(state.data):
+                needed += [("setup_rising", state.clock, pin, both), ("hold_rising", state.clock, pin, both)]
+        for reset, active, _ in state.resets:
+            release = ("fall_constraint" if active else "rise_constraint",)
+            needed.append(("recovery_rising", state.clock, reset, release))
+            needed.append(("removal_rising", state.clock, reset, release))
+            needed.append(("min_pulse_width", reset, reset, ("rise_constraint" if active else "fall_constraint",)))
+        needed.append(("min_pulse_width", state.clock, state.clock, both))
+
+        for kind, related, pin, tables in needed:
+            arc = present.get((kind, related, pin))
+            if arc is None:
+                self.fail(state.group, f"ff ({state.name}) has no {kind} arc {related} -> {pin}")
+            for attribute in tables:
+                if not arc.group.children(attribute):
+                    self.fail(arc.group, f"{kind} arc {related} -> {pin} has no {attribute}")
+
     # SPECIFY
 
     def delay(self, arc, attribute):
@@ -582,19 +701,55 @@ class CellModel:
             self.fail(arc.group, f"{arc.kind} arc {arc.related} -> {arc.pin} has more than one {attribute}")
         return ns(pick(tables[0], self.path)) if tables else None
 
-    def data_source(self, arc):
-        """Latch data input and the polarity from it to an output for a rising_edge arc."""
+    def stored(self, arc):
+        """State behind the output of an arc, and whether the output is its inverse."""
         function = self.functions[arc.pin]
         inverted = function[0] == "not"
         if inverted:
             function = function[1]
         if function[0] != "var" or function[1] not in self.states:
-            self.fail(arc.group, f"rising_edge arc on {arc.pin}, whose function is not a latch variable")
+            self.fail(arc.group, f"{arc.kind} arc on {arc.pin}, whose function is not a state variable")
         state = self.states[function[1]]
-        if arc.related not in variables(state.enable):
+        return state, inverted != state.inverted
+
+    def data_source(self, arc):
+        """Data and the polarity from it to an output for a rising_edge arc."""
+        state, inverted = self.stored(arc)
+        if state.clock is None and arc.related not in variables(state.enable):
             self.fail(arc.group, f"rising_edge arc from {arc.related}, which is not in the latch enable")
-        polarity = "-" if inverted != state.inverted else "+"
-        return polarity, verilog_expression(state.data)
+        if state.clock is not None and arc.related != state.clock:
+            self.fail(arc.group, f"rising_edge arc from {arc.related}, which does not clock ff ({state.true_name})")
+        return "-" if inverted else "+", verilog_expression(state.data)
+
+    def reset_path(self, arc):
+        """Path of a clear or preset arc, and the one table that it takes."""
+        state, inverted = self.stored(arc)
+        found = [reset for reset in state.resets if reset[0] == arc.related]
+        where = f"{arc.kind} arc {arc.related} -> {arc.pin}"
+        if state.clock is None or not found:
+            self.fail(arc.group, f"{where}, but {arc.related} is no clear or preset of the cell")
+        pin, active, stored = found[0]
+        level = stored ^ inverted
+        if arc.kind != ("preset" if level else "clear"):
+            self.fail(arc.group, f"{where}, but {arc.related} sets {arc.pin} to {level}")
+        # the other table would describe an edge that the arc never makes
+        taken, other = ("cell_rise", "cell_fall") if level else ("cell_fall", "cell_rise")
+        if arc.group.children(other):
+            self.fail(arc.group, f"{where} has a {other}")
+        edge = "posedge" if active else "negedge"
+        polarity = "-" if inverted else "+"
+        return f"({edge} {pin} => ({arc.pin} {polarity}: 1'b{stored}))", taken
+
+    def check_clock(self, arc):
+        """Flip-flop clocked by the related pin of a rising check, which must also constrain the right pin."""
+        flops = [state for state in self.states.values() if state.clock == arc.related and not state.inverted]
+        if not flops:
+            self.fail(arc.group, f"{arc.kind} of pin {arc.pin} is related to {arc.related}, which clocks no ff")
+        resets = {reset[0] for state in flops for reset in state.resets}
+        if arc.kind.startswith(("recovery", "removal")) and arc.pin not in resets:
+            self.fail(arc.group, f"{arc.kind} of pin {arc.pin}, which is no clear or preset of the cell")
+        if arc.kind.startswith(("setup", "hold")) and arc.pin in resets | {arc.related}:
+            self.fail(arc.group, f"{arc.kind} of pin {arc.pin}, which is a clock, clear or preset of the cell")
 
     def specify(self):
         lines = []
@@ -613,7 +768,11 @@ class CellModel:
 
         # DELAYS
         for arc in self.arcs:
-            if arc.kind in ("combinational", "rising_edge"):
+            if arc.kind in ("clear", "preset"):
+                claim((arc.kind, arc.related, arc.pin), arc)
+                path, taken = self.reset_path(arc)
+                lines.append(f"{path} = ({self.delay(arc, taken)});")
+            elif arc.kind in ("combinational", "rising_edge"):
                 claim((arc.kind, arc.related, arc.pin, arc.when), arc)
                 rise = self.delay(arc, "cell_rise")
                 fall = self.delay(arc, "cell_fall")
@@ -654,20 +813,36 @@ class CellModel:
                     limit = self.constraint(arc, attribute)
                     if limit is not None:
                         widths.append(f"$width ({edge} {arc.pin}, {limit});")
-            elif arc.kind in ("setup_falling", "hold_falling"):
+            elif arc.kind in CHECK_TYPES:
                 claim((arc.kind, arc.related, arc.pin), arc)
-                checks.setdefault((arc.related, arc.pin), {})[arc.kind] = arc
+                kind, clock_edge = arc.kind.split("_")
+                if clock_edge == "rising":
+                    self.check_clock(arc)
+                family = "setuphold" if kind in ("setup", "hold") else "recrem"
+                checks.setdefault((family, clock_edge, arc.related, arc.pin), {})[kind] = arc
 
-        for (related, pin), pair in checks.items():
+        for (family, clock_edge, related, pin), found in checks.items():
+            clock = f"{'posedge' if clock_edge == 'rising' else 'negedge'} {related}"
             for attribute, edge in (("rise_constraint", "posedge"), ("fall_constraint", "negedge")):
-                setup = self.constraint(pair["setup_falling"], attribute) if "setup_falling" in pair else None
-                hold = self.constraint(pair["hold_falling"], attribute) if "hold_falling" in pair else None
-                if setup is not None and hold is not None:
-                    lines.append(f"$setuphold (negedge {related}, {edge} {pin}, {setup}, {hold});")
-                elif setup is not None:
-                    lines.append(f"$setup ({edge} {pin}, negedge {related}, {setup});")
-                elif hold is not None:
-                    lines.append(f"$hold (negedge {related}, {edge} {pin}, {hold});")
+                if family == "setuphold":
+                    setup = self.constraint(found["setup"], attribute) if "setup" in found else None
+                    hold = self.constraint(found["hold"], attribute) if "hold" in found else None
+                    if setup is not None and hold is not None:
+                        lines.append(f"$setuphold ({clock}, {edge} {pin}, {setup}, {hold});")
+                    elif setup is not None:
+                        lines.append(f"$setup ({edge} {pin}, {clock}, {setup});")
+                    elif hold is not None:
+                        lines.append(f"$hold ({clock}, {edge} {pin}, {hold});")
+                    continue
+                # the clear or preset is the reference event of $recrem, the clock its data event
+                recovery = self.constraint(found["recovery"], attribute) if "recovery" in found else None
+                removal = self.constraint(found["removal"], attribute) if "removal" in found else None
+                if recovery is not None and removal is not None:
+                    lines.append(f"$recrem ({edge} {pin}, {clock}, {recovery}, {removal});")
+                elif recovery is not None:
+                    lines.append(f"$recovery ({edge} {pin}, {clock}, {recovery});")
+                elif removal is not None:
+                    lines.append(f"$removal ({edge} {pin}, {clock}, {removal});")
 
         # yosys -specify has no $width, so the pulse width checks are hidden from it
         if widths:
@@ -676,7 +851,7 @@ class CellModel:
 
     def text(self, source):
         cell = self.cell
-        lines = [f"// Generated by isopitch.verilog from {source}; edit the Liberty or the generator, not this file."]
+        lines = [f"// Generated by isopitch.views.verilog from {source}; edit the Liberty or the generator, not this file."]
         description = cell.value("cell_description")
         if description and description.strip():
             if not description.isascii():
@@ -745,7 +920,7 @@ class ArgumentParser(argparse.ArgumentParser):
 
 def main(argv=None):
     parser = ArgumentParser(
-        prog="python -m isopitch.verilog", description="Write Verilog cell models from a Liberty file."
+        prog="python -m isopitch.views.verilog", description="Write Verilog cell models from a Liberty file."
     )
     parser.add_argument("lib", metavar="LIB_FILE", help="Liberty file")
     parser.add_argument("out", metavar="OUT_DIR", help="folder for the CELL.v files")

@@ -1,16 +1,19 @@
-from .characterise import (CONSTRAINT_SLEWS, LOADS, PULSE_RANGE, SEARCH_RANGE, SEARCH_SETTLE, SLEWS,
-                           Arc, CharacteriseError, Characteriser, Constraint, Search, Stimulus, Table,
-                           energy_pj, full_ramp, measure_tables, output_edge)
+from .characteriser import Characteriser, Search, Stimulus, energy_pj, measure_tables, output_edge
 from .logic import Function, states
+from .tables import (CONSTRAINT_SLEWS, FIRST_BRACKET, LOADS, PULSE_RANGE, SEARCH_RANGE, SEARCH_SETTLE, SLEWS, Arc, CellResult,
+                     CharacteriseError, Constraint, Table, full_ramp)
 
 QUICK = 0.02       # ns, full ramp of the edges that prepare a state
 PREP_START = 0.2   # ns, first preparing edge
 PREP_GAP = 0.3     # ns between preparing edges
+DATA_LEAD = 0.6    # ns from a preparing data edge to the clock edge that stores it
 LEAD = 0.6         # ns from a data edge to a measured edge, so that the quiet current before it is read
+QUIET_LEAD = 1.5   # ns from a preparing edge to a measured clock or clear edge; the master settles first
 CLOCK_HIGH = 0.5   # ns, clock pulse that stores a prepared state
 QUIET = 3.0        # ns from the last edge to a leakage reading
 PIN_HOLD = 1.5     # ns a pin stays after each edge of its toggle
-LOAD_GROUPS = (LOADS[:3], LOADS[3:])   # loads of one deck share its settling time
+LOAD_GROUPS = (LOADS[:3], LOADS[3:4], LOADS[4:])   # loads of one deck share its settling time
+PIN_DECKS = 2      # decks that share the pin and leakage instances
 SETTLE_BASE = 1.0      # ns, and
 SETTLE_PER_PF = 20.0   # ns a pF of the deck's largest load, after a measured edge
 
@@ -26,8 +29,8 @@ class FlopCharacteriser(Characteriser):
     """Edge-triggered cells: clock to output, clear, setup, hold, recovery, removal,
     pulse widths, pins and leakage."""
 
-    def __init__(self, spec, netlist, corner, runner):
-        super().__init__(spec, netlist, corner, runner)
+    def __init__(self, spec, netlist, corner, runner, typical=None):
+        super().__init__(spec, netlist, corner, runner, typical)
         flop = spec.flop
         self.clock = flop["clocked_on"]
         self.next_state = Function(flop["next_state"])
@@ -72,22 +75,23 @@ class FlopCharacteriser(Characteriser):
         if current != stored:
             for pin, level in self.data_for(stored, current).items():
                 stim.move(pin, level, at, QUICK)
-            at += PREP_GAP
+            at += DATA_LEAD
             stim.move(self.clock, 1, at, QUICK)
             stim.move(self.clock, 0, at + CLOCK_HIGH, QUICK)
             at += CLOCK_HIGH + PREP_GAP
         for pin, level in data.items():
             stim.move(pin, level, at, QUICK)
-        return at + PREP_GAP
+        return at + DATA_LEAD
 
     # clock and clear arcs
 
     def clock_arcs(self):
-        """Per slew and group of loads one deck: from a stored 1 the clock edge stores 0,
-        the next one 1, and where the cell has a clear, it clears with the clock low and
-        again, after a third edge, with the clock high. The slower clear counts."""
+        """Per slew and group of loads one deck: from a stored 1 the clock edge stores 0 and
+        the next one 1. Where the cell has a clear, it then clears a stored 1 in every state
+        of the clock and the data pins, and the slowest state counts."""
         outputs = list(self.spec.outputs)
         to_zero, to_one = self.data_for(0, 1), self.data_for(1, 0)
+        clear_states = list(states([self.clock] + self.data)) if self.clear_pin else []
         named, layout = [], []
         for s, slew in enumerate(SLEWS):
             full = full_ramp(slew)
@@ -98,7 +102,7 @@ class FlopCharacteriser(Characteriser):
                 for load_pf in loads:
                     stim = self.stimulus()
                     ready = self.prepare(stim, 1, to_zero)
-                    # events: kind, side state (the clock level under a clear), 50 % time, level stored
+                    # events: kind, side state, 50 % time, level stored
                     events = []
                     # the stored 1 settles on the load first
                     at = ready + gap
@@ -108,25 +112,18 @@ class FlopCharacteriser(Characteriser):
                     at += gap + full + PREP_GAP
                     for pin, level in to_one.items():
                         stim.move(pin, level, at, QUICK)
-                    at += LEAD + full
+                    at += QUIET_LEAD
                     stim.move(self.clock, 1, at, full)
                     events.append(("clock", 0, at, 1))
                     at += gap
-                    if self.clear_pin:
-                        # clock low, then clock high
-                        stim.move(self.clock, 0, at, full)
-                        at += full + LEAD
-                        stim.move(self.clear_pin, self.clear_active, at, full)
-                        events.append(("clear", 0, at, 0))
+                    stored = 1
+                    for state, values in enumerate(clear_states):
+                        at = self._clear_event(stim, at, stored, values, full, gap)
+                        events.append(("clear", state, at, 0))
                         at += gap
-                        stim.move(self.clear_pin, 1 - self.clear_active, at, full)
-                        at += full + LEAD
-                        stim.move(self.clock, 1, at, full)
-                        events.append(("clock", 0, at, 1))
-                        at += gap
-                        stim.move(self.clear_pin, self.clear_active, at, full)
-                        events.append(("clear", 1, at, 0))
-                        at += gap
+                        stim.move(self.clear_pin, 1 - self.clear_active, at, QUICK)
+                        at += PREP_GAP
+                        stored = 0
                     index = bench.instance(stim.drives(self.vdd), load_pf)
                     instances.append((LOADS.index(load_pf), index, events))
                 tstop = max(events[-1][2] for _, _, events in instances) + gap
@@ -167,6 +164,32 @@ class FlopCharacteriser(Characteriser):
                 arcs.append(arc)
         return arcs
 
+    def _clear_event(self, stim, at, stored, values, full, gap):
+        """Brings the cell to a stored 1 with the clock and data at `values`, then starts
+        the clear ramp; gives its 50 % time."""
+        if not stored:
+            if stim.level[self.clock]:
+                stim.move(self.clock, 0, at, QUICK)
+                at += PREP_GAP
+            for pin, level in self.data_for(1, 0).items():
+                stim.move(pin, level, at, QUICK)
+            at += DATA_LEAD
+            stim.move(self.clock, 1, at, QUICK)
+            # the stored 1 settles on the load
+            at += gap
+        if stim.level[self.clock] != values[self.clock]:
+            if values[self.clock]:
+                for pin, level in self.data_for(1, 1).items():
+                    stim.move(pin, level, at, QUICK)
+                at += DATA_LEAD
+            stim.move(self.clock, values[self.clock], at, QUICK)
+            at += PREP_GAP
+        for pin in self.data:
+            stim.move(pin, values[pin], at, QUICK)
+        at += QUIET_LEAD
+        stim.move(self.clear_pin, self.clear_active, at, full)
+        return at
+
     # constraints
 
     def constraints(self):
@@ -175,11 +198,12 @@ class FlopCharacteriser(Characteriser):
 
         def table(name, states_, bounds, build, constrained=sizes):
             # entry (d, g) of each state, seeded by the state's first entry
+            first = FIRST_BRACKET[name[0] if len(name) == 3 else "pulse"]
             for state in states_:
                 for d in constrained:
                     for g in sizes:
                         key = (name, state, d, g)
-                        searches.append(Search(key, *bounds, *bounds))
+                        searches.append(Search(key, *first, *bounds))
                         places[key] = build
                         if (d, g) != (0, 0):
                             seeds[key] = (name, state, 0, 0)
@@ -200,7 +224,12 @@ class FlopCharacteriser(Characteriser):
         def place(bench, key, offset):
             return places[key](bench, key, offset)
 
-        found = self.bisect(searches, place, self.q, seeds)
+        starts = {}
+        for key in places:
+            value = self.start(*self._table_of(key))
+            if value is not None:
+                starts[key] = value
+        found = self.bisect(searches, place, self.q, seeds, starts=starts)
         states_of = {}   # table -> its states, in order
         for name, state, _, _ in found:
             states_of.setdefault(name, {})[state] = True
@@ -229,6 +258,15 @@ class FlopCharacteriser(Characteriser):
                 width.tables[name] = Table([[found[((pin, level), None, 0, g)] for g in sizes]])
             results.append(width)
         return results
+
+    def _table_of(self, key):
+        """Pin, related pin, timing_type, table and entry of a search."""
+        name, _, d, g = key
+        if len(name) == 2:
+            pin, level = name
+            return pin, pin, "min_pulse_width", "rise_constraint" if level else "fall_constraint", d, g
+        kind, pin, level = name
+        return pin, self.clock, f"{kind}_rising", "rise_constraint" if level else "fall_constraint", d, g
 
     def _sensitised(self, pin, level, kind):
         """Side levels and stored level for which the pin's edge decides the stored
@@ -279,7 +317,7 @@ class FlopCharacteriser(Characteriser):
         for name, level in self.data_for(1, 0).items():
             stim.move(name, level, PREP_START, QUICK)
         lead = offset if kind == "recovery" else -offset
-        clock_at = PREP_START + PREP_GAP + max(0.0, lead) + d_full + g_full
+        clock_at = PREP_START + DATA_LEAD + max(0.0, lead) + d_full + g_full
         stim.move(pin, 1 - self.clear_active, clock_at - lead, d_full)
         stim.move(self.clock, 1, clock_at, g_full)
         expect = 1 if kind == "recovery" else 0
@@ -302,7 +340,7 @@ class FlopCharacteriser(Characteriser):
             ready += PREP_GAP
             for pin, value in self.data_for(1, 0).items():
                 stim.move(pin, value, ready, QUICK)
-            ready += PREP_GAP
+            ready += DATA_LEAD
         at = ready + g_full
         stim.pulse(self.clock, at, width, g_full)
         end = at + width + g_full + SEARCH_SETTLE
@@ -325,10 +363,21 @@ class FlopCharacteriser(Characteriser):
 
     def pins_and_leakage(self):
         """Capacitance and passive energy of each input where no output moves, and
-        leakage read at the end of a quiet transient."""
+        leakage read at the end of a quiet transient. The instances share PIN_DECKS decks."""
         full_c = full_ramp(SLEWS[1])
-        bench = self.bench(f"{self.spec.name} pin capacitance, passive energy and leakage")
-        capacitance, passive, leakage, ends = [], [], [], []
+        benches = [self.bench(f"{self.spec.name} pin capacitance, passive energy and leakage, part {part}")
+                   for part in range(PIN_DECKS)]
+        ends = [[] for _ in benches]
+        capacitance, passive, leakage = [], [], []
+        placed = 0
+
+        def place(drives, end):
+            nonlocal placed
+            part = placed % len(benches)
+            placed += 1
+            ends[part].append(end)
+            return part, benches[part].instance(drives, LOADS[0])
+
         for pin in self.spec.inputs:
             for stored in self._quiet_levels(pin):
                 for s, slew in enumerate(SLEWS):
@@ -340,12 +389,18 @@ class FlopCharacteriser(Characteriser):
                     stim.move(pin, away, start, full)
                     back = start + PIN_HOLD + full
                     stim.move(pin, 1 - away, back, full)
-                    index = bench.instance(stim.drives(self.vdd), LOADS[0])
-                    bench.probe_source(pin, index)
-                    passive.append((pin, s, index, start, back, away))
+                    part, index = place(stim.drives(self.vdd), back + PIN_HOLD + full)
+                    benches[part].probe_source(pin, index)
+                    passive.append((pin, s, part, index, start, back, away))
                     if slew == SLEWS[1]:
-                        capacitance.append((pin, index, start, back, full_c))
-                    ends.append(back + PIN_HOLD + full)
+                        capacitance.append((pin, part, index, start, back, full_c))
+        # each leakage state is set by a transient; an operating point then starts from
+        # its every node, because a transient reading stays far from the static current
+        states_bench = self.bench(f"{self.spec.name} leakage states")
+        states_bench.deck.save_state = True
+        still = self.bench(f"{self.spec.name} leakage")
+        still.deck.operating_point = True
+        settled_at = []
         for when in self.spec.leakage:
             values, stored = self._leakage_state(when)
             stim = self.stimulus()
@@ -355,15 +410,28 @@ class FlopCharacteriser(Characteriser):
                 stim.move(self.clock, 1, ready, QUICK)
             if self.clear_pin and values[self.clear_pin] == self.clear_active:
                 stim.move(self.clear_pin, self.clear_active, ready + PREP_GAP, QUICK)
-            index = bench.instance(stim.drives(self.vdd), LOADS[0])
-            leakage.append((when, index))
-            ends.append(ready + PREP_GAP + QUIET)
-        tstop = max(ends)
-        [trace] = self.run([("pins", bench.finish(tstop, SLEWS[1]))])
+            index = states_bench.instance(stim.drives(self.vdd), LOADS[0])
+            still.instance({pin: values[pin] for pin in self.spec.inputs}, LOADS[0])
+            for pin in self.spec.inputs:
+                still.probe_source(pin, index)
+            leakage.append((when, index, values))
+            settled_at.append(ready + PREP_GAP + QUIET)
+        stops = [max(part_ends) for part_ends in ends]
+        decks = [(f"pins_{part}", bench.finish(stop, SLEWS[1]))
+                 for part, (bench, stop) in enumerate(zip(benches, stops))]
+        *traces, state = self.run(decks + [("leakage_states", states_bench.finish(max(settled_at), QUICK))])
+        outputs = {f"{pin.lower()}{index}" for _, index, _ in leakage for pin in self.spec.outputs}
+        for name, value in sorted(state.state.items()):
+            node = name[2:-1] if name.startswith("v(") else ""
+            inside = node.startswith("x") and "." in node and "#" not in node
+            if inside or node in outputs:
+                still.deck.add(f".nodeset v({node})={value:.6g}")
+        [quiescent] = self.run([("leakage", still.deck)])
         where = "pins"
 
         cap = {}
-        for pin, index, start, back, full in capacitance:
+        for pin, part, index, start, back, full in capacitance:
+            trace = traces[part]
             source = f"i(v{pin.lower()}{index})"
             # charge from the source on each edge, over the swing
             first = -trace.integral(source, start - full, back - full) * 1e-9 / self.vdd * 1e12
@@ -376,7 +444,8 @@ class FlopCharacteriser(Characteriser):
             cap[pin] = (max(old[0], rise), max(old[1], fall))
 
         energy = {}
-        for pin, s, index, start, back, away in passive:
+        for pin, s, part, index, start, back, away in passive:
+            trace = traces[part]
             full = full_ramp(SLEWS[s])
             first = energy_pj(trace, index, start - full / 2 - 0.05, back - full / 2 - 0.05, self.vdd)
             second = energy_pj(trace, index, back - full / 2 - 0.05, back + full / 2 + PIN_HOLD - 0.05, self.vdd)
@@ -386,8 +455,11 @@ class FlopCharacteriser(Characteriser):
             falls[s] = fall if falls[s] is None else max(falls[s], fall)
 
         power = []
-        for when, index in leakage:
-            watts = -trace.at(f"i(vdd{index})", tstop - 0.01) * self.vdd
+        for when, index, values in leakage:
+            # every source's power, as the supply is not the only one that leaks
+            watts = -quiescent.at(f"i(vdd{index})", 0.0) * self.vdd
+            watts -= sum(quiescent.at(f"i(v{pin.lower()}{index})", 0.0) * values[pin] * self.vdd
+                         for pin in self.spec.inputs)
             if watts <= 0:
                 raise CharacteriseError(f"{where}: leakage at {when} is {watts:g}")
             power.append((when, watts * 1e12))
@@ -398,10 +470,15 @@ class FlopCharacteriser(Characteriser):
 
     def _quiet_data(self, pin, stored):
         """Data levels at which the pin can move without moving an output: the clock
-        with data that stores what is stored, any other pin with the clock low."""
+        with data that stores what is stored, any other pin with the clock low. A data
+        pin is moved where it decides the next state, so that the open master follows it."""
         if pin == self.clock:
             return self.data_for(stored, stored)
-        return {name: 0 for name in self.data}
+        levels = {name: 0 for name in self.data}
+        if pin in self.data:
+            [(values, _), *_] = self._sensitised(pin, 1, "setup")
+            levels.update(dict(values))
+        return levels
 
     def _leakage_state(self, when):
         function = Function(when)
@@ -429,9 +506,9 @@ class FlopCharacteriser(Characteriser):
     # whole cell
 
     def characterise(self, area):
-        from .characterise import CellResult
         result = CellResult(self.spec, area)
         result.arcs = self.clock_arcs()
+        self.scale_from(result.arcs)
         result.constraints = self.constraints()
         result.capacitance, result.passive, result.leakage = self.pins_and_leakage()
         result.runs = self.runner.count

@@ -1,156 +1,13 @@
-import argparse
 import itertools
-import sys
-import tomllib
 from dataclasses import dataclass, field
-from pathlib import Path
 
-from .logic import Function, LogicError, states
-from .generate.netlist import NetlistError, read_cdl
-from .spice import Deck, Runner, SpiceError, ramp, read_corners
-
-# TABLES
-SLEWS = (0.02, 0.08, 0.25, 0.6, 1.5)        # ns, input transition from 20 to 80 %
-LOADS = (0.001, 0.006, 0.02, 0.06, 0.2)     # pF
-CONSTRAINT_SLEWS = (0.02, 0.6)              # ns
-CAPACITANCE_SLEW = 0.08                     # ns
-
-# THRESHOLDS
-DELAY_LEVEL = 0.5
-SLEW_LOW, SLEW_HIGH = 0.2, 0.8
-SETTLED = 0.1  # an output within 10 % of a rail has settled there
-STANDING = 0.5  # an output that holds moves less than half its swing
-DRIVER_OFF = 0.1  # a disabled driver gives less than 10 % of its current
-PULL_S = 1e-3     # conductance that holds a disabled output at the other rail
-PULL_LEAD = 0.5   # ns from letting the output go to the enabling edge
-
-# RUN BUDGET
-RUN_BUDGET = {"sequential": 100, "combinational": 30}
-SEARCH_RANGE = (-1.0, 1.0)   # ns, setup and hold offsets
-PULSE_RANGE = (0.0, 1.5)     # ns, pulse widths
-SEARCH_RESOLUTION = 0.001    # ns, least bracket
-SEARCH_RELATIVE = 0.1        # a bracket this share of its passing end wide is closed
-SEED_WINDOW = (0.03, 0.3)    # ns and share of the seed: first bracket of a seeded point
-SEARCH_SETTLE = 1.0          # ns from the last edge to the verdict
-SEARCH_DECKS = 2             # decks that share the points of one search step
-
-
-class CharacteriseError(Exception):
-    pass
-
-
-def full_ramp(slew):
-    return slew / (SLEW_HIGH - SLEW_LOW)
-
-
-def settle_time(slew):
-    return 2.0 + 2.0 * full_ramp(slew) + 25.0 * LOADS[-1]
-
-
-# CELLS
-
-@dataclass
-class Output:
-    function: Function
-    three_state: Function | None = None
-
-
-@dataclass
-class CellSpec:
-    name: str
-    description: str
-    ports: list
-    inputs: list
-    outputs: dict = field(default_factory=dict)
-    latch: dict | None = None
-    leakage: list = field(default_factory=list)
-    fill: bool = False
-    flop: dict | None = None
-
-    @property
-    def kind(self):
-        return "sequential" if self.latch or self.flop else "combinational"
-
-    def node_names(self):
-        if self.flop:
-            return set(self.inputs) | {"IQ", "IQN"}
-        return set(self.inputs) | ({"IQ"} if self.latch else set())
-
-
-def read_specs(path, cdl_dir):
-    path = Path(path)
-    if not path.is_file():
-        raise CharacteriseError(f"{path}: no such file")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise CharacteriseError(f"{path}: {error}") from None
-    specs = {}
-    for name, entry in data.items():
-        cdl = Path(cdl_dir)
-        cell = read_cdl(cdl / f"{name}.cdl" if cdl.is_dir() else cdl, name)
-        signals = [port for port in cell.ports if port not in ("VDD", "VSS")]
-        inputs = [port for port in signals if cell.directions[port] == "input"]
-        outputs = [port for port in signals if cell.directions[port] == "output"]
-        spec = CellSpec(name, entry.get("description", ""), cell.ports, inputs,
-                        fill=bool(entry.get("fill", False)), latch=entry.get("latch"),
-                        leakage=list(entry.get("leakage", [])), flop=entry.get("flop"))
-        try:
-            for pin, item in entry.get("outputs", {}).items():
-                if pin not in outputs:
-                    raise CharacteriseError(f"{path}: {name}.{pin} is not an output of its CDL")
-                three_state = item.get("three_state")
-                spec.outputs[pin] = Output(Function(item["function"]),
-                                           Function(three_state) if three_state else None)
-        except (LogicError, KeyError) as error:
-            raise CharacteriseError(f"{path}: {name}: {error}") from None
-        _check_spec(path, spec, outputs)
-        specs[name] = spec
-    return specs
-
-
-def _check_spec(path, spec, outputs):
-    if spec.fill:
-        if spec.inputs or outputs:
-            raise CharacteriseError(f"{path}: {spec.name} is a fill but has signal pins")
-        return
-    missing = [pin for pin in outputs if pin not in spec.outputs]
-    if missing:
-        raise CharacteriseError(f"{path}: {spec.name} gives no function for {', '.join(missing)}")
-    known = spec.node_names()
-    for pin, output in spec.outputs.items():
-        for function in (output.function, output.three_state):
-            if function and not set(function.names) <= known:
-                raise CharacteriseError(f"{path}: {spec.name}.{pin} names {function.text}, "
-                                        f"which reads a pin the cell does not have")
-    if spec.latch:
-        if set(spec.latch) != {"enable", "data_in"}:
-            raise CharacteriseError(f"{path}: {spec.name}: a latch needs enable and data_in")
-        for pin in spec.latch.values():
-            if pin not in spec.inputs:
-                raise CharacteriseError(f"{path}: {spec.name}: latch pin {pin} is not an input")
-    if spec.flop:
-        _check_flop(path, spec)
-    if len(spec.leakage) != 3:
-        raise CharacteriseError(f"{path}: {spec.name} lists {len(spec.leakage)} leakage states, not 3")
-
-
-def _check_flop(path, spec):
-    flop = spec.flop
-    if spec.latch:
-        raise CharacteriseError(f"{path}: {spec.name} is both a latch and a flip-flop")
-    unknown = set(flop) - {"clocked_on", "next_state", "clear"}
-    if unknown or not {"clocked_on", "next_state"} <= set(flop):
-        raise CharacteriseError(f"{path}: {spec.name}: a flip-flop needs clocked_on and next_state, "
-                                f"and may have clear")
-    if flop["clocked_on"] not in spec.inputs:
-        raise CharacteriseError(f"{path}: {spec.name}: clock {flop['clocked_on']} is not an input")
-    try:
-        for name in ("next_state", "clear"):
-            if name in flop and not set(Function(flop[name]).names) <= set(spec.inputs) | {"IQ", "IQN"}:
-                raise CharacteriseError(f"{path}: {spec.name}: {name} reads a pin the cell does not have")
-    except LogicError as error:
-        raise CharacteriseError(f"{path}: {spec.name}: {error}") from None
+from .logic import Function, states
+from .spice import Deck, ramp
+from .spec import Output
+from .tables import (CONSTRAINT_SLEWS, CAPACITANCE_SLEW, DELAY_LEVEL, DRIVER_OFF, LOADS, PULL_LEAD, PULL_S,
+                     RUN_BUDGET, SEARCH_DECKS, SEARCH_RANGE, SEARCH_RELATIVE, SEARCH_RESOLUTION, SEARCH_SETTLE,
+                     SEED_WINDOW, SETTLED, FIRST_BRACKET, SLEW_HIGH, SLEW_LOW, SLEWS, STANDING, PULSE_RANGE, Arc, CellResult,
+                     CharacteriseError, Constraint, Table, full_ramp, settle_time)
 
 
 # INSTANCES
@@ -235,40 +92,6 @@ def stands(peak, level, vdd):
 
 # ARCS
 
-@dataclass
-class Table:
-    values: list  # [slew][load]
-
-
-@dataclass
-class Arc:
-    output: str
-    related: str
-    timing_type: str
-    sense: str
-    tables: dict = field(default_factory=dict)  # cell_rise, rise_transition, rise_power, ...
-
-
-@dataclass
-class Constraint:
-    pin: str
-    related: str
-    timing_type: str
-    tables: dict = field(default_factory=dict)  # rise_constraint, fall_constraint
-
-
-@dataclass
-class CellResult:
-    spec: CellSpec
-    area: float
-    arcs: list = field(default_factory=list)
-    constraints: list = field(default_factory=list)
-    capacitance: dict = field(default_factory=dict)   # pin -> (rise, fall)
-    passive: dict = field(default_factory=dict)       # pin -> (rise_power[slew], fall_power[slew])
-    leakage: list = field(default_factory=list)       # (when, pW)
-    runs: int = 0
-
-
 def side_states(spec, pin, output, fixed=None):
     """States of the other inputs in which the pin moves the enabled output,
     with the output value after the pin rises."""
@@ -313,13 +136,41 @@ def measure_tables(rows, edges):
 
 
 class Characteriser:
-    def __init__(self, spec, netlist, corner, runner):
+    def __init__(self, spec, netlist, corner, runner, typical=None):
+        """typical: the cell's tables at another corner, (pin, related pin, timing_type,
+        table) -> rows, from which the constraint searches start."""
         self.spec = spec
         self.netlist = netlist
         self.corner = corner
         self.vdd = corner.vdd
         self.runner = runner
         self.budget = RUN_BUDGET[spec.kind]
+        self.typical = typical
+        self.scale = None
+
+    def scale_from(self, arcs):
+        """Delays here over the typical ones, at the first entry of every delay table."""
+        if self.typical is None:
+            return
+        ratios = []
+        for arc in arcs:
+            for name in ("cell_rise", "cell_fall"):
+                rows = self.typical.get((arc.output, arc.related, arc.timing_type, name))
+                if rows and name in arc.tables and rows[0][0] > 0:
+                    ratios.append(arc.tables[name].values[0][0] / rows[0][0])
+        if not ratios:
+            raise CharacteriseError(f"{self.spec.name}: the typical tables have none of its delays")
+        self.scale = sum(ratios) / len(ratios)
+
+    def start(self, pin, related, timing_type, name, d, g):
+        """Where a constraint search starts: the typical entry times the delay ratio."""
+        if self.scale is None:
+            return None
+        rows = self.typical.get((pin, related, timing_type, name))
+        if rows is None:
+            raise CharacteriseError(f"{self.spec.name}: the typical tables have no {timing_type} "
+                                    f"{name} of {pin} to {related}")
+        return rows[d][g] * self.scale
 
     def run(self, named_decks):
         if self.runner.count + len(named_decks) > self.budget:
@@ -566,10 +417,12 @@ class Characteriser:
         for when in self.spec.leakage:
             values = self._when_state(when)
             index = still.instance({name: values[name] for name in self.spec.inputs}, LOADS[0])
+            for pin in self.spec.inputs:
+                still.probe_source(pin, index)
             if "IQ" in values:
                 for pin in self.spec.outputs:
                     still.deck.add(f".nodeset v({pin.lower()}{index})={values['IQ'] * self.vdd:g}")
-            leakage.append((when, index))
+            leakage.append((when, index, values))
         trace, quiescent = self.run([("pins", bench.finish(max(ends), CAPACITANCE_SLEW)),
                                      ("leakage", still.deck)])
         where = "pins"
@@ -594,8 +447,11 @@ class Characteriser:
             falls[s] = fall if falls[s] is None else max(falls[s], fall)
 
         power = []
-        for when, index in leakage:
+        for when, index, values in leakage:
+            # every source's power, as the supply is not the only one that leaks
             watts = -quiescent.at(f"i(vdd{index})", 0.0) * self.vdd
+            watts -= sum(quiescent.at(f"i(v{pin.lower()}{index})", 0.0) * values[pin] * self.vdd
+                         for pin in self.spec.inputs)
             if watts <= 0:
                 raise CharacteriseError(f"{where}: leakage at {when} is {watts:g}")
             power.append((when, watts * 1e12))
@@ -652,14 +508,17 @@ class Characteriser:
 
     # constraint searches
 
-    def bisect(self, searches, place, output_pin, seeds=None, title="constraints"):
+    def bisect(self, searches, place, output_pin, seeds=None, title="constraints", starts=None):
         """Runs every search to its tolerance. place(bench, key, offset) adds one
         instance and gives (index, expected level, time from which the output must
         stand or None, end). A seeded search starts once its seed has closed, with a
-        bracket around the seed's value."""
+        bracket around the seed's value; one with a start value begins around it."""
         seeds = seeds or {}
+        starts = starts or {}
         by_key = {search.key: search for search in searches}
-        waiting = {search.key for search in searches if search.key in seeds}
+        for key, value in starts.items():
+            by_key[key].centre(value)
+        waiting = {search.key for search in searches if search.key in seeds and search.key not in starts}
         steps = itertools.count()
         while True:
             for key in sorted(waiting, key=str):
@@ -721,12 +580,12 @@ class Characteriser:
             for level in (1, 0):
                 for d in sizes:
                     for g in sizes:
-                        searches.append(Search((kind, level, d, g), *SEARCH_RANGE))
+                        searches.append(Search((kind, level, d, g), *FIRST_BRACKET[kind]))
                         if (d, g) != (0, 0):
                             seeds[(kind, level, d, g)] = (kind, level, 0, 0)
         for level in (1, 0):
             for g in sizes:
-                searches.append(Search(("pulse", level, 0, g), *PULSE_RANGE, *PULSE_RANGE))
+                searches.append(Search(("pulse", level, 0, g), *FIRST_BRACKET["pulse"], *PULSE_RANGE))
                 if g:
                     seeds[("pulse", level, 0, g)] = ("pulse", level, 0, 0)
 
@@ -759,7 +618,17 @@ class Characteriser:
             index = bench.instance(drives, LOADS[0])
             return index, expect, watch, end
 
-        found = self.bisect(searches, place, output_pin, seeds)
+        starts = {}
+        for search in searches:
+            kind, level, d, g = search.key
+            if kind == "pulse":
+                where = (enable, enable, "min_pulse_width", "rise_constraint")
+            else:
+                where = (data, enable, f"{kind}_falling", "rise_constraint" if level else "fall_constraint")
+            value = self.start(*where, d, g)
+            if value is not None:
+                starts[search.key] = value
+        found = self.bisect(searches, place, output_pin, seeds, starts=starts)
         results = []
         for kind, timing_type in (("setup", "setup_falling"), ("hold", "hold_falling")):
             constraint = Constraint(data, enable, timing_type)
@@ -786,6 +655,7 @@ class Characteriser:
                 result.arcs.append(self.combinational(data, output_pin, Output(Function(data)),
                                                       fixed={enable: 1}))
                 result.arcs.append(self.latch_edge(output_pin))
+                self.scale_from(result.arcs)
                 result.constraints += self.constraints(output_pin)
                 continue
             for pin in self.spec.inputs:
@@ -911,70 +781,3 @@ class Search:
                 self.high = middle
             else:
                 self.low = middle
-
-
-# AREA
-
-def lef_area(path, cell):
-    path = Path(path)
-    if not path.is_file():
-        raise CharacteriseError(f"{path}: no such LEF")
-    inside = False
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if words[:2] == ["MACRO", cell]:
-            inside = True
-        elif inside and words[:2] == ["END", cell]:
-            break
-        elif inside and words[:1] == ["SIZE"] and len(words) >= 4 and words[2] == "BY":
-            return round(float(words[1]) * float(words[3].rstrip(";")), 4)
-    raise CharacteriseError(f"{path}: no SIZE for {cell}")
-
-
-# COMMAND LINE
-
-def main(argv=None):
-    from .liberty import write_library
-
-    parser = argparse.ArgumentParser(prog="isopitch.characterise")
-    parser.add_argument("cells", nargs="+")
-    parser.add_argument("--limits", required=True, help="limits file with the [[corner]] tables")
-    parser.add_argument("--corner", required=True)
-    parser.add_argument("--functions", default="cells/liberty.toml")
-    parser.add_argument("--cdl", default="cells", help="folder of CELL.cdl, or one CDL file")
-    parser.add_argument("--extracted", default="build/extracted", help="folder of CELL.spice")
-    parser.add_argument("--lef", default="build/lef", help="folder of CELL.lef")
-    parser.add_argument("--runs", default="build/char", help="run folders go below here")
-    parser.add_argument("--jobs", type=int, default=1)
-    parser.add_argument("--out", required=True, help="Liberty file to write")
-    args = parser.parse_args(argv)
-    try:
-        corners = {corner.name: corner for corner in read_corners(args.limits)}
-        if args.corner not in corners:
-            raise CharacteriseError(f"{args.limits}: no corner {args.corner}")
-        corner = corners[args.corner]
-        specs = read_specs(args.functions, args.cdl)
-        results = []
-        for name in args.cells:
-            if name not in specs:
-                raise CharacteriseError(f"{args.functions}: no entry for {name}")
-            netlist = Path(args.extracted) / f"{name}.spice"
-            if not specs[name].fill and not netlist.is_file():
-                raise CharacteriseError(f"{netlist}: no extracted netlist")
-            runner = Runner(Path(args.runs) / corner.name / name, corner, args.jobs)
-            area = lef_area(Path(args.lef) / f"{name}.lef", name)
-            kind = Characteriser
-            if specs[name].flop:
-                from .flop import FlopCharacteriser as kind
-            result = kind(specs[name], netlist, corner, runner).characterise(area)
-            print(f"{name} {corner.name}: {result.runs} runs")
-            results.append(result)
-        write_library(args.out, corner, results)
-    except (CharacteriseError, SpiceError, NetlistError, LogicError) as error:
-        print(f"isopitch: {error}", file=sys.stderr)
-        return 1
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -117,6 +117,7 @@ class Deck:
     tstop_ns: float
     step_ns: float = 0.01
     operating_point: bool = False
+    save_state: bool = False   # every node's last value goes to state.raw
 
     def __post_init__(self):
         self.lines = []
@@ -140,6 +141,7 @@ class Deck:
         body += [
             ".control",
             "op" if self.operating_point else self.transient(),
+            *(["set filetype=ascii", "write state.raw"] if self.save_state else []),
             "set wr_singlescale",
             "set wr_vecnames",
             "option numdgt=10",
@@ -155,6 +157,7 @@ class Deck:
 class Trace:
     def __init__(self, names, rows, where):
         self.where = where
+        self.state = {}   # last value of every vector, where the deck saved it
         self.time = [row[0] for row in rows]
         self.columns = {name: [row[i + 1] for row in rows] for i, name in enumerate(names)}
 
@@ -240,10 +243,37 @@ def read_trace(path, probes, points=2):
     return Trace(names[1:], rows, path)
 
 
+def read_state(path):
+    """Last value of every vector of an ASCII raw file."""
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"{path}: ngspice wrote no state")
+    lines = path.read_text(errors="replace").splitlines()
+    heads = {}
+    for line in lines:
+        key, _, value = line.partition(":")
+        if key in ("No. Variables", "No. Points"):
+            heads[key] = value.strip()
+    try:
+        count, points = int(heads["No. Variables"]), int(heads["No. Points"])
+        start = lines.index("Variables:") + 1
+        names = [lines[start + i].split()[1].lower() for i in range(count)]
+        values = [line for line in lines[lines.index("Values:") + 1:] if line.strip()]
+    except (KeyError, ValueError, IndexError):
+        raise SpiceError(f"{path}: not an ASCII raw file") from None
+    if points < 1 or len(values) != count * points:
+        raise SpiceError(f"{path}: {len(values)} values where {count} vectors of {points} points were expected")
+    try:
+        last = [float(line.split()[-1]) for line in values[-count:]]
+    except ValueError:
+        raise SpiceError(f"{path}: cannot read the last point") from None
+    return dict(zip(names, last))
+
+
 def run_one(deck, corner, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    for stale in ("trace.txt", "run.log"):
+    for stale in ("trace.txt", "run.log", "state.raw"):
         (folder / stale).unlink(missing_ok=True)
     (folder / ".spiceinit").write_text(spiceinit())
     (folder / "deck.sp").write_text(deck.text(corner))
@@ -261,7 +291,10 @@ def run_one(deck, corner, folder):
     if done.returncode != 0 or bad:
         reason = bad[0] if bad else f"exit {done.returncode}"
         raise SpiceError(f"{folder}: ngspice failed: {reason}")
-    return read_trace(folder / "trace.txt", deck.probes, 1 if deck.operating_point else 2)
+    trace = read_trace(folder / "trace.txt", deck.probes, 1 if deck.operating_point else 2)
+    if deck.save_state:
+        trace.state = read_state(folder / "state.raw")
+    return trace
 
 
 class Runner:

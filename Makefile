@@ -22,7 +22,7 @@ SHELL := /bin/bash
 timed = @start=$$SECONDS; $(2); status=$$?; echo "=== $(1) took $$((SECONDS - start)) s"; exit $$status
 LEF := $(CELLS:%=$(BUILD)/lef/%.lef) $(BUILD)/lef/isopitch_site.lef
 
-.PHONY: all cells lef extracted lib models views comparison check test layout-check repeat signoff pending bench fault-rules fault-writer fault-characteriser clean
+.PHONY: all cells lef extracted lib deck-timing models views comparison check test layout-check repeat signoff pending bench fault-rules fault-writer fault-characteriser fault-flop-characteriser clean
 
 all: cells lef lib models
 
@@ -70,6 +70,11 @@ $(BUILD)/lib/$(TYP_LIB): $(EXTRACTED) $(LEF) cells/liberty.toml $(CHARACTERISER)
 $(BUILD)/lib/$(SLOW_LIB): $(BUILD)/lib/$(TYP_LIB) $(EXTRACTED) $(LEF) cells/liberty.toml $(CHARACTERISER)
 	$(call timed,characterisation ss,$(PYTHON) -m isopitch.library $(CHARACTERISED) --limits $(LIMITS) \
 	  --corner ss --typical $< --jobs $(JOBS) --runs $(BUILD)/char --out $@)
+
+# one five-load clock deck of the toggle flip-flop at the slow corner; pin it to one core
+deck-timing: $(BUILD)/extracted/isopitch_tffr_1.spice $(BUILD)/lef/isopitch_tffr_1.lef
+	$(PYTHON) -m isopitch.library isopitch_tffr_1 --limits $(LIMITS) --corner ss \
+	  --deck-timing --runs $(BUILD)/deck-timing
 
 # Verilog models take their delays from the committed typical Liberty
 models: $(MODELS)
@@ -143,3 +148,6 @@ clean:
 
 fault-characteriser:
 	$(PYTHON) -m pytest -q tests/test_characterise.py -k disable
+
+fault-flop-characteriser:
+	$(PYTHON) -m pytest -q tests/test_flop_benches.py -k search

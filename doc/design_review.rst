@@ -342,11 +342,14 @@ design notes of the slice generator.
      - One five-load deck of the extracted toggle flip-flop is timed at the
        slow corner when the characteriser is built, and the runs a cell gets
        are set from it.
-     - Open. Both corners of the two slices built so far took 9.0 min at 2
-       cores with the first constraint search, and take 3.0 min since the
-       search closes at 10 % of its figure from brackets seeded by the first
-       entry of each 2 by 2 table. ``isopitch_tffr_1`` has no layout yet, so
-       the five-load deck of the extracted toggle flip-flop is not timed.
+     - Open. One five-load clock deck of the extracted ``isopitch_tffr_1``
+       at ss takes 23.5 s on one core (``make deck-timing``), so the
+       3-minute line of a sequential slice holds about 15 such decks. The
+       run budget stays at 100 runs a corner for a sequential cell and 30 for
+       a combinational one, above what each slice takes (13 to 49). Both
+       corners of the first release took 18.5 min at 2 cores, the two
+       flip-flops 7.0 and 8.9 min of it, so the later flip-flop bits would
+       pass the line (times in the characterisation notes, Runs and times).
    * - DR-21
      - budgets
      - medium
@@ -460,6 +463,9 @@ the slice generator.
        about 30 min of characterisation against a 20-minute line.
      - Cheaper constraint searches, 3 min at both corners for a sequential
        slice and 1 min for a combinational one, and the schedule re-divided.
-     - Open: the flip-flop views come in a later issue, which times one
-       five-load deck of the extracted toggle flip-flop.
+     - Open. The slow corner starts its searches from the typical tables,
+       and a search closes at 20 % of its figure. Measured at 2 cores, the
+       driver takes 56 s and the latch 102 s at both corners, within their
+       lines, and ``isopitch_tffr_1`` and ``isopitch_srmux_1`` take 421 and
+       531 s against 3 min each (characterisation notes, Runs and times).
 

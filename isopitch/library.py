@@ -1,5 +1,6 @@
 import argparse
 import sys
+import time
 from pathlib import Path
 
 from .characterise.characteriser import Characteriser
@@ -37,6 +38,18 @@ def typical_tables(path):
     return found
 
 
+def time_deck(spec, netlist, corner, runner):
+    """Wall time of one clock deck with all five loads, at the second input transition."""
+    if not spec.flop:
+        raise CharacteriseError(f"{spec.name}: deck timing is for flip-flops")
+    characteriser = FlopCharacteriser(spec, netlist, corner, runner)
+    deck, instances, _ = characteriser.clock_deck(SLEWS[1], LOADS, f"{spec.name} five-load clock deck")
+    started = time.monotonic()
+    runner.run([("five_loads", deck)])
+    print(f"{spec.name} {corner.name}: one clock deck of {len(instances)} loads at {SLEWS[1]:g} ns, "
+          f"{deck.tstop_ns:.1f} ns long, took {time.monotonic() - started:.1f} s on one core")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="isopitch.library")
     parser.add_argument("cells", nargs="+")
@@ -48,9 +61,13 @@ def main(argv=None):
     parser.add_argument("--lef", default="build/lef", help="folder of CELL.lef")
     parser.add_argument("--runs", default="build/char", help="run folders go below here")
     parser.add_argument("--jobs", type=int, default=1)
-    parser.add_argument("--out", required=True, help="Liberty file to write")
+    parser.add_argument("--out", help="Liberty file to write")
     parser.add_argument("--typical", help="library of another corner; constraint searches start from it")
+    parser.add_argument("--deck-timing", action="store_true",
+                        help="time one five-load clock deck of each flip-flop instead; writes no library")
     args = parser.parse_args(argv)
+    if not args.out and not args.deck_timing:
+        parser.error("--out is required")
     try:
         corners = {corner.name: corner for corner in read_corners(args.limits)}
         if args.corner not in corners:
@@ -72,11 +89,16 @@ def main(argv=None):
                 if name not in typical:
                     raise CharacteriseError(f"{args.typical}: no cell {name}")
                 tables = typical[name]
+            if args.deck_timing:
+                time_deck(specs[name], netlist, corner, runner)
+                continue
             kind = FlopCharacteriser if specs[name].flop else Characteriser
+            started = time.monotonic()
             result = kind(specs[name], netlist, corner, runner, tables).characterise(area)
-            print(f"{name} {corner.name}: {result.runs} runs")
+            print(f"{name} {corner.name}: {result.runs} runs in {time.monotonic() - started:.0f} s", flush=True)
             results.append(result)
-        write_library(args.out, corner, results)
+        if not args.deck_timing:
+            write_library(args.out, corner, results)
     except (CharacteriseError, SpiceError, NetlistError, LogicError, LibertyError) as error:
         print(f"isopitch: {error}", file=sys.stderr)
         return 1

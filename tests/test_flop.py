@@ -3,7 +3,7 @@ import re
 import pytest
 
 from isopitch.characterise import characteriser, flop
-from isopitch.characterise.flop import FlopCharacteriser, Stimulus
+from isopitch.characterise.flop import FlopCharacteriser, Stimulus, pin_energy
 from isopitch.characterise.logic import Function
 from isopitch.characterise.spec import CellSpec, Output, read_specs
 from isopitch.characterise.spice import Corner, Trace
@@ -350,3 +350,19 @@ def test_clock_and_clear_delays_against_a_closed_form(monkeypatch):
     preset = arcs[("QN", "RB", "preset")]
     assert preset.sense == "negative_unate" and clear.sense == "positive_unate"
     assert preset.tables["cell_rise"].values[0][0] == pytest.approx(delays[("qn", "rise")] + ramp / 2, abs=2e-3)
+
+
+@pytest.mark.parametrize("entries", [[(0.03, 0.02), (0.001, 0.004)], [(0.001, 0.004), (0.03, 0.02)]])
+def test_pin_energy_of_the_clock_is_the_greater(entries):
+    assert pin_energy(entries, greatest=True) == (0.03, 0.02)
+
+
+@pytest.mark.parametrize("entries", [[(0.03, 0.02), (0.001, 0.004)], [(0.001, 0.004), (0.03, 0.02)]])
+def test_pin_energy_of_a_data_pin_is_the_mean(entries):
+    assert pin_energy(entries, greatest=False) == pytest.approx((0.0155, 0.012))
+
+
+def test_pin_energy_without_a_state_fails():
+    with pytest.raises(CharacteriseError, match="no state"):
+        pin_energy([], greatest=False)
+

@@ -25,6 +25,17 @@ def settle(slew, loads):
     return SETTLE_BASE + full_ramp(slew) + SETTLE_PER_PF * max(loads)
 
 
+def pin_energy(entries, greatest):
+    """Rise and fall energy of an input from its (rise, fall) in each state read: the
+    greater for the clock, whose states are the stored levels, and the mean for a data
+    pin, whose states are the clock's two levels."""
+    if not entries:
+        raise CharacteriseError("no state to take a pin's energy from")
+    if greatest:
+        return tuple(max(entry[edge] for entry in entries) for edge in (0, 1))
+    return tuple(sum(entry[edge] for entry in entries) / len(entries) for edge in (0, 1))
+
+
 class FlopCharacteriser(Characteriser):
     """Edge-triggered cells: clock to output, clear, setup, hold, recovery, removal,
     pulse widths, pins and leakage."""
@@ -85,49 +96,57 @@ class FlopCharacteriser(Characteriser):
 
     # clock and clear arcs
 
-    def clock_arcs(self):
-        """Per slew and group of loads one deck: from a stored 1 the clock edge stores 0 and
-        the next one 1. Where the cell has a clear, it then clears a stored 1 in every state
-        of the clock and the data pins, and the slowest state counts."""
-        outputs = list(self.spec.outputs)
+    def clock_deck(self, slew, loads, title):
+        """One deck of the clock and clear edges at one input transition: from a stored 1
+        the clock edge stores 0 and the next one 1. Where the cell has a clear, it then
+        clears a stored 1 in every state of the clock and the data pins. Gives the deck,
+        its instances and the time each edge gets."""
         to_zero, to_one = self.data_for(0, 1), self.data_for(1, 0)
         clear_states = list(states([self.clock] + self.data)) if self.clear_pin else []
+        full = full_ramp(slew)
+        gap = settle(slew, loads)
+        bench = self.bench(title)
+        instances = []
+        for load_pf in loads:
+            stim = self.stimulus()
+            ready = self.prepare(stim, 1, to_zero)
+            # events: kind, side state, 50 % time, level stored
+            events = []
+            # the stored 1 settles on the load first
+            at = ready + gap
+            stim.move(self.clock, 1, at, full)
+            events.append(("clock", 0, at, 0))
+            stim.move(self.clock, 0, at + gap, full)
+            at += gap + full + PREP_GAP
+            for pin, level in to_one.items():
+                stim.move(pin, level, at, QUICK)
+            at += QUIET_LEAD
+            stim.move(self.clock, 1, at, full)
+            events.append(("clock", 0, at, 1))
+            at += gap
+            stored = 1
+            for state, values in enumerate(clear_states):
+                at = self._clear_event(stim, at, stored, values, full, gap)
+                events.append(("clear", state, at, 0))
+                at += gap
+                stim.move(self.clear_pin, 1 - self.clear_active, at, QUICK)
+                at += PREP_GAP
+                stored = 0
+            index = bench.instance(stim.drives(self.vdd), load_pf)
+            instances.append((LOADS.index(load_pf), index, events))
+        tstop = max(events[-1][2] for _, _, events in instances) + gap
+        return bench.finish(tstop, slew), instances, gap
+
+    def clock_arcs(self):
+        """Clock and clear arcs, a deck per input transition and group of loads; the
+        slowest clear state counts."""
+        outputs = list(self.spec.outputs)
         named, layout = [], []
         for s, slew in enumerate(SLEWS):
-            full = full_ramp(slew)
             for group, loads in enumerate(LOAD_GROUPS):
-                gap = settle(slew, loads)
-                bench = self.bench(f"{self.spec.name} clock edges, slew {slew} ns, loads {group}")
-                instances = []
-                for load_pf in loads:
-                    stim = self.stimulus()
-                    ready = self.prepare(stim, 1, to_zero)
-                    # events: kind, side state, 50 % time, level stored
-                    events = []
-                    # the stored 1 settles on the load first
-                    at = ready + gap
-                    stim.move(self.clock, 1, at, full)
-                    events.append(("clock", 0, at, 0))
-                    stim.move(self.clock, 0, at + gap, full)
-                    at += gap + full + PREP_GAP
-                    for pin, level in to_one.items():
-                        stim.move(pin, level, at, QUICK)
-                    at += QUIET_LEAD
-                    stim.move(self.clock, 1, at, full)
-                    events.append(("clock", 0, at, 1))
-                    at += gap
-                    stored = 1
-                    for state, values in enumerate(clear_states):
-                        at = self._clear_event(stim, at, stored, values, full, gap)
-                        events.append(("clear", state, at, 0))
-                        at += gap
-                        stim.move(self.clear_pin, 1 - self.clear_active, at, QUICK)
-                        at += PREP_GAP
-                        stored = 0
-                    index = bench.instance(stim.drives(self.vdd), load_pf)
-                    instances.append((LOADS.index(load_pf), index, events))
-                tstop = max(events[-1][2] for _, _, events in instances) + gap
-                named.append((f"clock_{s}_{group}", bench.finish(tstop, slew)))
+                title = f"{self.spec.name} clock edges, slew {slew} ns, loads {group}"
+                deck, instances, gap = self.clock_deck(slew, loads, title)
+                named.append((f"clock_{s}_{group}", deck))
                 layout.append((s, instances, gap))
         traces = self.run(named)
 
@@ -217,7 +236,7 @@ class FlopCharacteriser(Characteriser):
                 table((kind, self.clear_pin, 1 - self.clear_active), [None], SEARCH_RANGE, self._release)
         # a pulse width depends on the pin's own transition only
         for level in (1, 0):
-            table((self.clock, level), [None], PULSE_RANGE, self._clock_pulse, constrained=[0])
+            table((self.clock, level), [1, 0], PULSE_RANGE, self._clock_pulse, constrained=[0])
         if self.clear_pin:
             table((self.clear_pin, self.clear_active), [None], PULSE_RANGE, self._clear_pulse, constrained=[0])
 
@@ -255,7 +274,9 @@ class FlopCharacteriser(Characteriser):
             width = Constraint(pin, pin, "min_pulse_width")
             for level in levels:
                 name = "rise_constraint" if level else "fall_constraint"
-                width.tables[name] = Table([[found[((pin, level), None, 0, g)] for g in sizes]])
+                # the clock's widths are the greater of storing a 1 and a 0
+                width.tables[name] = Table([[max(found[((pin, level), state, 0, g)] for state in states_of[(pin, level)])
+                                             for g in sizes]])
             results.append(width)
         return results
 
@@ -327,25 +348,25 @@ class FlopCharacteriser(Characteriser):
         return index, expect, watch, end
 
     def _clock_pulse(self, bench, key, width):
-        """A high pulse must store a new level; a low pulse between two rising edges must
-        let the second store one."""
-        (_, level), _, _, g = key
+        """A high pulse must store the new level `stored`; a low pulse between two rising
+        edges must let the second store it."""
+        (_, level), stored, _, g = key
         g_full = full_ramp(CONSTRAINT_SLEWS[g])
         stim = self.stimulus()
         if level:
-            ready = self.prepare(stim, 0, self.data_for(1, 0))
+            ready = self.prepare(stim, 1 - stored, self.data_for(stored, 1 - stored))
         else:
-            ready = self.prepare(stim, 0, self.data_for(0, 0))
+            ready = self.prepare(stim, 1 - stored, self.data_for(1 - stored, 1 - stored))
             stim.move(self.clock, 1, ready, QUICK)
             ready += PREP_GAP
-            for pin, value in self.data_for(1, 0).items():
+            for pin, value in self.data_for(stored, 1 - stored).items():
                 stim.move(pin, value, ready, QUICK)
             ready += DATA_LEAD
         at = ready + g_full
         stim.pulse(self.clock, at, width, g_full)
         end = at + width + g_full + SEARCH_SETTLE
         index = bench.instance(stim.drives(self.vdd), LOADS[0])
-        return index, 1, None, end
+        return index, stored, None, end
 
     def _clear_pulse(self, bench, key, width):
         """An active pulse on the clear must clear a stored 1."""
@@ -379,11 +400,17 @@ class FlopCharacteriser(Characteriser):
             return part, benches[part].instance(drives, LOADS[0])
 
         for pin in self.spec.inputs:
-            for stored in self._quiet_levels(pin):
+            for stored, clock_high in self._quiet_states(pin):
                 for s, slew in enumerate(SLEWS):
                     full = full_ramp(slew)
                     stim = self.stimulus()
-                    ready = self.prepare(stim, stored, self._quiet_data(pin, stored))
+                    if clock_high:
+                        # the clock edge stores what is stored, and the master then holds
+                        ready = self.prepare(stim, stored, self.data_for(stored, stored))
+                        stim.move(self.clock, 1, ready, QUICK)
+                        ready += QUIET_LEAD
+                    else:
+                        ready = self.prepare(stim, stored, self._quiet_data(pin, stored))
                     start = ready + LEAD + full
                     away = 1 - stim.level[pin]
                     stim.move(pin, away, start, full)
@@ -391,7 +418,7 @@ class FlopCharacteriser(Characteriser):
                     stim.move(pin, 1 - away, back, full)
                     part, index = place(stim.drives(self.vdd), back + PIN_HOLD + full)
                     benches[part].probe_source(pin, index)
-                    passive.append((pin, s, part, index, start, back, away))
+                    passive.append((pin, s, part, index, start, back, away, clock_high))
                     if slew == SLEWS[1]:
                         capacitance.append((pin, part, index, start, back, full_c))
         # each leakage state is set by a transient; an operating point then starts from
@@ -443,16 +470,17 @@ class FlopCharacteriser(Characteriser):
             old = cap.get(pin, (0.0, 0.0))
             cap[pin] = (max(old[0], rise), max(old[1], fall))
 
-        energy = {}
-        for pin, s, part, index, start, back, away in passive:
+        found = {}
+        for pin, s, part, index, start, back, away, clock_high in passive:
             trace = traces[part]
             full = full_ramp(SLEWS[s])
             first = energy_pj(trace, index, start - full / 2 - 0.05, back - full / 2 - 0.05, self.vdd)
             second = energy_pj(trace, index, back - full / 2 - 0.05, back + full / 2 + PIN_HOLD - 0.05, self.vdd)
-            rise, fall = (first, second) if away else (second, first)
+            found.setdefault((pin, s), []).append(((first, second) if away else (second, first), clock_high))
+        energy = {}
+        for (pin, s), entries in found.items():
             rises, falls = energy.setdefault(pin, ([None] * len(SLEWS), [None] * len(SLEWS)))
-            rises[s] = rise if rises[s] is None else max(rises[s], rise)
-            falls[s] = fall if falls[s] is None else max(falls[s], fall)
+            rises[s], falls[s] = pin_energy([entry for entry, _ in entries], greatest=pin == self.clock)
 
         power = []
         for when, index, values in leakage:
@@ -465,8 +493,15 @@ class FlopCharacteriser(Characteriser):
             power.append((when, watts * 1e12))
         return cap, energy, power
 
-    def _quiet_levels(self, pin):
-        return (0, 1) if pin == self.clock else (0,)
+    def _quiet_states(self, pin):
+        """Stored level and clock level of each state in which a pin's energy is read:
+        the clock at each stored level, a data pin with the clock low and high, the
+        clear with the clock low."""
+        if pin == self.clock:
+            return ((0, False), (1, False))
+        if pin in self.data:
+            return ((0, False), (0, True))
+        return ((0, False),)
 
     def _quiet_data(self, pin, stored):
         """Data levels at which the pin can move without moving an output: the clock

@@ -1,6 +1,6 @@
 # Characterisation
 
-The Liberty views are made by `isopitch.characterise` from the netlists that
+The Liberty views are made by `isopitch.library` from the netlists that
 `signoff extract` writes, so that the tables and the sign-off's own
 re-simulation read the same devices and wiring capacitance. Each deck holds
 many instances of one cell, each with its own supply and sources, and runs in
@@ -42,7 +42,7 @@ re-simulates with the same thresholds and its default straight ramp.
   0 to Z edge and `cell_fall` the 1 to Z edge.
 - The latch has its D to Q arc with GATE held high, and its GATE to Q arc
   (`rising_edge`) with Q at the other level before GATE opens.
-- A flip-flop's decks are written by `isopitch/flop.py` (Flip-flops, below).
+- A flip-flop's decks are written by `isopitch/characterise/flop.py` (Flip-flops, below).
 
 ## Energy, capacitance and leakage
 
@@ -57,7 +57,9 @@ re-simulates with the same thresholds and its default straight ramp.
   capacitance is taken the same way from a source on the output with the driver
   off.
 - Leakage is a DC operating point in the three states that `cells/liberty.toml`
-  lists, with the stored level of the latch set by `.nodeset` on Q. On the
+  lists, with the stored level of the latch set by `.nodeset` on Q. It is the
+  power of every source, the inputs' as well as the supply's, since the sign-off
+  counts them all. On the
   first, 12-transistor drawing of the latch a transient measured 1 ns after the
   state was set gave 1.47 nW in the hold state against 0.17 nW at the operating
   point, because the stack nodes were still charging.
@@ -77,18 +79,24 @@ of the widths that store a 1 and a 0.
 A search first simulates both ends of its bracket. Where the threshold lies
 outside, the bracket moves by twice its width, within the search range, and a
 search that passes at the floor or fails at the ceiling stops the run. It then
-halves the bracket until it is no wider than 10 % of its passing end, or 1 ps.
+halves the bracket until it is no wider than 20 % of its passing end, or 1 ps.
 The table holds the passing end. The sign-off requires the cell to work 5 %
-past the figure and to be disturbed 30 % short of it, and a threshold within
-10 % below the figure meets both. The entry at the smallest transitions of a
-table is searched over the whole range; the other entries start from a bracket
-of 30 % (at least 30 ps) either side of it. Each search step runs all open
-points in two decks, sorted so that decks of similar length run together.
+past the figure and to be disturbed 30 % short of it. A threshold within 20 %
+below the figure meets both and leaves 10 % of the figure between the
+bracket's failing end and the disturbed point. At the typical corner the entry
+at the smallest transitions of a table starts from a first bracket of its kind
+(below), and the other entries start from a bracket of 30 % (at least 30 ps)
+either side of it. At the slow corner every entry starts from such a bracket
+around the typical entry times the mean ratio of the slow to the typical delays
+of the cell at the smallest transition and load, which the same run has just
+measured. Each search step runs all open points in two decks, sorted so that
+decks of similar length run together.
 
 | limit | value |
 |---|---|
 | search range | -1.0 to 1.0 ns (setup, hold, recovery, removal), 0 to 1.5 ns (pulse width) |
-| closed bracket | 10 % of its passing end, at least 1 ps |
+| first bracket | 0 to 0.5 ns (setup, pulse width), -0.5 to 0 ns (hold), -0.25 to 0.25 ns (recovery, removal) |
+| closed bracket | 20 % of its passing end, at least 1 ps |
 | first bracket of a seeded entry | 30 % of the seed, at least 30 ps, either side |
 | verdict | 1 ns after the last edge |
 | settled output | within 10 % of the rail |
@@ -104,21 +112,28 @@ to 87 ps over the same loads, and the Liberty states the figure at 1 fF.
 
 ## Flip-flops
 
-`isopitch/flop.py` characterises a cell whose `cells/liberty.toml` entry has a
+`isopitch/characterise/flop.py` characterises a cell whose `cells/liberty.toml` entry has a
 `flop` with `clocked_on`, `next_state` and, where it has one, a `clear` of one
 pin at one level. Every instance starts with the clear held (or, without one,
 with a clock pulse that stores a known level), and is brought to the state it
-needs by edges of 20 ps, 0.3 ns apart, before the measured edge.
+needs by edges of 20 ps, 0.3 ns apart. A data edge that is to be stored comes
+0.6 ns ahead of its clock edge, since the toggle input's setup time at the slow
+corner is over 0.4 ns.
 
-- Clock to output: from a stored 1, the clock stores 0 and then 1; with a
-  clear, the clear acts once with the clock low and, after a third clock edge,
-  once with the clock high. The clear arcs (`clear` on Q, `preset` on Q_N)
-  take the slower of the two. Each measured edge is followed by 1 ns, the
-  input ramp and 20 ns a pF of the deck's largest load before the next edge:
-  the outputs of the slices come within 2 % of the rail 2.5 ns after their
-  50 % point at 0.2 pF (slow corner). So the loads are split into two decks a
-  transition, up to 0.02 pF and the two larger ones. The energy of an edge is
-  shared equally among the outputs it moves.
+- Clock to output: from a stored 1, the clock stores 0 and then 1. With a
+  clear, the clear then acts on a stored 1 in every state of the clock and the
+  data pins, and the clear arcs (`clear` on Q, `preset` on Q_N) take the
+  slowest. In `isopitch_tffr_1` the slowest state is CLK high with T low at the
+  small transitions and CLK low with T low at the large ones, and the states
+  differ by up to 25 %. Each measured edge is followed by 1 ns, the input ramp
+  and 20 ns a pF of the deck's largest load before the next edge, because the
+  outputs of the slices come within 2 % of the rail 2.5 ns after their 50 %
+  point at 0.2 pF (slow corner). So the loads are split into three decks a
+  transition: up to 0.02 pF, 0.06 pF and 0.2 pF. A measured edge comes 1.5 ns
+  after the edge before it, so that the master has settled when the quiet
+  current is read; 0.6 ns after a data edge the current of the readout bit was
+  still 0.5 to 9 uA, which took 1 fJ more than the edge's whole energy off the
+  table. The energy of an edge is shared equally among the outputs it moves.
 - Setup and hold of each data pin are searched in each state where the pin
   decides the next state, one for each level that the cell then stores, and
   each entry is the greater. So a select pin has a search for storing either
@@ -130,10 +145,16 @@ needs by edges of 20 ps, 0.3 ns apart, before the measured edge.
   two rising edges must let the second store one, and an active pulse on the
   clear must clear a stored 1.
 - Each input's capacitance and internal energy are taken where it moves no
-  output: the clock storing what is stored, once with each stored level, and
-  the other pins with the clock low. Leakage is read at the end of the pins
-  deck, 3 ns after the last edge of its state, in the three states that
-  `cells/liberty.toml` lists.
+  output: the clock storing what is stored, once with each stored level, a data
+  pin with the clock low where it decides the next state (so the open master
+  follows it), and the clear with the clock low. The instances share two decks.
+- Leakage: a transient sets each of the three states that `cells/liberty.toml`
+  lists and saves every node's last value. An operating point then starts from
+  those values by `.nodeset` on every node of the instance. A reading 3 ns
+  after the last edge of a transient, as in the first version, gave 1.3 to 5.5
+  nW where the operating point gives 0.3 to 0.4 nW, because the internal nodes
+  are still charging. A plain operating point with `.nodeset` on the outputs
+  alone settled one of the toggle flip-flop's states at the other stored level.
 
 The functions are tested on ideal flip-flops that stand in for ngspice in
 `tests/test_flop.py`: one that stores a data edge by given setup, hold,
@@ -162,37 +183,47 @@ they were taken.
 
 ## Runs and times
 
-Runs a corner, and wall times of `make lib JOBS=2` pinned to 2 cores with
-`taskset`, with the characteriser of commit 00fa5a0, as the Makefile prints them:
+Runs a corner and wall times of `make lib JOBS=2`, pinned to 2 cores with
+`taskset` beside other jobs on the other cores, on the tree of this change (the
+characteriser of the flip-flop views), as `isopitch.library` prints them:
 
-| cell | kind | runs | budget |
-|---|---|---|---|
-| `isopitch_coldrv_2` | combinational, three-state | 13 | 30 |
-| `isopitch_hitlatch_1` | sequential | 44 | 100 |
+| cell | kind | runs tt | tt | runs ss | ss | both corners | line |
+|---|---|---|---|---|---|---|---|
+| `isopitch_coldrv_2` | combinational, three-state | 13 | 25 s | 13 | 31 s | 56 s | 1 min |
+| `isopitch_hitlatch_1` | sequential | 37 | 53 s | 22 | 49 s | 102 s | 3 min |
+| `isopitch_tffr_1` | sequential | 49 | 180 s | 31 | 241 s | 421 s | 3 min |
+| `isopitch_srmux_1` | sequential | 41 | 205 s | 31 | 326 s | 531 s | 3 min |
 
-The latch's runs are 5 decks of D to Q, 5 of GATE to Q, 32 search decks (16
-steps of two decks) and one deck each for the pins and the leakage. Both
-corners took 84 s (tt) and 96 s (ss), 3.0 min in all. On commit a0a3d08, with a
-3 by 3 table searched to 1 ps over the whole range at every entry, the same
-two slices took 271 and 272 s, and the characterisation stage of `.ci/run` on
-four clean clones took 558 to 703 s. On a clean clone of commit aa4b993,
-pinned to 2 cores, the stage took 206 s (115 s tt, 87 s ss). On a clean clone
-of commit 087b5a7, with the slices of the grid router and the latch's 1.12 um
-output PMOS, it took 192 s (101 s tt, 88 s ss). On a clean clone of commit
-5b4f1e4, with the slices of the placement for routing, it took 243 s (114 s tt,
-124 s ss).
+The budget is 100 runs a corner for a sequential cell and 30 for a
+combinational one. The stage took 465 s at tt and 647 s at ss, 18.5 min in all,
+within the 22-minute line of the whole stage. The driver and the latch meet
+their lines, and neither flip-flop meets the 3-minute line of a sequential
+slice (`signoff/pending`). The ripple and LFSR bits of the cell list, whose
+netlists are of the same size, would add about 16 min and take the stage past
+its line (an estimate from these times, not a run).
 
-The flip-flop slices are laid out now, but they are not characterised yet, so
-they have no time of their own here (`part:deck-timing` in `signoff/pending`). Runs of the
-characteriser on their hand-written CDL, with no wiring, gave 50 runs a corner
-for `isopitch_tffr_1` and 42 at tt for `isopitch_srmux_1`. One run of both at
-ss, pinned to 2 cores with `JOBS=2` beside generator jobs on other cores, took
-443 s (51 and 41 runs); 586 of its 748 CPU-seconds went to the constraint
-searches. That is 7.4 min at the slow corner alone, before the wiring of an
-extracted netlist, beside 1.6 min for the two slices that are built. Their
-typical corner was not timed alone, but with it and the wiring the first
-release is likely to pass the 12-minute line (an estimate, not a run), so the
-searches should get shorter again before the flip-flops have layouts.
+One five-load deck of the extracted `isopitch_tffr_1` at ss (the clock and
+clear edges at 0.08 ns, all five loads in one deck, 65.4 ns long) took 23.5 s
+on one core (`make deck-timing`). The 3-minute line of a sequential slice holds
+360 CPU-seconds at both corners, so about 15 decks of that size. The toggle
+flip-flop spends about two thirds of its time in the constraint searches and a
+fifth in the clock decks. At ss the searches of `isopitch_tffr_1` took about 170 s, and its
+first step alone, with both ends of all 50 searches, took 79 s.
+
+Before this change the latch took 44 runs at each corner, and the flip-flops
+had never been characterised from their layouts. The slow corner's start from
+the typical tables halves the latch's runs there (22). On the flip-flops'
+schematic netlists, with the older characteriser, the slow corner alone took
+443 s for both. With the first version of this characteriser, before the clear
+states, the clock pulse storing either level and the data pins' energy at both
+clock levels, `isopitch_tffr_1` took 161 s at tt and 196 s at ss.
+
+The toggle input's setup and hold are searched for both stored levels. The
+sign-off checks a select pin storing either level, and the two levels differ by
+up to a factor of 2 in `isopitch_tffr_1` (0.35 against 0.69 ns for a rising T at
+0.6 ns transitions, tt, in a trial run of this change that recorded each
+search), so the table of either level alone would fail the other. No search
+was cut.
 
 `signoff run signoff/isopitch.toml` on the tree of commit d1f2b04 passes
 liberty (48 items), logic (9) and arcs (108) at both corners, and rebuilt compares the committed

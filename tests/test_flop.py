@@ -206,11 +206,6 @@ class IdealFlop(DeckRunner):
                     level = new
             if not level:
                 return state
-        falls = [t for t, level in edges["CLK"] if level == 0]
-        if any(0 < tc - t < self.widths.get("low", 0) for t in falls):
-            return state
-        if any(0 < t - tc < self.widths.get("high", 0) for t in falls):
-            return state
         stored = 0 if state is None else state
         values = {}
         for pin in self.spec.inputs:
@@ -225,7 +220,18 @@ class IdealFlop(DeckRunner):
             values[pin] = level
         if state is None and "IQ" in self.next_state.names:
             return None
-        return self.next_state(values | {"IQ": stored, "IQN": 1 - stored})
+        new = self.next_state(values | {"IQ": stored, "IQN": 1 - stored})
+        # a clock pulse shorter than its least width for the new level stores nothing
+        falls = [t for t, level in edges["CLK"] if level == 0]
+        if any(0 < tc - t < self.width("low", new) for t in falls):
+            return state
+        if any(0 < t - tc < self.width("high", new) for t in falls):
+            return state
+        return new
+
+    def width(self, kind, new):
+        value = self.widths.get(kind, 0)
+        return value[new] if isinstance(value, dict) else value
 
 
 def tables(found):
@@ -257,6 +263,18 @@ def test_toggle_constraints_take_the_worst_stored_level(first, second):
     assert near(found[("CLK", "min_pulse_width", "fall_constraint")], 0.3)
     assert near(found[("RB", "min_pulse_width", "fall_constraint")], 0.15)
     assert runner.count <= RUN_BUDGET["sequential"]
+
+
+@pytest.mark.parametrize("store_one, store_zero", [(0.2, 0.35), (0.35, 0.2)])
+def test_clock_pulses_take_the_wider_stored_level(store_one, store_zero):
+    spec = tff_spec()
+    setup = {(1, 0): 0.1, (1, 1): 0.1, (0, 0): 0.05, (0, 1): 0.05}
+    hold = {(1, 0): -0.03, (1, 1): -0.03, (0, 0): 0.02, (0, 1): 0.02}
+    runner = IdealFlop(spec, setup, hold, widths={"high": {1: store_one, 0: store_zero},
+                                                  "low": {1: store_zero, 0: store_one}, "clear": 0.15})
+    found = tables(FlopCharacteriser(spec, "none", TT, runner).constraints())
+    assert near(found[("CLK", "min_pulse_width", "rise_constraint")], 0.35)
+    assert near(found[("CLK", "min_pulse_width", "fall_constraint")], 0.35)
 
 
 def test_select_constraints_store_either_level():

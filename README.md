@@ -81,11 +81,9 @@ replaces them is not built yet.
 Areas are from `signoff run signoff/isopitch.toml` on the build of this tree.
 The column driver misses its goal; see `signoff/pending`.
 
-The two flip-flops are laid out and have their LEF, and pass every drawn check
-of the sign-off. Their Liberty and Verilog are not built yet, so the
-characterisation and the logic, liberty and arcs checks leave them out, and
-`signoff/pending` lists them. `isopitch_srmux_1` stands in the readout row of
-the column plan. `isopitch_tffr_1` does not route at 30 tracks with the four
+The two flip-flops have their LEF, Liberty at both corners and Verilog, like
+the other slices. `isopitch_srmux_1` stands in the readout row of the column
+plan. `isopitch_tffr_1` does not route at 30 tracks with the four
 column-net tracks kept free, so it is built at the pitch outside the plan and
 the counter row is missing (`doc/generator.md`, Flip-flops).
 
@@ -102,8 +100,13 @@ the counter row is missing (`doc/generator.md`, Flip-flops).
 compares each committed view with the one just built. The characteriser runs
 ngspice on the netlists that `signoff extract` writes, one thread a run and
 `JOBS` runs at once; `doc/characterisation.md` gives its method and run counts.
-`make comparison` characterises the kit's sg13g2_ebufn_2 and sg13g2_dlhq_1 the
-same way and writes `doc/comparison.md`. It is not part of CI.
+`make comparison` characterises the kit cells of `benches/kit_cells.toml` the same
+way and writes `doc/comparison.md`. The toggle flip-flop is set beside
+sg13g2_dfrbp_1 with sg13g2_xor2_1 and beside sg13g2_dfrbp_1 alone, the readout
+bit beside sg13g2_dfrbp_1 with sg13g2_mux2_1, and both beside sg13g2_dfrbpq_1.
+It reads our committed Liberty. For a trial on other libraries, run
+`.venv/bin/python -m isopitch.comparison --lib tt=PATH --lib ss=PATH --out FILE`,
+with `--lib` repeated for each library of a corner. It is not part of CI.
 
 ## Layout
 
@@ -111,10 +114,12 @@ same way and writes `doc/comparison.md`. It is not part of CI.
 |---|---|
 | `isopitch/generate/` | the slice generator: rule table, frame, netlist reader, groups, local results, global order, router, drawing |
 | `isopitch/check/` | the independent checker and its GDS reader |
-| `isopitch/` | column plan, build command, LEF writer, characteriser, Liberty and Verilog writers, kit comparison, benchmark, kit placement reader |
+| `isopitch/characterise/` | ngspice decks, the characteriser of combinational, three-state, latch and flip-flop cells, and the tables they share |
+| `isopitch/views/` | LEF, Liberty and Verilog writers |
+| `isopitch/` | column plan, build command, Liberty command (`library.py`), kit comparison, benchmark, kit placement reader |
 | `cells/` | CDL, generated Verilog, the Liberty functions (`liberty.toml`) and the column plan (`plan.toml`) |
 | `lef/`, `lib/` | committed abstracts and Liberty, equal to what `make lef` and `make lib` rebuild |
-| `benches/` | function entries of the kit cells that the comparison characterises |
+| `benches/` | function entries of the kit cells that the comparison characterises, and own ngspice benches of the second simulations |
 | `signoff/` | sign-off configuration, the locked limits, the open items, and the benchmark's own configuration (`bench.toml`, DRC and LVS only) |
 | `doc/` | design notes (`generator.md`, `characterisation.md`), the kit comparison and the design-review table |
 | `tests/` | pytest tests, `cases/`, `fixtures/`, `faults/` |

@@ -1,3 +1,6 @@
+import subprocess
+from pathlib import Path
+
 import pytest
 
 from isopitch.generate.frame import make_frame
@@ -13,3 +16,19 @@ def rules():
 @pytest.fixture(scope="session")
 def frame(rules):
     return make_frame(rules, 480, 3840, Parameters().nmos_width)
+
+
+def extracted(cell):
+    """The netlist that signoff extract writes for a cell, made if it is missing."""
+    root = Path(__file__).parent.parent
+    path = root / "build" / "extracted" / f"{cell}.spice"
+    if not path.is_file():
+        try:
+            done = subprocess.run(["signoff", "extract", "signoff/isopitch.toml", cell], cwd=root,
+                                  capture_output=True, text=True)
+        except FileNotFoundError:
+            pytest.fail("signoff is not on the PATH")
+        if done.returncode != 0 or not path.is_file():
+            pytest.fail(f"signoff extract {cell} failed:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
+    return path
+

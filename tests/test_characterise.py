@@ -5,6 +5,7 @@ import subprocess
 from pathlib import Path
 
 import pytest
+from conftest import extracted
 
 from isopitch.characterise import characteriser as char_module
 from isopitch.characterise.characteriser import (Characteriser, Search, energy_pj, measure_tables, sense_of, settled,
@@ -509,16 +510,7 @@ def test_driver_left_at_eleven_percent_is_not_off(tmp_path, tt, short_tables):
 
 @pytest.fixture(scope="session")
 def coldrv_netlist():
-    netlist = ROOT / "build" / "extracted" / f"{COLDRV}.spice"
-    if not netlist.is_file():
-        try:
-            done = subprocess.run(["signoff", "extract", "signoff/isopitch.toml", COLDRV], cwd=ROOT,
-                                  capture_output=True, text=True)
-        except FileNotFoundError:
-            pytest.fail("signoff is not on the PATH")
-        if done.returncode != 0 or not netlist.is_file():
-            pytest.fail(f"signoff extract {COLDRV} failed:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
-    return netlist
+    return extracted(COLDRV)
 
 
 @pytest.fixture(scope="module")

@@ -4,6 +4,7 @@ import subprocess
 from pathlib import Path
 
 import pytest
+from conftest import extracted
 
 from isopitch.characterise.characteriser import Search
 from isopitch.characterise.flop import FlopCharacteriser
@@ -179,16 +180,7 @@ def tt():
 
 @pytest.fixture(scope="session")
 def netlist():
-    path = ROOT / "build" / "extracted" / f"{CELL}.spice"
-    if not path.is_file():
-        try:
-            done = subprocess.run(["signoff", "extract", "signoff/isopitch.toml", CELL], cwd=ROOT,
-                                  capture_output=True, text=True)
-        except FileNotFoundError:
-            pytest.fail("signoff is not on the PATH")
-        if done.returncode != 0 or not path.is_file():
-            pytest.fail(f"signoff extract {CELL} failed:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
-    return path
+    return extracted(CELL)
 
 
 @pytest.fixture(scope="module")

@@ -446,16 +446,20 @@ class Characteriser:
             rises[s] = rise if rises[s] is None else max(rises[s], rise)
             falls[s] = fall if falls[s] is None else max(falls[s], fall)
 
+        return cap, energy, self.leakage_power(quiescent, leakage, where)
+
+    def leakage_power(self, quiescent, leakage, where):
+        """pW of every source of each (when, index, input levels) at an operating point;
+        the supply is not the only one that leaks."""
         power = []
         for when, index, values in leakage:
-            # every source's power, as the supply is not the only one that leaks
             watts = -quiescent.at(f"i(vdd{index})", 0.0) * self.vdd
             watts -= sum(quiescent.at(f"i(v{pin.lower()}{index})", 0.0) * values[pin] * self.vdd
                          for pin in self.spec.inputs)
             if watts <= 0:
                 raise CharacteriseError(f"{where}: leakage at {when} is {watts:g}")
             power.append((when, watts * 1e12))
-        return cap, energy, power
+        return power
 
     def _toggle(self, values, pin, prepare, rise_at, fall_at, full):
         """The pin's drive: whatever sets the stored state, then one toggle."""

@@ -482,16 +482,7 @@ class FlopCharacteriser(Characteriser):
             rises, falls = energy.setdefault(pin, ([None] * len(SLEWS), [None] * len(SLEWS)))
             rises[s], falls[s] = pin_energy([entry for entry, _ in entries], greatest=pin == self.clock)
 
-        power = []
-        for when, index, values in leakage:
-            # every source's power, as the supply is not the only one that leaks
-            watts = -quiescent.at(f"i(vdd{index})", 0.0) * self.vdd
-            watts -= sum(quiescent.at(f"i(v{pin.lower()}{index})", 0.0) * values[pin] * self.vdd
-                         for pin in self.spec.inputs)
-            if watts <= 0:
-                raise CharacteriseError(f"{where}: leakage at {when} is {watts:g}")
-            power.append((when, watts * 1e12))
-        return cap, energy, power
+        return cap, energy, self.leakage_power(quiescent, leakage, where)
 
     def _quiet_states(self, pin):
         """Stored level and clock level of each state in which a pin's energy is read:

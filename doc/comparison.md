@@ -4,68 +4,280 @@
 
 We set each slice beside the kit cell it stands in for. The kit cells are extracted from the kit's own layout by `signoff extract` and characterised by `isopitch.characterise` with the same decks and corners as the slices, so the slice and kit columns differ only in the cell. The kit's own Liberty is a second reference at tt. Its slow corner is at 1.08 V, so it has no column at ss.
 
-Delays are read at an input slew of 0.08 ns (20 to 80 %) and external loads of 0.006 and 0.06 pF, from 50 % to 50 %. Tables are interpolated bilinearly where a point falls between their indices. Energy is the internal energy of one output rise plus one output fall on the arc (rise_power plus fall_power of the internal_power group related to the arc's input), so it leaves out the charge of the load. Leakage is cell_leakage_power and the three states of `cells/liberty.toml`. Where a library gives several groups for one figure, the worst is shown. Ratios below the tables are slice over kit cell, both from our runs, over every row of a kind.
+Delays are read at an input slew of 0.08 ns (20 to 80 %) and external loads of 0.006 and 0.06 pF, from 50 % to 50 %. Tables are interpolated bilinearly where a point falls between their indices. Energy is the internal energy of one output rise plus one output fall on the arc (rise_power plus fall_power of the internal_power group related to the arc's input), so it leaves out the charge of the load. A flip-flop's energy is that of its clock arc, summed over all of its outputs. Setup and hold are read with the data pin and the clock at equal transitions of 0.02 and 0.6 ns, the index points of our constraint tables. Leakage is cell_leakage_power and the three states of `cells/liberty.toml` where the kit cell's states line up with them. Where a library gives several groups for one figure, the worst is shown. Ratios and differences below the tables are slice against kit cell, both from our runs, over every row of a kind.
+
+A slice that holds logic in front of its flip-flop is set beside a kit flip-flop with the kit gate that does the same, and beside the bare kit flip-flop. The notes under each table say how the figures of the kit side are formed.
 
 ## isopitch_coldrv_2 and sg13g2_ebufn_2
 
 | figure | slice tt | kit tt | kit Liberty tt | slice ss | kit ss |
 |---|---:|---:|---:|---:|---:|
 | area (um2) | 22.1184 | 18.1440 | 18.1440 | 22.1184 | 18.1440 |
-| A to Z rise, 0.006 pF (ns) | 0.1072 | 0.0996 | 0.1076 | 0.1278 | 0.1181 |
-| A to Z fall, 0.006 pF (ns) | 0.1252 | 0.0984 | 0.1060 | 0.1488 | 0.1155 |
-| A to Z rise, 0.06 pF (ns) | 0.2641 | 0.2577 | 0.2689 | 0.3275 | 0.3196 |
-| A to Z fall, 0.06 pF (ns) | 0.2411 | 0.2117 | 0.2268 | 0.3009 | 0.2644 |
-| A to Z energy, 0.006 pF (pJ) | 0.0235 | 0.0179 | 0.0175 | 0.0236 | 0.0178 |
-| A to Z energy, 0.06 pF (pJ) | 0.0253 | 0.0193 | 0.0195 | 0.0252 | 0.0192 |
-| leakage, cell (pW) | 210.6 | 216.9 | 236.4 | 1073.2 | 1125.2 |
+| A to Z rise, 0.006 pF (ns) | 0.1050 | 0.0996 | 0.1076 | 0.1251 | 0.1181 |
+| A to Z fall, 0.006 pF (ns) | 0.1236 | 0.0984 | 0.1060 | 0.1468 | 0.1155 |
+| A to Z rise, 0.06 pF (ns) | 0.2614 | 0.2577 | 0.2689 | 0.3241 | 0.3196 |
+| A to Z fall, 0.06 pF (ns) | 0.2393 | 0.2117 | 0.2268 | 0.2986 | 0.2644 |
+| A to Z energy, 0.006 pF (pJ) | 0.0223 | 0.0179 | 0.0175 | 0.0223 | 0.0178 |
+| A to Z energy, 0.06 pF (pJ) | 0.0238 | 0.0193 | 0.0195 | 0.0238 | 0.0192 |
+| leakage, cell (pW) | 226.7 | 230.4 | 236.4 | 1079.6 | 1130.7 |
 | leakage, !A&!TE_B (pW) | 310.7 | 305.2 | 331.2 | 1521.3 | 1468.3 |
-| leakage, A&!TE_B (pW) | 225.7 | 240.4 | 289.2 | 895.1 | 1000.6 |
-| leakage, !A&TE_B (pW) | 95.4 | 105.0 | 138.4 | 803.4 | 906.8 |
+| leakage, A&!TE_B (pW) | 249.9 | 260.7 | 289.2 | 904.6 | 1008.8 |
+| leakage, !A&TE_B (pW) | 119.6 | 125.3 | 138.4 | 813.0 | 914.9 |
 
 - `isopitch_coldrv_2` takes 22.1184 um2 against 18.1440 um2 for `sg13g2_ebufn_2` (1.22 times).
-- Its delays are 1.02 to 1.27 times the kit cell's at tt and 1.02 to 1.29 times at ss.
-- Its energies are 1.31 to 1.32 times the kit cell's at tt and 1.32 times at ss.
-- Its leakage figures are 0.91 to 1.02 times the kit cell's at tt and 0.89 to 1.04 times at ss.
-- Our run of `sg13g2_ebufn_2` differs from the kit Liberty by at most 7 % in delay, 2 % in energy and 24 % in leakage at tt.
+- Its delays are 1.01 to 1.26 times the kit cell's at tt and 1.01 to 1.27 times at ss.
+- Its energies are 1.23 to 1.25 times the kit cell's at tt and 1.24 to 1.25 times at ss.
+- Its leakage figures are 0.95 to 1.02 times the kit cell's at tt and 0.89 to 1.04 times at ss.
+- Our run of `sg13g2_ebufn_2` differs from the kit Liberty by at most 7 % in delay, 2 % in energy and 10 % in leakage at tt.
 
 ## isopitch_hitlatch_1 and sg13g2_dlhq_1
 
 | figure | slice tt | kit tt | kit Liberty tt | slice ss | kit ss |
 |---|---:|---:|---:|---:|---:|
 | area (um2) | 20.2752 | 30.8448 | 30.8448 | 20.2752 | 30.8448 |
-| D to Q rise, 0.006 pF (ns) | 0.1279 | 0.2184 | 0.2178 | 0.1555 | 0.2700 |
-| D to Q fall, 0.006 pF (ns) | 0.2043 | 0.1930 | 0.1950 | 0.2503 | 0.2392 |
-| D to Q rise, 0.06 pF (ns) | 0.2899 | 0.3687 | 0.3715 | 0.3632 | 0.4632 |
-| D to Q fall, 0.06 pF (ns) | 0.3630 | 0.3143 | 0.3199 | 0.4618 | 0.4058 |
-| D to Q energy, 0.006 pF (pJ) | 0.0287 | 0.0379 | 0.0298 | 0.0288 | 0.0379 |
-| D to Q energy, 0.06 pF (pJ) | 0.0293 | 0.0385 | 0.0306 | 0.0292 | 0.0385 |
-| GATE to Q rise, 0.006 pF (ns) | 0.1208 | 0.2024 | 0.1919 | 0.1455 | 0.2498 |
-| GATE to Q fall, 0.006 pF (ns) | 0.2243 | 0.2140 | 0.2003 | 0.2753 | 0.2653 |
-| GATE to Q rise, 0.06 pF (ns) | 0.2817 | 0.3527 | 0.3455 | 0.3518 | 0.4431 |
-| GATE to Q fall, 0.06 pF (ns) | 0.3794 | 0.3353 | 0.3251 | 0.4821 | 0.4319 |
-| GATE to Q energy, 0.006 pF (pJ) | 0.0251 | 0.0443 | 0.0259 | 0.0255 | 0.0444 |
-| GATE to Q energy, 0.06 pF (pJ) | 0.0256 | 0.0449 | 0.0267 | 0.0260 | 0.0450 |
-| leakage, cell (pW) | 222.6 | 306.9 | 368.5 | 1435.7 | 2058.1 |
-| leakage, D&GATE (pW) | 175.1 | 291.7 | 368.7 | 1407.3 | 1937.6 |
-| leakage, !D&GATE (pW) | 237.6 | 324.5 | 381.8 | 1551.9 | 2243.6 |
+| D to Q rise, 0.006 pF (ns) | 0.1346 | 0.2184 | 0.2178 | 0.1644 | 0.2700 |
+| D to Q fall, 0.006 pF (ns) | 0.2173 | 0.1930 | 0.1950 | 0.2668 | 0.2392 |
+| D to Q rise, 0.06 pF (ns) | 0.2977 | 0.3687 | 0.3715 | 0.3735 | 0.4632 |
+| D to Q fall, 0.06 pF (ns) | 0.3797 | 0.3143 | 0.3199 | 0.4829 | 0.4058 |
+| D to Q energy, 0.006 pF (pJ) | 0.0301 | 0.0379 | 0.0298 | 0.0302 | 0.0379 |
+| D to Q energy, 0.06 pF (pJ) | 0.0307 | 0.0385 | 0.0306 | 0.0307 | 0.0385 |
+| GATE to Q rise, 0.006 pF (ns) | 0.1252 | 0.2024 | 0.1919 | 0.1511 | 0.2498 |
+| GATE to Q fall, 0.006 pF (ns) | 0.2342 | 0.2140 | 0.2003 | 0.2880 | 0.2653 |
+| GATE to Q rise, 0.06 pF (ns) | 0.2870 | 0.3527 | 0.3455 | 0.3587 | 0.4431 |
+| GATE to Q fall, 0.06 pF (ns) | 0.3931 | 0.3353 | 0.3251 | 0.4994 | 0.4319 |
+| GATE to Q energy, 0.006 pF (pJ) | 0.0263 | 0.0443 | 0.0259 | 0.0267 | 0.0444 |
+| GATE to Q energy, 0.06 pF (pJ) | 0.0268 | 0.0449 | 0.0267 | 0.0272 | 0.0450 |
+| leakage, cell (pW) | 254.7 | 328.6 | 368.5 | 1448.4 | 2066.8 |
+| leakage, D&GATE (pW) | 247.1 | 332.5 | 368.7 | 1435.7 | 1953.8 |
+| leakage, !D&GATE (pW) | 261.8 | 348.8 | 381.8 | 1561.5 | 2253.2 |
 | leakage, !D&!GATE&!Q (pW) | 255.1 | 304.5 | 353.8 | 1347.9 | 1993.3 |
 
 - `isopitch_hitlatch_1` takes 20.2752 um2 against 30.8448 um2 for `sg13g2_dlhq_1` (0.66 times).
-- Its delays are 0.59 to 1.15 times the kit cell's at tt and 0.58 to 1.14 times at ss.
-- Its energies are 0.57 to 0.76 times the kit cell's at tt and 0.58 to 0.76 times at ss.
-- Its leakage figures are 0.60 to 0.84 times the kit cell's at tt and 0.68 to 0.73 times at ss.
-- Our run of `sg13g2_dlhq_1` differs from the kit Liberty by at most 7 % in delay, 71 % in energy and 21 % in leakage at tt.
+- Its delays are 0.62 to 1.21 times the kit cell's at tt and 0.60 to 1.19 times at ss.
+- Its energies are 0.59 to 0.80 times the kit cell's at tt and 0.60 to 0.80 times at ss.
+- Its leakage figures are 0.74 to 0.84 times the kit cell's at tt and 0.68 to 0.73 times at ss.
+- Our run of `sg13g2_dlhq_1` differs from the kit Liberty by at most 7 % in delay, 71 % in energy and 14 % in leakage at tt.
+
+## isopitch_tffr_1 and sg13g2_dfrbp_1 with sg13g2_xor2_1
+
+| figure | slice tt | kit tt | kit Liberty tt | slice ss | kit ss |
+|---|---:|---:|---:|---:|---:|
+| area (um2) | 55.2960 | 67.1328 | 67.1328 | 55.2960 | 67.1328 |
+| CLK to Q rise, 0.006 pF (ns) | 0.1823 | 0.2112 | 0.2466 | 0.2271 | 0.2575 |
+| CLK to Q fall, 0.006 pF (ns) | 0.2981 | 0.2087 | 0.2251 | 0.3693 | 0.2582 |
+| CLK to Q rise, 0.06 pF (ns) | 0.4273 | 0.3593 | 0.3942 | 0.5407 | 0.4482 |
+| CLK to Q fall, 0.06 pF (ns) | 0.4991 | 0.3276 | 0.3457 | 0.6342 | 0.4218 |
+| CLK to Q_N rise, 0.006 pF (ns) | 0.4717 | 0.1761 | 0.1829 | 0.5952 | 0.2154 |
+| CLK to Q_N fall, 0.006 pF (ns) | 0.3400 | 0.1748 | 0.1963 | 0.4285 | 0.2121 |
+| CLK to Q_N rise, 0.06 pF (ns) | 0.6996 | 0.3352 | 0.3517 | 0.8877 | 0.4196 |
+| CLK to Q_N fall, 0.06 pF (ns) | 0.5013 | 0.3229 | 0.3576 | 0.6443 | 0.4104 |
+| RESET_B to Q fall, 0.006 pF (ns) | 0.2376 | 0.2896 | 0.2991 | 0.2933 | 0.3627 |
+| RESET_B to Q fall, 0.06 pF (ns) | 0.4003 | 0.4087 | 0.4197 | 0.5105 | 0.5266 |
+| CLK energy, 0.006 pF (pJ) | 0.0422 | 0.0797 | 0.1674 | 0.0425 | 0.0793 |
+| CLK energy, 0.06 pF (pJ) | 0.0430 | 0.0806 | 0.3251 | 0.0430 | 0.0802 |
+| T setup, rise, 0.02 ns (ns) | 0.3125 | 0.2179 | 0.2093 | 0.3386 | 0.2743 |
+| T setup, fall, 0.02 ns (ns) | 0.3750 | 0.2179 | 0.2093 | 0.4780 | 0.2743 |
+| T setup, rise, 0.6 ns (ns) | 0.6875 | 0.2968 | 0.2784 | 0.8067 | 0.3655 |
+| T setup, fall, 0.6 ns (ns) | 0.7125 | 0.2968 | 0.2784 | 0.8179 | 0.3655 |
+| leakage, cell (pW) | 370.1 | 666.4 | 751.8 | 2030.0 | 4239.7 |
+| leakage, !CLK&!T&RESET_B&!Q (pW) | 336.5 | 635.8 | 712.1 | 1815.4 | 3716.9 |
+| leakage, !CLK&T&RESET_B&Q (pW) | 413.2 | 774.9 | 846.7 | 2347.8 | 5361.2 |
+| leakage, CLK&!T&!RESET_B (pW) | 360.6 | 605.5 | 681.3 | 1926.8 | 3447.1 |
+
+- The pair is `sg13g2_dfrbp_1` with `sg13g2_xor2_1` in front of D (T on A, Q on B, X on D). Its area and cell leakage are the sums of the two cells'.
+- CLK to Q and RESET_B to Q are the flop's at the external load plus the capacitance of the B pin that Q drives (rise or fall capacitance by the edge of Q). The other output is read at the external load alone.
+- The setup of T is the gate's delay at the flop's D capacitance plus the flop's setup of D, read at the gate's output transition and the clock transition. The worse of the two D edges is taken, so the rising and falling rows are the same figure.
+- The hold of T is left out, because neither library gives the gate a minimum delay, and a hold through the gate needs one.
+- Energy is the flop's clock energy on every output, plus the gate's internal energy from B at the flop's D capacitance, plus C times VDD squared of the two nets between the cells (B rise capacitance and D rise capacitance), which each rise once in a rise and a fall of Q.
+- Leakage states are the sum of the flop's and the gate's in the matching states (`!CLK&!T&RESET_B&!Q` as `!CLK&!D&RESET_B&!Q` and `!A&!B`, `!CLK&T&RESET_B&Q` as `!CLK&!D&RESET_B&Q` and `A&B`, `CLK&!T&!RESET_B` as `CLK&!D&!RESET_B` and `!A&!B`).
+
+- `isopitch_tffr_1` takes 55.2960 um2 against 67.1328 um2 for `sg13g2_dfrbp_1` with `sg13g2_xor2_1` (0.82 times).
+- Its delays are 0.82 to 2.68 times the kit pair's at tt and 0.81 to 2.76 times at ss.
+- Its energies are 0.53 times the kit pair's at tt and 0.54 times at ss.
+- Its setup times differ from the kit pair's by 95 to 416 ps at tt and 64 to 452 ps at ss (slice less kit).
+- Its leakage figures are 0.53 to 0.60 times the kit pair's at tt and 0.44 to 0.56 times at ss.
+- Our runs of the pair differ from the kit Liberty by at most 14 % in delay, 75 % in energy, 11 % in leakage and 18 ps in setup and hold at tt.
+
+## isopitch_tffr_1 and sg13g2_dfrbp_1
+
+| figure | slice tt | kit tt | kit Liberty tt | slice ss | kit ss |
+|---|---:|---:|---:|---:|---:|
+| area (um2) | 55.2960 | 52.6176 | 52.6176 | 55.2960 | 52.6176 |
+| CLK to Q rise, 0.006 pF (ns) | 0.1823 | 0.1985 | 0.2329 | 0.2271 | 0.2416 |
+| CLK to Q fall, 0.006 pF (ns) | 0.2981 | 0.1982 | 0.2135 | 0.3693 | 0.2442 |
+| CLK to Q rise, 0.06 pF (ns) | 0.4273 | 0.3465 | 0.3798 | 0.5407 | 0.4322 |
+| CLK to Q fall, 0.06 pF (ns) | 0.4991 | 0.3174 | 0.3345 | 0.6342 | 0.4082 |
+| CLK to Q_N rise, 0.006 pF (ns) | 0.4717 | 0.1761 | 0.1829 | 0.5952 | 0.2154 |
+| CLK to Q_N fall, 0.006 pF (ns) | 0.3400 | 0.1748 | 0.1963 | 0.4285 | 0.2121 |
+| CLK to Q_N rise, 0.06 pF (ns) | 0.6996 | 0.3352 | 0.3517 | 0.8877 | 0.4196 |
+| CLK to Q_N fall, 0.06 pF (ns) | 0.5013 | 0.3229 | 0.3576 | 0.6443 | 0.4104 |
+| RESET_B to Q fall, 0.006 pF (ns) | 0.2376 | 0.2792 | 0.2875 | 0.2933 | 0.3488 |
+| RESET_B to Q fall, 0.06 pF (ns) | 0.4003 | 0.3984 | 0.4085 | 0.5105 | 0.5129 |
+| CLK energy, 0.006 pF (pJ) | 0.0422 | 0.0528 | 0.1357 | 0.0425 | 0.0528 |
+| CLK energy, 0.06 pF (pJ) | 0.0430 | 0.0538 | 0.2938 | 0.0430 | 0.0537 |
+| T setup, rise, 0.02 ns (ns) | 0.3125 | 0.1094 | 0.1127 | 0.3386 | 0.1562 |
+| T setup, fall, 0.02 ns (ns) | 0.3750 | 0.1250 | 0.1151 | 0.4780 | 0.1562 |
+| T setup, rise, 0.6 ns (ns) | 0.6875 | 0.2406 | 0.1935 | 0.8067 | 0.2969 |
+| T setup, fall, 0.6 ns (ns) | 0.7125 | 0.2000 | 0.1788 | 0.8179 | 0.2500 |
+| T hold, rise, 0.02 ns (ns) | -0.1875 | -0.0938 | -0.0565 | -0.2749 | -0.1406 |
+| T hold, fall, 0.02 ns (ns) | -0.2500 | -0.1094 | -0.0319 | -0.3187 | -0.1406 |
+| T hold, rise, 0.6 ns (ns) | -0.3000 | -0.2137 | -0.1443 | -0.3251 | -0.2250 |
+| T hold, fall, 0.6 ns (ns) | -0.4000 | -0.1750 | -0.1014 | -0.4334 | -0.2250 |
+| leakage, cell (pW) | 370.1 | 495.5 | 567.0 | 2030.0 | 3125.7 |
+| leakage, !CLK&!T&RESET_B&!Q (pW) | 336.5 | 462.2 | 517.6 | 1815.4 | 2898.9 |
+| leakage, !CLK&T&RESET_B&Q (pW) | 413.2 | 592.3 | 652.1 | 2347.8 | 3849.2 |
+| leakage, CLK&!T&!RESET_B (pW) | 360.6 | 432.0 | 486.7 | 1926.8 | 2629.0 |
+
+- `sg13g2_dfrbp_1` stands alone, without the logic in front of D that the slice holds, and its D is set beside each data pin of the slice (T).
+- Both cells have RESET_B, so the clear arc RESET_B to Q is compared.
+- Leakage states are those of the slice, with D at the level that the slice's own logic would feed it (`!CLK&!T&RESET_B&!Q` as `!CLK&!D&RESET_B&!Q`, `!CLK&T&RESET_B&Q` as `!CLK&!D&RESET_B&Q`, `CLK&!T&!RESET_B` as `CLK&!D&!RESET_B`).
+
+- `isopitch_tffr_1` takes 55.2960 um2 against 52.6176 um2 for `sg13g2_dfrbp_1` (1.05 times).
+- Its delays are 0.85 to 2.68 times the kit cell's at tt and 0.84 to 2.76 times at ss.
+- Its energies are 0.80 times the kit cell's at tt and 0.80 to 0.81 times at ss.
+- Its setup times differ from the kit cell's by 203 to 512 ps at tt and 182 to 568 ps at ss (slice less kit).
+- Its hold times differ from the kit cell's by -225 to -86 ps at tt and -208 to -100 ps at ss (slice less kit).
+- Its leakage figures are 0.70 to 0.83 times the kit cell's at tt and 0.61 to 0.73 times at ss.
+- Our run of `sg13g2_dfrbp_1` differs from the kit Liberty by at most 15 % in delay, 82 % in energy, 13 % in leakage and 77 ps in setup and hold at tt.
+
+## isopitch_srmux_1 and sg13g2_dfrbp_1 with sg13g2_mux2_1
+
+| figure | slice tt | kit tt | kit Liberty tt | slice ss | kit ss |
+|---|---:|---:|---:|---:|---:|
+| area (um2) | 49.7664 | 70.7616 | 70.7616 | 49.7664 | 70.7616 |
+| CLK to Q rise, 0.006 pF (ns) | 0.1136 | 0.1985 | 0.2329 | 0.1358 | 0.2416 |
+| CLK to Q fall, 0.006 pF (ns) | 0.1833 | 0.1982 | 0.2135 | 0.2237 | 0.2442 |
+| CLK to Q rise, 0.06 pF (ns) | 0.3405 | 0.3465 | 0.3798 | 0.4255 | 0.4322 |
+| CLK to Q fall, 0.06 pF (ns) | 0.3253 | 0.3174 | 0.3345 | 0.4148 | 0.4082 |
+| CLK energy, 0.006 pF (pJ) | 0.0196 | 0.0528 | 0.1357 | 0.0198 | 0.0528 |
+| CLK energy, 0.06 pF (pJ) | 0.0200 | 0.0538 | 0.2938 | 0.0202 | 0.0537 |
+| LOAD setup, rise, 0.02 ns (ns) | 0.2500 | 0.2732 | 0.2585 | 0.3127 | 0.3462 |
+| LOAD setup, fall, 0.02 ns (ns) | 0.3125 | 0.2732 | 0.2585 | 0.3909 | 0.3462 |
+| LOAD setup, rise, 0.6 ns (ns) | 0.6250 | 0.3004 | 0.2764 | 0.7736 | 0.3793 |
+| LOAD setup, fall, 0.6 ns (ns) | 0.6875 | 0.3004 | 0.2764 | 0.8010 | 0.3793 |
+| P setup, rise, 0.02 ns (ns) | 0.3125 | 0.2409 | 0.2191 | 0.3322 | 0.3041 |
+| P setup, fall, 0.02 ns (ns) | 0.2500 | 0.2409 | 0.2191 | 0.3127 | 0.3041 |
+| P setup, rise, 0.6 ns (ns) | 0.6875 | 0.2775 | 0.2452 | 0.7015 | 0.3423 |
+| P setup, fall, 0.6 ns (ns) | 0.4000 | 0.2775 | 0.2452 | 0.4253 | 0.3423 |
+| SI setup, rise, 0.02 ns (ns) | 0.3125 | 0.2337 | 0.2192 | 0.3322 | 0.2944 |
+| SI setup, fall, 0.02 ns (ns) | 0.2500 | 0.2337 | 0.2192 | 0.3127 | 0.2944 |
+| SI setup, rise, 0.6 ns (ns) | 0.6875 | 0.2743 | 0.2555 | 0.7015 | 0.3380 |
+| SI setup, fall, 0.6 ns (ns) | 0.4000 | 0.2743 | 0.2555 | 0.4253 | 0.3380 |
+| leakage, cell (pW) | 326.1 | 721.7 | 813.3 | 1695.9 | 4342.3 |
+
+- The pair is `sg13g2_dfrbp_1` with `sg13g2_mux2_1` in front of D (LOAD on S, P on A1, SI on A0, X on D, RESET_B held high). Its area and cell leakage are the sums of the two cells'.
+- Q drives no pin of the gate (SI comes from the previous bit), so CLK to Q is the flop's at the external load.
+- The setup of LOAD, P, SI is the gate's delay at the flop's D capacitance plus the flop's setup of D, read at the gate's output transition and the clock transition. The worse of the two D edges is taken, so the rising and falling rows are the same figure.
+- The hold of LOAD, P, SI is left out, because neither library gives the gate a minimum delay, and a hold through the gate needs one.
+- Energy is the flop's clock energy, because no gate input moves when Q does.
+- The kit run lists leakage states of `sg13g2_dfrbp_1` that do not line up with the slice's, so only cell leakage is shown.
+
+- `isopitch_srmux_1` takes 49.7664 um2 against 70.7616 um2 for `sg13g2_dfrbp_1` with `sg13g2_mux2_1` (0.70 times).
+- Its delays are 0.57 to 1.02 times the kit pair's at tt and 0.56 to 1.02 times at ss.
+- Its energies are 0.37 times the kit pair's at tt and 0.38 times at ss.
+- Its setup times differ from the kit pair's by -23 to 413 ps at tt and -34 to 422 ps at ss (slice less kit).
+- Its leakage figures are 0.45 times the kit pair's at tt and 0.39 times at ss.
+- Our runs of the pair differ from the kit Liberty by at most 15 % in delay, 82 % in energy, 11 % in leakage and 32 ps in setup and hold at tt.
+
+## isopitch_tffr_1 and sg13g2_dfrbpq_1
+
+| figure | slice tt | kit tt | kit Liberty tt | slice ss | kit ss |
+|---|---:|---:|---:|---:|---:|
+| area (um2) | 55.2960 | 48.9888 | 48.9888 | 55.2960 | 48.9888 |
+| CLK to Q rise, 0.006 pF (ns) | 0.1823 | 0.1770 | 0.2005 | 0.2271 | 0.2157 |
+| CLK to Q fall, 0.006 pF (ns) | 0.2981 | 0.1869 | 0.1961 | 0.3693 | 0.2299 |
+| CLK to Q rise, 0.06 pF (ns) | 0.4273 | 0.3265 | 0.3532 | 0.5407 | 0.4079 |
+| CLK to Q fall, 0.06 pF (ns) | 0.4991 | 0.3066 | 0.3200 | 0.6342 | 0.3946 |
+| RESET_B to Q fall, 0.006 pF (ns) | 0.2376 | 0.2667 | 0.2677 | 0.2933 | 0.3330 |
+| RESET_B to Q fall, 0.06 pF (ns) | 0.4003 | 0.3865 | 0.3916 | 0.5105 | 0.4979 |
+| CLK energy, 0.006 pF (pJ) | 0.0422 | 0.0459 | 0.0506 | 0.0425 | 0.0458 |
+| CLK energy, 0.06 pF (pJ) | 0.0430 | 0.0464 | 0.0513 | 0.0430 | 0.0463 |
+| T setup, rise, 0.02 ns (ns) | 0.3125 | 0.1094 | 0.1127 | 0.3386 | 0.1562 |
+| T setup, fall, 0.02 ns (ns) | 0.3750 | 0.1250 | 0.1126 | 0.4780 | 0.1562 |
+| T setup, rise, 0.6 ns (ns) | 0.6875 | 0.2406 | 0.1935 | 0.8067 | 0.2969 |
+| T setup, fall, 0.6 ns (ns) | 0.7125 | 0.2000 | 0.1765 | 0.8179 | 0.2500 |
+| T hold, rise, 0.02 ns (ns) | -0.1875 | -0.0938 | -0.0589 | -0.2749 | -0.1406 |
+| T hold, fall, 0.02 ns (ns) | -0.2500 | -0.1094 | -0.0344 | -0.3187 | -0.1406 |
+| T hold, rise, 0.6 ns (ns) | -0.3000 | -0.2137 | -0.1471 | -0.3251 | -0.2250 |
+| T hold, fall, 0.6 ns (ns) | -0.4000 | -0.1750 | -0.1014 | -0.4334 | -0.2250 |
+| leakage, cell (pW) | 370.1 | 447.8 | 510.5 | 2030.0 | 2777.1 |
+
+- `sg13g2_dfrbpq_1` stands alone, without the logic in front of D that the slice holds, and its D is set beside each data pin of the slice (T).
+- Both cells have RESET_B, so the clear arc RESET_B to Q is compared.
+- The kit run lists leakage states of `sg13g2_dfrbpq_1` that do not line up with the slice's, so only cell leakage is shown.
+
+- `isopitch_tffr_1` takes 55.2960 um2 against 48.9888 um2 for `sg13g2_dfrbpq_1` (1.13 times).
+- Its delays are 0.89 to 1.63 times the kit cell's at tt and 0.88 to 1.61 times at ss.
+- Its energies are 0.92 to 0.93 times the kit cell's at tt and 0.93 times at ss.
+- Its setup times differ from the kit cell's by 203 to 512 ps at tt and 182 to 568 ps at ss (slice less kit).
+- Its hold times differ from the kit cell's by -225 to -86 ps at tt and -208 to -100 ps at ss (slice less kit).
+- Its leakage figures are 0.83 times the kit cell's at tt and 0.73 times at ss.
+- Our run of `sg13g2_dfrbpq_1` differs from the kit Liberty by at most 12 % in delay, 10 % in energy, 12 % in leakage and 75 ps in setup and hold at tt.
+
+## isopitch_srmux_1 and sg13g2_dfrbpq_1
+
+| figure | slice tt | kit tt | kit Liberty tt | slice ss | kit ss |
+|---|---:|---:|---:|---:|---:|
+| area (um2) | 49.7664 | 48.9888 | 48.9888 | 49.7664 | 48.9888 |
+| CLK to Q rise, 0.006 pF (ns) | 0.1136 | 0.1770 | 0.2005 | 0.1358 | 0.2157 |
+| CLK to Q fall, 0.006 pF (ns) | 0.1833 | 0.1869 | 0.1961 | 0.2237 | 0.2299 |
+| CLK to Q rise, 0.06 pF (ns) | 0.3405 | 0.3265 | 0.3532 | 0.4255 | 0.4079 |
+| CLK to Q fall, 0.06 pF (ns) | 0.3253 | 0.3066 | 0.3200 | 0.4148 | 0.3946 |
+| CLK energy, 0.006 pF (pJ) | 0.0196 | 0.0459 | 0.0506 | 0.0198 | 0.0458 |
+| CLK energy, 0.06 pF (pJ) | 0.0200 | 0.0464 | 0.0513 | 0.0202 | 0.0463 |
+| LOAD setup, rise, 0.02 ns (ns) | 0.2500 | 0.1094 | 0.1127 | 0.3127 | 0.1562 |
+| LOAD setup, fall, 0.02 ns (ns) | 0.3125 | 0.1250 | 0.1126 | 0.3909 | 0.1562 |
+| LOAD setup, rise, 0.6 ns (ns) | 0.6250 | 0.2406 | 0.1935 | 0.7736 | 0.2969 |
+| LOAD setup, fall, 0.6 ns (ns) | 0.6875 | 0.2000 | 0.1765 | 0.8010 | 0.2500 |
+| P setup, rise, 0.02 ns (ns) | 0.3125 | 0.1094 | 0.1127 | 0.3322 | 0.1562 |
+| P setup, fall, 0.02 ns (ns) | 0.2500 | 0.1250 | 0.1126 | 0.3127 | 0.1562 |
+| P setup, rise, 0.6 ns (ns) | 0.6875 | 0.2406 | 0.1935 | 0.7015 | 0.2969 |
+| P setup, fall, 0.6 ns (ns) | 0.4000 | 0.2000 | 0.1765 | 0.4253 | 0.2500 |
+| SI setup, rise, 0.02 ns (ns) | 0.3125 | 0.1094 | 0.1127 | 0.3322 | 0.1562 |
+| SI setup, fall, 0.02 ns (ns) | 0.2500 | 0.1250 | 0.1126 | 0.3127 | 0.1562 |
+| SI setup, rise, 0.6 ns (ns) | 0.6875 | 0.2406 | 0.1935 | 0.7015 | 0.2969 |
+| SI setup, fall, 0.6 ns (ns) | 0.4000 | 0.2000 | 0.1765 | 0.4253 | 0.2500 |
+| LOAD hold, rise, 0.02 ns (ns) | -0.2188 | -0.0938 | -0.0589 | -0.2736 | -0.1406 |
+| LOAD hold, fall, 0.02 ns (ns) | -0.1875 | -0.1094 | -0.0344 | -0.2345 | -0.1406 |
+| LOAD hold, rise, 0.6 ns (ns) | -0.2844 | -0.2137 | -0.1471 | -0.3557 | -0.2250 |
+| LOAD hold, fall, 0.6 ns (ns) | -0.3000 | -0.1750 | -0.1014 | -0.3752 | -0.2250 |
+| P hold, rise, 0.02 ns (ns) | -0.2500 | -0.0938 | -0.0589 | -0.3127 | -0.1406 |
+| P hold, fall, 0.02 ns (ns) | -0.2188 | -0.1094 | -0.0344 | -0.2736 | -0.1406 |
+| P hold, rise, 0.6 ns (ns) | -0.5500 | -0.2137 | -0.1471 | -0.6879 | -0.2250 |
+| P hold, fall, 0.6 ns (ns) | -0.3172 | -0.1750 | -0.1014 | -0.3967 | -0.2250 |
+| SI hold, rise, 0.02 ns (ns) | -0.2500 | -0.0938 | -0.0589 | -0.3127 | -0.1406 |
+| SI hold, fall, 0.02 ns (ns) | -0.2188 | -0.1094 | -0.0344 | -0.2736 | -0.1406 |
+| SI hold, rise, 0.6 ns (ns) | -0.5500 | -0.2137 | -0.1471 | -0.6879 | -0.2250 |
+| SI hold, fall, 0.6 ns (ns) | -0.3172 | -0.1750 | -0.1014 | -0.3967 | -0.2250 |
+| leakage, cell (pW) | 326.1 | 447.8 | 510.5 | 1695.9 | 2777.1 |
+| leakage, !CLK&LOAD&P&SI&Q (pW) | 318.0 | 489.4 | 548.1 | 1687.5 | 2970.3 |
+| leakage, !CLK&!LOAD&!P&!SI&!Q (pW) | 292.9 | 424.7 | 474.0 | 1495.7 | 2739.1 |
+| leakage, CLK&LOAD&!P&SI&!Q (pW) | 367.3 | 429.3 | 478.5 | 1904.4 | 2621.9 |
+
+- `sg13g2_dfrbpq_1` stands alone, without the logic in front of D that the slice holds, and its D is set beside each data pin of the slice (LOAD, P, SI).
+- The slice has no reset, so RESET_B of the kit flip-flop is held high and its clear arc is left out.
+- Leakage states are those of the slice, with D at the level that the slice's own logic would feed it (`!CLK&LOAD&P&SI&Q` as `!CLK&D&RESET_B&Q`, `!CLK&!LOAD&!P&!SI&!Q` as `!CLK&!D&RESET_B&!Q`, `CLK&LOAD&!P&SI&!Q` as `CLK&!D&RESET_B&!Q`).
+
+- `isopitch_srmux_1` takes 49.7664 um2 against 48.9888 um2 for `sg13g2_dfrbpq_1` (1.02 times).
+- Its delays are 0.64 to 1.06 times the kit cell's at tt and 0.63 to 1.05 times at ss.
+- Its energies are 0.43 times the kit cell's at tt and 0.43 to 0.44 times at ss.
+- Its setup times differ from the kit cell's by 125 to 488 ps at tt and 156 to 551 ps at ss (slice less kit).
+- Its hold times differ from the kit cell's by -336 to -71 ps at tt and -463 to -94 ps at ss (slice less kit).
+- Its leakage figures are 0.65 to 0.86 times the kit cell's at tt and 0.55 to 0.73 times at ss.
+- Our run of `sg13g2_dfrbpq_1` differs from the kit Liberty by at most 12 % in delay, 10 % in energy, 12 % in leakage and 75 ps in setup and hold at tt.
 
 ## Sources
 
 - slice tt: committed lib/isopitch_typ_1p20V_25C.lib, made by `make lib`
-- kit tt: characterised by `make comparison` at commit 5cffccc on 2026-12-20, runs in build/comparison, library build/comparison/kit_cells_typ_1p20V_25C.lib
+- kit tt: characterised at commit c9715f5 on 2026-12-21, runs in build/comparison, library build/comparison/kit_cells_typ_1p20V_25C.lib
 - kit Liberty tt: kit Liberty sg13g2_stdcell_typ_1p20V_25C, revision 0.1.4
 - slice ss: committed lib/isopitch_slow_1p20V_125C.lib, made by `make lib`
-- kit ss: characterised by `make comparison` at commit 5cffccc on 2026-12-20, runs in build/comparison, library build/comparison/kit_cells_slow_1p20V_125C.lib
+- kit ss: characterised at commit c9715f5 on 2026-12-21, runs in build/comparison, library build/comparison/kit_cells_slow_1p20V_125C.lib
 
-Three points differ in the kit Liberty:
+Five points differ in the kit Liberty:
 
 - It indexes the load of `sg13g2_ebufn_2` Z as the external load plus the pin's own rise or fall capacitance, so its tables are read at that sum. Our characteriser indexes the external load alone.
-- Its cell_leakage_power is the mean of its own states (4 for `sg13g2_ebufn_2`, 6 for `sg13g2_dlhq_1`), where ours is the mean of the three listed.
-- It splits the states of a transparent latch by Q. Such a state is read as the worst of its parts (`D&GATE` from `D&GATE&Q`).
+- Its cell_leakage_power is the mean of its own states (4 for `sg13g2_ebufn_2`, 6 for `sg13g2_dlhq_1`, 12 for `sg13g2_dfrbp_1`, 4 for `sg13g2_xor2_1`, 8 for `sg13g2_mux2_1`, 12 for `sg13g2_dfrbpq_1`), where ours is the mean of the three listed.
+- It splits the states of a transparent latch by Q, and those of a flip-flop by Q_N and of a gate by its output. Such a state is read as the worst of its parts (`D&GATE` from `D&GATE&Q`).
+- Its constraint tables start at 0.0186 ns, so they are interpolated at our points.
+- The clock energy of `sg13g2_dfrbp_1` grows with the load by about C times VDD squared on each output, as if it held the charge of the load, where that of `sg13g2_dfrbpq_1` and of our runs stays flat. Its energy rows are read as they stand.

@@ -346,10 +346,11 @@ design notes of the slice generator.
        at ss takes 23.5 s on one core (``make deck-timing``), so the
        3-minute line of a sequential slice holds about 15 such decks. The
        run budget stays at 100 runs a corner for a sequential cell and 30 for
-       a combinational one, above what each slice takes (13 to 49). Both
-       corners of the first release took 18.5 min at 2 cores, the two
-       flip-flops 7.0 and 8.9 min of it, so the later flip-flop bits would
-       pass the line (times in the characterisation notes, Runs and times).
+       a combinational one, above what each slice takes (13 to 49). The
+       characterisation stage of ``.ci/run`` on a clean clone of commit
+       99b05c9 took 18.7 min at 2 cores, the two flip-flops 7.9 and 7.7 min
+       of it, so the later flip-flop bits would take it past its 22-minute
+       line (characterisation notes, Runs and times).
    * - DR-21
      - budgets
      - medium
@@ -465,7 +466,8 @@ the slice generator.
        slice and 1 min for a combinational one, and the schedule re-divided.
      - Open. The slow corner starts its searches from the typical tables,
        and a search closes at 20 % of its figure. Measured at 2 cores, the
-       driver takes 56 s and the latch 102 s at both corners, within their
-       lines, and ``isopitch_tffr_1`` and ``isopitch_srmux_1`` take 421 and
-       531 s against 3 min each (characterisation notes, Runs and times).
+       driver takes 59 s and the latch 117 s at both corners in the
+       characterisation stage of a clean clone of commit 99b05c9, within
+       their lines, and ``isopitch_tffr_1`` and ``isopitch_srmux_1`` take 473
+       and 463 s against 3 min each (characterisation notes, Runs and times).
 

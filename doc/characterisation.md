@@ -208,6 +208,12 @@ characteriser of the flip-flop views), as `isopitch.library` prints them:
 | `isopitch_tffr_1` | sequential | 49 | 180 s | 31 | 241 s | 421 s | 3 min |
 | `isopitch_srmux_1` | sequential | 41 | 205 s | 31 | 326 s | 531 s | 3 min |
 
+On a clean clone of commit 99b05c9, pinned to 2 cores by `.ci/run` while
+`make comparison` ran on four other cores, the characterisation stage took
+1120 s (575 s tt, 538 s ss). Both corners of the driver took 59 s, the latch
+117 s, `isopitch_tffr_1` 473 s and `isopitch_srmux_1` 463 s, with the runs of
+the table above.
+
 The budget is 100 runs a corner for a sequential cell and 30 for a
 combinational one. The stage took 465 s at tt and 647 s at ss, 18.5 min in all,
 within the 22-minute line of the whole stage. The driver and the latch meet
@@ -239,9 +245,20 @@ up to a factor of 2 in `isopitch_tffr_1` (0.35 against 0.69 ns for a rising T at
 search), so the table of either level alone would fail the other. No search
 was cut.
 
-`signoff run signoff/isopitch.toml` on the tree of commit d1f2b04 passes
-liberty (48 items), logic (9) and arcs (108) at both corners, and rebuilt compares the committed
-Liberty and Verilog with the ones just built. The sign-off does not simulate
+`signoff run signoff/isopitch.toml` in `.ci/run` on a clean clone of commit
+99b05c9 passes liberty (70 items), logic (21) and arcs (240) at both corners,
+both flip-flops included, and rebuilt compares the committed Liberty and
+Verilog with the ones just built. The sign-off does not simulate
 three_state_disable arcs, and it compares no capacitance of a three-state
 output. Both figures are checked against second simulations in
-`tests/test_characterise.py`.
+`tests/test_characterise.py`. It checks constraints at one grid point, and
+energy and leakage within a factor of 1.35. So `tests/test_flop_benches.py`
+checks `isopitch_tffr_1` at tt with own benches in `benches/`: the setup and
+hold of T at the 0.6 ns entry (works at the figure from both stored levels,
+fails 20 % short of it from one), the energy of a toggle at 0.25 ns and
+0.06 pF within a factor of 1.15, and the leakage of its three states after a
+2 us transient within 1.1. The same file runs the characteriser's setup search
+of T at one entry and checks its figure with the constraint bench. The
+deliberate bug `tests/faults/setup_on_falling_edge.patch`, which times the data
+edge against a falling clock edge, makes that test fail, and the sign-off's
+faults check runs it.

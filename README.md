@@ -99,7 +99,9 @@ the counter row is missing (`doc/generator.md`, Flip-flops).
 `make views` copies the rebuilt views over the committed ones. The sign-off
 compares each committed view with the one just built. The characteriser runs
 ngspice on the netlists that `signoff extract` writes, one thread a run and
-`JOBS` runs at once; `doc/characterisation.md` gives its method and run counts.
+`JOBS` runs at once; `doc/characterisation.md` gives its method, run counts and
+times. `make deck-timing` times one five-load clock deck of the toggle
+flip-flop at ss, from which the run counts are judged.
 `make comparison` characterises the kit cells of `benches/kit_cells.toml` the same
 way and writes `doc/comparison.md`. The toggle flip-flop is set beside
 sg13g2_dfrbp_1 with sg13g2_xor2_1 and beside sg13g2_dfrbp_1 alone, the readout

@@ -383,8 +383,9 @@ class FlopCharacteriser(Characteriser):
     # pins and leakage
 
     def pins_and_leakage(self):
-        """Capacitance and passive energy of each input where no output moves, and
-        leakage read at the end of a quiet transient. The instances share PIN_DECKS decks."""
+        """Capacitance and passive energy of each input where no output moves, in
+        PIN_DECKS decks, and leakage at an operating point started from the state that a
+        transient leaves."""
         full_c = full_ramp(SLEWS[1])
         benches = [self.bench(f"{self.spec.name} pin capacitance, passive energy and leakage, part {part}")
                    for part in range(PIN_DECKS)]
@@ -418,7 +419,7 @@ class FlopCharacteriser(Characteriser):
                     stim.move(pin, 1 - away, back, full)
                     part, index = place(stim.drives(self.vdd), back + PIN_HOLD + full)
                     benches[part].probe_source(pin, index)
-                    passive.append((pin, s, part, index, start, back, away, clock_high))
+                    passive.append((pin, s, part, index, start, back, away))
                     if slew == SLEWS[1]:
                         capacitance.append((pin, part, index, start, back, full_c))
         # each leakage state is set by a transient; an operating point then starts from
@@ -471,16 +472,16 @@ class FlopCharacteriser(Characteriser):
             cap[pin] = (max(old[0], rise), max(old[1], fall))
 
         found = {}
-        for pin, s, part, index, start, back, away, clock_high in passive:
+        for pin, s, part, index, start, back, away in passive:
             trace = traces[part]
             full = full_ramp(SLEWS[s])
             first = energy_pj(trace, index, start - full / 2 - 0.05, back - full / 2 - 0.05, self.vdd)
             second = energy_pj(trace, index, back - full / 2 - 0.05, back + full / 2 + PIN_HOLD - 0.05, self.vdd)
-            found.setdefault((pin, s), []).append(((first, second) if away else (second, first), clock_high))
+            found.setdefault((pin, s), []).append((first, second) if away else (second, first))
         energy = {}
         for (pin, s), entries in found.items():
             rises, falls = energy.setdefault(pin, ([None] * len(SLEWS), [None] * len(SLEWS)))
-            rises[s], falls[s] = pin_energy([entry for entry, _ in entries], greatest=pin == self.clock)
+            rises[s], falls[s] = pin_energy(entries, greatest=pin == self.clock)
 
         return cap, energy, self.leakage_power(quiescent, leakage, where)
 

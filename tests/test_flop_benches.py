@@ -17,6 +17,7 @@ ROOT = Path(__file__).parent.parent
 BENCHES = ROOT / "benches"
 CASES = Path(__file__).parent / "cases"
 LIBERTY = ROOT / "lib" / "isopitch_typ_1p20V_25C.lib"
+LIBERTIES = {"tt": LIBERTY, "ss": ROOT / "lib" / "isopitch_slow_1p20V_125C.lib"}
 CELL = "isopitch_tffr_1"
 
 # POINTS AND BOUNDS
@@ -26,6 +27,7 @@ ENERGY_LOAD = 0.06     # pF
 ENERGY_BOUND = 1.15    # largest ratio either way, Liberty to bench
 LEAKAGE_BOUND = 1.1    # largest ratio either way, Liberty to bench
 QUIET_NS = 2000        # time of the leakage reading
+STORE_BOUND = 1.05     # the specification's re-simulation bound on a table entry
 
 # On the extracted netlist at tt, the energy bench read 21.68 and 21.24 fJ at the two
 # toggling edges. A typical Liberty written by the characteriser gave 21.58 and 21.22 fJ,
@@ -281,6 +283,36 @@ def test_leakage_bound():
     assert not leakage_agrees(QUIET_PW, QUIET_PW / LEAKAGE_BOUND / 1.01)
     assert not leakage_agrees(QUIET_PW, 2 * QUIET_PW)
     assert not leakage_agrees(QUIET_PW, -QUIET_PW)
+
+
+# READOUT BIT CLOCK ENERGY
+
+@pytest.fixture(scope="module")
+def corners():
+    return {corner.name: corner for corner in read_corners(ROOT / "signoff" / "isopitch.limits.toml")}
+
+
+@pytest.mark.parametrize("corner_name, slew, load", [("tt", 1.5, 0.001), ("tt", 1.5, 0.2), ("ss", 1.5, 0.001),
+                                                      ("ss", 1.5, 0.2), ("ss", 0.6, 0.06)])
+def test_srmux_store_one_energy(tmp_path, corners, corner_name, slew, load):
+    """rise_power of Q related to CLK: the clock edge that stores 1 over a stored 0,
+    with P set 12 ns before it."""
+    corner = corners[corner_name]
+    values = run_bench("srmux_energy.sp", tmp_path, corner, extracted("isopitch_srmux_1"),
+                       ["q_before", "q_after", "energy"], clk_slew=slew, load=load)
+    assert abs(values["q_before"]) <= SETTLED * corner.vdd
+    assert abs(values["q_after"] - corner.vdd) <= SETTLED * corner.vdd
+    table = power(liberty_cell(LIBERTIES[corner_name], "isopitch_srmux_1"), "Q", "rise_power", slew, load)
+    measured = values["energy"]
+    assert within(measured, table, STORE_BOUND), f"Liberty {table * 1e3:.2f} fJ, bench {measured * 1e3:.2f} fJ"
+
+
+def test_store_bound():
+    stored = 13.93e-3
+    assert within(stored, stored * STORE_BOUND * 0.99, STORE_BOUND)
+    assert not within(stored, stored * STORE_BOUND * 1.01, STORE_BOUND)
+    assert not within(stored, stored / STORE_BOUND / 1.01, STORE_BOUND)
+    assert not within(stored, -68.58e-3, STORE_BOUND)
 
 
 # MISSING FIGURES

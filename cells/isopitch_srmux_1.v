@@ -19,7 +19,7 @@ module isopitch_srmux_1 (CLK, LOAD, P, SI, Q);
 	// Timing
 
 	specify
-		(posedge CLK => (Q +: (LOAD & P) | (~LOAD & SI))) = (0.1136, 0.1833);
+		(posedge CLK => (Q +: (LOAD & P) | (~LOAD & SI))) = (0.1135, 0.1833);
 		$setuphold (posedge CLK, posedge LOAD, 0.2500, -0.2188);
 		$setuphold (posedge CLK, negedge LOAD, 0.3125, -0.1875);
 		$setuphold (posedge CLK, posedge P, 0.3125, -0.2500);

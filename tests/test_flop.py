@@ -3,12 +3,12 @@ import re
 import pytest
 
 from isopitch.characterise import characteriser, flop
-from isopitch.characterise.flop import FlopCharacteriser, Stimulus, pin_energy
+from isopitch.characterise.flop import QUIET_LEAD, FlopCharacteriser, Stimulus, measured_at, pin_energy
 from isopitch.characterise.logic import Function
 from isopitch.characterise.spec import CellSpec, Output, read_specs
 from isopitch.characterise.spice import Corner, Trace
 from isopitch.characterise.tables import (LOADS, RUN_BUDGET, SEARCH_RELATIVE, SEARCH_RESOLUTION, SLEW_HIGH, SLEW_LOW,
-                                          SLEWS, CharacteriseError)
+                                          SLEWS, CharacteriseError, full_ramp)
 
 VDD = 1.2
 TT = Corner("tt", "tt", VDD, 25.0)
@@ -295,6 +295,51 @@ def test_constraint_runs_past_the_budget_fail(monkeypatch):
     runner = IdealFlop(spec, flat, flat, widths={})
     with pytest.raises(CharacteriseError, match="pass the budget of 4"):
         FlopCharacteriser(spec, "none", TT, runner).constraints()
+
+
+# QUIET READING BEFORE A MEASURED EDGE
+
+READ_BEFORE_RAMP = 0.3   # ns, energy_pj's reading starts 0.25 ns before a window that opens 0.05 ns ahead of its ramp
+
+
+@pytest.mark.parametrize("slew", [SLEWS[0], SLEWS[-1]])
+def test_measured_edge_reads_after_the_last_input_edge(slew):
+    stim = Stimulus({"CLK": 0, "D": 0})
+    stim.move("D", 1, 2.0, 0.02)
+    full = full_ramp(slew)
+    read = measured_at(stim, full) - full / 2 - READ_BEFORE_RAMP
+    assert read == pytest.approx(2.01 + QUIET_LEAD)
+
+
+@pytest.mark.parametrize("settled, edge, start", [(6.0, 2.0, 6.0), (2.0, 6.0, 6.01)],
+                         ids=["outputs-settle-later", "input-moves-later"])
+def test_measured_edge_waits_for_the_later_of_outputs_and_inputs(settled, edge, start):
+    stim = Stimulus({"CLK": 0, "D": 0})
+    stim.move("D", 1, edge, 0.02)
+    full = full_ramp(SLEWS[2])
+    assert measured_at(stim, full, settled) - full / 2 - READ_BEFORE_RAMP == pytest.approx(start + QUIET_LEAD)
+
+
+@pytest.mark.parametrize("make_spec", [tff_spec, mux_spec], ids=["toggle-with-clear", "select-without-clear"])
+def test_every_clock_deck_reads_quiet_current_where_the_cell_has_settled(make_spec):
+    """In each deck, the quiet reading before a measured edge comes QUIET_LEAD after the
+    end of every input edge before it, and after the edge before it has settled."""
+    cell = FlopCharacteriser(make_spec(), "none", TT, None)
+    for slew in SLEWS:
+        full = full_ramp(slew)
+        for loads in flop.LOAD_GROUPS:
+            deck, instances, gap = cell.clock_deck(slew, loads, "timing")
+            drives = deck_drives(deck)
+            for _, index, events in instances:
+                ends = sorted(end for points in drives[index].values() for (end, _) in points[1:][1::2])
+                before = None
+                for kind, _, at, _ in events:
+                    read = at - full / 2 - READ_BEFORE_RAMP
+                    last = max(end for end in ends if end < at - full / 2 + 1e-4)
+                    assert read - last >= QUIET_LEAD - 1e-4, f"{kind} at {at:g} ns, slew {slew}: {read - last:.3f} ns"
+                    if before is not None:
+                        assert read >= before + gap - 1e-4, f"{kind} at {at:g} ns, slew {slew}: reads before the last settles"
+                    before = at
 
 
 # CLOCK ARCS AGAINST A CLOSED FORM

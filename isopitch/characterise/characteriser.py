@@ -684,6 +684,10 @@ class Stimulus:
     def last(self, pin):
         return self.points[pin][-1][0]
 
+    def still_from(self):
+        """End of the last edge of any input."""
+        return max(self.last(pin) for pin in self.points)
+
     def move(self, pin, level, at, full):
         """An edge to `level` whose 50 % point is at `at` (ns)."""
         if self.level[pin] == level:

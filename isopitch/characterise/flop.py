@@ -7,8 +7,8 @@ QUICK = 0.02       # ns, full ramp of the edges that prepare a state
 PREP_START = 0.2   # ns, first preparing edge
 PREP_GAP = 0.3     # ns between preparing edges
 DATA_LEAD = 0.6    # ns from a preparing data edge to the clock edge that stores it
-LEAD = 0.6         # ns from a data edge to a measured edge, so that the quiet current before it is read
-QUIET_LEAD = 1.5   # ns from a preparing edge to a measured clock or clear edge; the master settles first
+QUIET_LEAD = 1.5   # ns from the last edge of any input to the quiet reading before a measured edge
+READ_AHEAD = 0.3   # ns from the quiet reading to the measured ramp; energy_pj reads 0.25 to 0.05 ns before a window
 CLOCK_HIGH = 0.5   # ns, clock pulse that stores a prepared state
 QUIET = 3.0        # ns from the last edge to a leakage reading
 PIN_HOLD = 1.5     # ns a pin stays after each edge of its toggle
@@ -23,6 +23,13 @@ def settle(slew, loads):
     come within 2 % of the rail 2.5 ns after their own 50 % point at 0.2 pF (slow corner),
     and a deck holds only loads of one group."""
     return SETTLE_BASE + full_ramp(slew) + SETTLE_PER_PF * max(loads)
+
+
+def measured_at(stim, full, settled=0.0):
+    """50 % time of the earliest measured edge after every input edge so far and after
+    the outputs have settled at `settled`. The cell is quiet when energy_pj reads its
+    quiet current, however slow the measured ramp."""
+    return max(settled, stim.still_from()) + QUIET_LEAD + READ_AHEAD + full / 2
 
 
 def pin_energy(entries, greatest):
@@ -113,14 +120,14 @@ class FlopCharacteriser(Characteriser):
             # events: kind, side state, 50 % time, level stored
             events = []
             # the stored 1 settles on the load first
-            at = ready + gap
+            at = max(ready + gap, measured_at(stim, full))
             stim.move(self.clock, 1, at, full)
             events.append(("clock", 0, at, 0))
             stim.move(self.clock, 0, at + gap, full)
             at += gap + full + PREP_GAP
             for pin, level in to_one.items():
                 stim.move(pin, level, at, QUICK)
-            at += QUIET_LEAD
+            at = measured_at(stim, full)
             stim.move(self.clock, 1, at, full)
             events.append(("clock", 0, at, 1))
             at += gap
@@ -205,7 +212,7 @@ class FlopCharacteriser(Characteriser):
             at += PREP_GAP
         for pin in self.data:
             stim.move(pin, values[pin], at, QUICK)
-        at += QUIET_LEAD
+        at = measured_at(stim, full, at)
         stim.move(self.clear_pin, self.clear_active, at, full)
         return at
 
@@ -409,13 +416,12 @@ class FlopCharacteriser(Characteriser):
                         # the clock edge stores what is stored, and the master then holds
                         ready = self.prepare(stim, stored, self.data_for(stored, stored))
                         stim.move(self.clock, 1, ready, QUICK)
-                        ready += QUIET_LEAD
                     else:
-                        ready = self.prepare(stim, stored, self._quiet_data(pin, stored))
-                    start = ready + LEAD + full
+                        self.prepare(stim, stored, self._quiet_data(pin, stored))
+                    start = measured_at(stim, full)
                     away = 1 - stim.level[pin]
                     stim.move(pin, away, start, full)
-                    back = start + PIN_HOLD + full
+                    back = measured_at(stim, full)
                     stim.move(pin, 1 - away, back, full)
                     part, index = place(stim.drives(self.vdd), back + PIN_HOLD + full)
                     benches[part].probe_source(pin, index)

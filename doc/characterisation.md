@@ -129,12 +129,13 @@ corner is over 0.4 ns.
   and 20 ns a pF of the deck's largest load before the next edge, because the
   outputs of the slices come within 2 % of the rail 2.5 ns after their 50 %
   point at 0.2 pF (slow corner). So the loads are split into three decks a
-  transition: up to 0.02 pF, 0.06 pF and 0.2 pF. A measured edge comes 1.5 ns
-  after the edge before it, so that the master has settled when the quiet
-  current is read. In the first version it came 0.6 ns after a data edge, when
-  the readout bit still drew 0.6 to 9 uA, and the energy of its Q rise came out
-  at -1.0 fJ. The energy of an edge is shared equally among the outputs it
-  moves.
+  transition: up to 0.02 pF, 0.06 pF and 0.2 pF. The quiet current before a
+  measured edge is read from 1.5 ns after the end of the last edge of any
+  input, and the measured ramp starts 0.3 ns later, whatever its transition.
+  At the slow corner the readout bit draws 20 nA 1.5 ns after a P edge and 4 nA
+  8 ns after it (its energy bench, `benches/srmux_energy.sp`, with the supply
+  current read at those points). The energy of an edge is shared equally among the
+  outputs it moves.
 - Setup and hold of each data pin are searched in each state where the pin
   decides the next state, one for each level that the cell then stores, and
   each entry is the greater. So a select pin has a search for storing either

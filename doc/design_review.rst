@@ -343,8 +343,9 @@ design notes of the slice generator.
        slow corner when the characteriser is built, and the runs a cell gets
        are set from it.
      - Open. One five-load clock deck of the extracted ``isopitch_tffr_1``
-       at ss takes 23.5 s on one core (``make deck-timing``), so the
-       3-minute line of a sequential slice holds about 15 such decks. The
+       at ss takes 27.4 s on one core (``make deck-timing`` at commit
+       2d24b58), so the 3-minute line of a sequential slice holds about 13
+       such decks. The
        run budget stays at 100 runs a corner for a sequential cell and 30 for
        a combinational one, above what each slice takes (13 to 49). The
        characterisation stage of ``.ci/run`` on a clean clone of commit

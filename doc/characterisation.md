@@ -224,9 +224,10 @@ netlists are of the same size, would add about 16 min and take the stage past
 its line (an estimate from these times, not a run).
 
 One five-load deck of the extracted `isopitch_tffr_1` at ss (the clock and
-clear edges at 0.08 ns, all five loads in one deck, 65.4 ns long) took 23.5 s
-on one core (`make deck-timing`). The 3-minute line of a sequential slice holds
-360 CPU-seconds at both corners, so about 15 decks of that size. The toggle
+clear edges at 0.08 ns, all five loads in one deck, 66.9 ns long) took 27.4 s
+on one core (`make deck-timing` at commit 2d24b58). The 3-minute line of a
+sequential slice holds 360 CPU-seconds at both corners, so about 13 decks of
+that size. The toggle
 flip-flop spends about two thirds of its time in the constraint searches and a
 fifth in the clock decks. At ss the searches of `isopitch_tffr_1` took about 170 s, and its
 first step alone, with both ends of all 50 searches, took 79 s.

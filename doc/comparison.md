@@ -70,13 +70,13 @@ A slice that holds logic in front of its flip-flop is set beside a kit flip-flop
 | CLK to Q_N rise, 0.006 pF (ns) | 0.4717 | 0.1761 | 0.1829 | 0.5952 | 0.2154 |
 | CLK to Q_N fall, 0.006 pF (ns) | 0.3400 | 0.1748 | 0.1963 | 0.4285 | 0.2121 |
 | CLK to Q_N rise, 0.06 pF (ns) | 0.6996 | 0.3352 | 0.3517 | 0.8877 | 0.4196 |
-| CLK to Q_N fall, 0.06 pF (ns) | 0.5013 | 0.3229 | 0.3576 | 0.6443 | 0.4104 |
-| RESET_B to Q fall, 0.006 pF (ns) | 0.2376 | 0.2896 | 0.2991 | 0.2933 | 0.3627 |
+| CLK to Q_N fall, 0.06 pF (ns) | 0.5013 | 0.3229 | 0.3576 | 0.6443 | 0.4103 |
+| RESET_B to Q fall, 0.006 pF (ns) | 0.2376 | 0.2897 | 0.2991 | 0.2933 | 0.3628 |
 | RESET_B to Q fall, 0.06 pF (ns) | 0.4003 | 0.4087 | 0.4197 | 0.5105 | 0.5266 |
 | CLK energy, 0.006 pF (pJ) | 0.0422 | 0.0797 | 0.1674 | 0.0425 | 0.0793 |
 | CLK energy, 0.06 pF (pJ) | 0.0430 | 0.0806 | 0.3251 | 0.0430 | 0.0802 |
-| T setup, rise, 0.02 ns (ns) | 0.3125 | 0.2179 | 0.2093 | 0.3386 | 0.2743 |
-| T setup, fall, 0.02 ns (ns) | 0.3750 | 0.2179 | 0.2093 | 0.4780 | 0.2743 |
+| T setup, rise, 0.02 ns (ns) | 0.3125 | 0.2178 | 0.2093 | 0.3386 | 0.2743 |
+| T setup, fall, 0.02 ns (ns) | 0.3750 | 0.2178 | 0.2093 | 0.4780 | 0.2743 |
 | T setup, rise, 0.6 ns (ns) | 0.6875 | 0.2968 | 0.2784 | 0.8067 | 0.3655 |
 | T setup, fall, 0.6 ns (ns) | 0.7125 | 0.2968 | 0.2784 | 0.8179 | 0.3655 |
 | leakage, cell (pW) | 370.1 | 666.4 | 751.8 | 2030.0 | 4239.7 |
@@ -105,14 +105,14 @@ A slice that holds logic in front of its flip-flop is set beside a kit flip-flop
 | area (um2) | 55.2960 | 52.6176 | 52.6176 | 55.2960 | 52.6176 |
 | CLK to Q rise, 0.006 pF (ns) | 0.1823 | 0.1985 | 0.2329 | 0.2271 | 0.2416 |
 | CLK to Q fall, 0.006 pF (ns) | 0.2981 | 0.1982 | 0.2135 | 0.3693 | 0.2442 |
-| CLK to Q rise, 0.06 pF (ns) | 0.4273 | 0.3465 | 0.3798 | 0.5407 | 0.4322 |
+| CLK to Q rise, 0.06 pF (ns) | 0.4273 | 0.3465 | 0.3798 | 0.5407 | 0.4321 |
 | CLK to Q fall, 0.06 pF (ns) | 0.4991 | 0.3174 | 0.3345 | 0.6342 | 0.4082 |
 | CLK to Q_N rise, 0.006 pF (ns) | 0.4717 | 0.1761 | 0.1829 | 0.5952 | 0.2154 |
 | CLK to Q_N fall, 0.006 pF (ns) | 0.3400 | 0.1748 | 0.1963 | 0.4285 | 0.2121 |
 | CLK to Q_N rise, 0.06 pF (ns) | 0.6996 | 0.3352 | 0.3517 | 0.8877 | 0.4196 |
-| CLK to Q_N fall, 0.06 pF (ns) | 0.5013 | 0.3229 | 0.3576 | 0.6443 | 0.4104 |
-| RESET_B to Q fall, 0.006 pF (ns) | 0.2376 | 0.2792 | 0.2875 | 0.2933 | 0.3488 |
-| RESET_B to Q fall, 0.06 pF (ns) | 0.4003 | 0.3984 | 0.4085 | 0.5105 | 0.5129 |
+| CLK to Q_N fall, 0.06 pF (ns) | 0.5013 | 0.3229 | 0.3576 | 0.6443 | 0.4103 |
+| RESET_B to Q fall, 0.006 pF (ns) | 0.2376 | 0.2792 | 0.2875 | 0.2933 | 0.3489 |
+| RESET_B to Q fall, 0.06 pF (ns) | 0.4003 | 0.3985 | 0.4085 | 0.5105 | 0.5129 |
 | CLK energy, 0.006 pF (pJ) | 0.0422 | 0.0528 | 0.1357 | 0.0425 | 0.0528 |
 | CLK energy, 0.06 pF (pJ) | 0.0430 | 0.0538 | 0.2938 | 0.0430 | 0.0537 |
 | T setup, rise, 0.02 ns (ns) | 0.3125 | 0.1094 | 0.1127 | 0.3386 | 0.1562 |
@@ -145,24 +145,24 @@ A slice that holds logic in front of its flip-flop is set beside a kit flip-flop
 | figure | slice tt | kit tt | kit Liberty tt | slice ss | kit ss |
 |---|---:|---:|---:|---:|---:|
 | area (um2) | 49.7664 | 70.7616 | 70.7616 | 49.7664 | 70.7616 |
-| CLK to Q rise, 0.006 pF (ns) | 0.1136 | 0.1985 | 0.2329 | 0.1358 | 0.2416 |
+| CLK to Q rise, 0.006 pF (ns) | 0.1135 | 0.1985 | 0.2329 | 0.1358 | 0.2416 |
 | CLK to Q fall, 0.006 pF (ns) | 0.1833 | 0.1982 | 0.2135 | 0.2237 | 0.2442 |
-| CLK to Q rise, 0.06 pF (ns) | 0.3405 | 0.3465 | 0.3798 | 0.4255 | 0.4322 |
+| CLK to Q rise, 0.06 pF (ns) | 0.3405 | 0.3465 | 0.3798 | 0.4254 | 0.4321 |
 | CLK to Q fall, 0.06 pF (ns) | 0.3253 | 0.3174 | 0.3345 | 0.4148 | 0.4082 |
 | CLK energy, 0.006 pF (pJ) | 0.0196 | 0.0528 | 0.1357 | 0.0198 | 0.0528 |
 | CLK energy, 0.06 pF (pJ) | 0.0200 | 0.0538 | 0.2938 | 0.0202 | 0.0537 |
 | LOAD setup, rise, 0.02 ns (ns) | 0.2500 | 0.2732 | 0.2585 | 0.3127 | 0.3462 |
-| LOAD setup, fall, 0.02 ns (ns) | 0.3125 | 0.2732 | 0.2585 | 0.3909 | 0.3462 |
+| LOAD setup, fall, 0.02 ns (ns) | 0.3125 | 0.2732 | 0.2585 | 0.3908 | 0.3462 |
 | LOAD setup, rise, 0.6 ns (ns) | 0.6250 | 0.3004 | 0.2764 | 0.7736 | 0.3793 |
 | LOAD setup, fall, 0.6 ns (ns) | 0.6875 | 0.3004 | 0.2764 | 0.8010 | 0.3793 |
 | P setup, rise, 0.02 ns (ns) | 0.3125 | 0.2409 | 0.2191 | 0.3322 | 0.3041 |
 | P setup, fall, 0.02 ns (ns) | 0.2500 | 0.2409 | 0.2191 | 0.3127 | 0.3041 |
-| P setup, rise, 0.6 ns (ns) | 0.6875 | 0.2775 | 0.2452 | 0.7015 | 0.3423 |
-| P setup, fall, 0.6 ns (ns) | 0.4000 | 0.2775 | 0.2452 | 0.4253 | 0.3423 |
-| SI setup, rise, 0.02 ns (ns) | 0.3125 | 0.2337 | 0.2192 | 0.3322 | 0.2944 |
-| SI setup, fall, 0.02 ns (ns) | 0.2500 | 0.2337 | 0.2192 | 0.3127 | 0.2944 |
-| SI setup, rise, 0.6 ns (ns) | 0.6875 | 0.2743 | 0.2555 | 0.7015 | 0.3380 |
-| SI setup, fall, 0.6 ns (ns) | 0.4000 | 0.2743 | 0.2555 | 0.4253 | 0.3380 |
+| P setup, rise, 0.6 ns (ns) | 0.6875 | 0.2775 | 0.2452 | 0.7014 | 0.3423 |
+| P setup, fall, 0.6 ns (ns) | 0.4000 | 0.2775 | 0.2452 | 0.4252 | 0.3423 |
+| SI setup, rise, 0.02 ns (ns) | 0.3125 | 0.2337 | 0.2192 | 0.3322 | 0.2943 |
+| SI setup, fall, 0.02 ns (ns) | 0.2500 | 0.2337 | 0.2192 | 0.3127 | 0.2943 |
+| SI setup, rise, 0.6 ns (ns) | 0.6875 | 0.2743 | 0.2555 | 0.7014 | 0.3380 |
+| SI setup, fall, 0.6 ns (ns) | 0.4000 | 0.2743 | 0.2555 | 0.4252 | 0.3380 |
 | leakage, cell (pW) | 326.1 | 721.7 | 813.3 | 1695.9 | 4342.3 |
 
 - The pair is `sg13g2_dfrbp_1` with `sg13g2_mux2_1` in front of D (LOAD on S, P on A1, SI on A0, X on D, RESET_B held high). Its area and cell leakage are the sums of the two cells'.
@@ -184,12 +184,12 @@ A slice that holds logic in front of its flip-flop is set beside a kit flip-flop
 | figure | slice tt | kit tt | kit Liberty tt | slice ss | kit ss |
 |---|---:|---:|---:|---:|---:|
 | area (um2) | 55.2960 | 48.9888 | 48.9888 | 55.2960 | 48.9888 |
-| CLK to Q rise, 0.006 pF (ns) | 0.1823 | 0.1770 | 0.2005 | 0.2271 | 0.2157 |
+| CLK to Q rise, 0.006 pF (ns) | 0.1823 | 0.1770 | 0.2005 | 0.2271 | 0.2156 |
 | CLK to Q fall, 0.006 pF (ns) | 0.2981 | 0.1869 | 0.1961 | 0.3693 | 0.2299 |
 | CLK to Q rise, 0.06 pF (ns) | 0.4273 | 0.3265 | 0.3532 | 0.5407 | 0.4079 |
 | CLK to Q fall, 0.06 pF (ns) | 0.4991 | 0.3066 | 0.3200 | 0.6342 | 0.3946 |
 | RESET_B to Q fall, 0.006 pF (ns) | 0.2376 | 0.2667 | 0.2677 | 0.2933 | 0.3330 |
-| RESET_B to Q fall, 0.06 pF (ns) | 0.4003 | 0.3865 | 0.3916 | 0.5105 | 0.4979 |
+| RESET_B to Q fall, 0.06 pF (ns) | 0.4003 | 0.3866 | 0.3916 | 0.5105 | 0.4979 |
 | CLK energy, 0.006 pF (pJ) | 0.0422 | 0.0459 | 0.0506 | 0.0425 | 0.0458 |
 | CLK energy, 0.06 pF (pJ) | 0.0430 | 0.0464 | 0.0513 | 0.0430 | 0.0463 |
 | T setup, rise, 0.02 ns (ns) | 0.3125 | 0.1094 | 0.1127 | 0.3386 | 0.1562 |
@@ -219,24 +219,24 @@ A slice that holds logic in front of its flip-flop is set beside a kit flip-flop
 | figure | slice tt | kit tt | kit Liberty tt | slice ss | kit ss |
 |---|---:|---:|---:|---:|---:|
 | area (um2) | 49.7664 | 48.9888 | 48.9888 | 49.7664 | 48.9888 |
-| CLK to Q rise, 0.006 pF (ns) | 0.1136 | 0.1770 | 0.2005 | 0.1358 | 0.2157 |
+| CLK to Q rise, 0.006 pF (ns) | 0.1135 | 0.1770 | 0.2005 | 0.1358 | 0.2156 |
 | CLK to Q fall, 0.006 pF (ns) | 0.1833 | 0.1869 | 0.1961 | 0.2237 | 0.2299 |
-| CLK to Q rise, 0.06 pF (ns) | 0.3405 | 0.3265 | 0.3532 | 0.4255 | 0.4079 |
+| CLK to Q rise, 0.06 pF (ns) | 0.3405 | 0.3265 | 0.3532 | 0.4254 | 0.4079 |
 | CLK to Q fall, 0.06 pF (ns) | 0.3253 | 0.3066 | 0.3200 | 0.4148 | 0.3946 |
 | CLK energy, 0.006 pF (pJ) | 0.0196 | 0.0459 | 0.0506 | 0.0198 | 0.0458 |
 | CLK energy, 0.06 pF (pJ) | 0.0200 | 0.0464 | 0.0513 | 0.0202 | 0.0463 |
 | LOAD setup, rise, 0.02 ns (ns) | 0.2500 | 0.1094 | 0.1127 | 0.3127 | 0.1562 |
-| LOAD setup, fall, 0.02 ns (ns) | 0.3125 | 0.1250 | 0.1126 | 0.3909 | 0.1562 |
+| LOAD setup, fall, 0.02 ns (ns) | 0.3125 | 0.1250 | 0.1126 | 0.3908 | 0.1562 |
 | LOAD setup, rise, 0.6 ns (ns) | 0.6250 | 0.2406 | 0.1935 | 0.7736 | 0.2969 |
 | LOAD setup, fall, 0.6 ns (ns) | 0.6875 | 0.2000 | 0.1765 | 0.8010 | 0.2500 |
 | P setup, rise, 0.02 ns (ns) | 0.3125 | 0.1094 | 0.1127 | 0.3322 | 0.1562 |
 | P setup, fall, 0.02 ns (ns) | 0.2500 | 0.1250 | 0.1126 | 0.3127 | 0.1562 |
-| P setup, rise, 0.6 ns (ns) | 0.6875 | 0.2406 | 0.1935 | 0.7015 | 0.2969 |
-| P setup, fall, 0.6 ns (ns) | 0.4000 | 0.2000 | 0.1765 | 0.4253 | 0.2500 |
+| P setup, rise, 0.6 ns (ns) | 0.6875 | 0.2406 | 0.1935 | 0.7014 | 0.2969 |
+| P setup, fall, 0.6 ns (ns) | 0.4000 | 0.2000 | 0.1765 | 0.4252 | 0.2500 |
 | SI setup, rise, 0.02 ns (ns) | 0.3125 | 0.1094 | 0.1127 | 0.3322 | 0.1562 |
 | SI setup, fall, 0.02 ns (ns) | 0.2500 | 0.1250 | 0.1126 | 0.3127 | 0.1562 |
-| SI setup, rise, 0.6 ns (ns) | 0.6875 | 0.2406 | 0.1935 | 0.7015 | 0.2969 |
-| SI setup, fall, 0.6 ns (ns) | 0.4000 | 0.2000 | 0.1765 | 0.4253 | 0.2500 |
+| SI setup, rise, 0.6 ns (ns) | 0.6875 | 0.2406 | 0.1935 | 0.7014 | 0.2969 |
+| SI setup, fall, 0.6 ns (ns) | 0.4000 | 0.2000 | 0.1765 | 0.4252 | 0.2500 |
 | LOAD hold, rise, 0.02 ns (ns) | -0.2188 | -0.0938 | -0.0589 | -0.2736 | -0.1406 |
 | LOAD hold, fall, 0.02 ns (ns) | -0.1875 | -0.1094 | -0.0344 | -0.2345 | -0.1406 |
 | LOAD hold, rise, 0.6 ns (ns) | -0.2844 | -0.2137 | -0.1471 | -0.3557 | -0.2250 |
@@ -269,10 +269,10 @@ A slice that holds logic in front of its flip-flop is set beside a kit flip-flop
 ## Sources
 
 - slice tt: committed lib/isopitch_typ_1p20V_25C.lib, made by `make lib`
-- kit tt: characterised at commit c9715f5 on 2026-12-21, runs in build/comparison, library build/comparison/kit_cells_typ_1p20V_25C.lib
+- kit tt: characterised at commit 2d24b58 on 2026-12-21, runs in build/comparison, library build/comparison/kit_cells_typ_1p20V_25C.lib
 - kit Liberty tt: kit Liberty sg13g2_stdcell_typ_1p20V_25C, revision 0.1.4
 - slice ss: committed lib/isopitch_slow_1p20V_125C.lib, made by `make lib`
-- kit ss: characterised at commit c9715f5 on 2026-12-21, runs in build/comparison, library build/comparison/kit_cells_slow_1p20V_125C.lib
+- kit ss: characterised at commit 2d24b58 on 2026-12-21, runs in build/comparison, library build/comparison/kit_cells_slow_1p20V_125C.lib
 
 Five points differ in the kit Liberty:
 

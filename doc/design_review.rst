@@ -351,7 +351,8 @@ design notes of the slice generator.
        characterisation stage of ``.ci/run`` on a clean clone of commit
        99b05c9 took 18.7 min at 2 cores, the two flip-flops 7.9 and 7.7 min
        of it, so the later flip-flop bits would take it past its 22-minute
-       line (characterisation notes, Runs and times).
+       line. On a clean clone of commit 0ad6755 the stage took 23.4 min,
+       past that line (characterisation notes, Runs and times).
    * - DR-21
      - budgets
      - medium

@@ -217,11 +217,13 @@ the table above.
 
 The budget is 100 runs a corner for a sequential cell and 30 for a
 combinational one. The stage took 465 s at tt and 647 s at ss, 18.5 min in all,
-within the 22-minute line of the whole stage. The driver and the latch meet
-their lines, and neither flip-flop meets the 3-minute line of a sequential
-slice (`signoff/pending`). The ripple and LFSR bits of the cell list, whose
-netlists are of the same size, would add about 16 min and take the stage past
-its line (an estimate from these times, not a run).
+within the 22-minute line of the whole stage, and the driver and the latch met
+their lines. In the clean-clone runs of commits af4c0cf and 0ad6755 the stage
+took 1330 and 1406 s (616 s tt and 783 s ss in the second), past its line, and
+the driver took 79 and 68 s at both corners, past its 1-minute line. Neither
+flip-flop meets the 3-minute line of a sequential slice (`signoff/pending`). The
+ripple and LFSR bits of the cell list, whose netlists are of the same size,
+would add about 16 min (an estimate from these times, not a run).
 
 One five-load deck of the extracted `isopitch_tffr_1` at ss (the clock and
 clear edges at 0.08 ns, all five loads in one deck, 66.9 ns long) took 27.4 s

@@ -130,8 +130,10 @@ corner is over 0.4 ns.
   outputs of the slices come within 2 % of the rail 2.5 ns after their 50 %
   point at 0.2 pF (slow corner). So the loads are split into three decks a
   transition: up to 0.02 pF, 0.06 pF and 0.2 pF. The quiet current before a
-  measured edge is read from 1.5 ns after the end of the last edge of any
-  input, and the measured ramp starts 0.3 ns later, whatever its transition.
+  measured edge is read 1.5 ns after the later of two points, the end of the
+  last edge of any input and the settling of the outputs of the measured edge
+  before it. The measured ramp starts 0.3 ns after the reading, whatever its
+  transition.
   At the slow corner the readout bit draws 20 nA 1.5 ns after a P edge and 4 nA
   8 ns after it (its energy bench, `benches/srmux_energy.sp`, with the supply
   current read at those points). The energy of an edge is shared equally among the

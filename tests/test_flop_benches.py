@@ -176,8 +176,13 @@ def constraint_verdicts(folder, corner, netlist, kind, level, figure, t_slew, cl
 # FIXTURES
 
 @pytest.fixture(scope="module")
-def tt():
-    return next(corner for corner in read_corners(ROOT / "signoff" / "isopitch.limits.toml") if corner.name == "tt")
+def corners():
+    return {corner.name: corner for corner in read_corners(ROOT / "signoff" / "isopitch.limits.toml")}
+
+
+@pytest.fixture(scope="module")
+def tt(corners):
+    return corners["tt"]
 
 
 @pytest.fixture(scope="session")
@@ -286,11 +291,6 @@ def test_leakage_bound():
 
 
 # READOUT BIT CLOCK ENERGY
-
-@pytest.fixture(scope="module")
-def corners():
-    return {corner.name: corner for corner in read_corners(ROOT / "signoff" / "isopitch.limits.toml")}
-
 
 @pytest.mark.parametrize("corner_name, slew, load", [("tt", 1.5, 0.001), ("tt", 1.5, 0.2), ("ss", 1.5, 0.001),
                                                       ("ss", 1.5, 0.2), ("ss", 0.6, 0.06)])

@@ -57,10 +57,14 @@ class Bench:
         return self.deck
 
 
+QUIET_READ = (0.25, 0.05)   # ns before a window, span of the quiet current reading
+
+
 def energy_pj(trace, index, start, end, vdd):
     """Energy from the instance's supply over a window, less its leakage."""
     supply = f"i(vdd{index})"
-    quiet = -trace.integral(supply, start - 0.25, start - 0.05) / 0.2
+    early, late = QUIET_READ
+    quiet = -trace.integral(supply, start - early, start - late) / (early - late)
     drawn = -trace.integral(supply, start, end)
     return (drawn - quiet * (end - start)) * vdd * 1e-9 * 1e12
 

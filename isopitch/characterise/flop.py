@@ -1,4 +1,4 @@
-from .characteriser import Characteriser, Search, Stimulus, energy_pj, measure_tables, output_edge
+from .characteriser import QUIET_READ, Characteriser, Search, Stimulus, energy_pj, measure_tables, output_edge
 from .logic import Function, states
 from .tables import (CONSTRAINT_SLEWS, FIRST_BRACKET, LOADS, PULSE_RANGE, SEARCH_RANGE, SEARCH_SETTLE, SLEWS, Arc, CellResult,
                      CharacteriseError, Constraint, Table, full_ramp)
@@ -8,7 +8,7 @@ PREP_START = 0.2   # ns, first preparing edge
 PREP_GAP = 0.3     # ns between preparing edges
 DATA_LEAD = 0.6    # ns from a preparing data edge to the clock edge that stores it
 QUIET_LEAD = 1.5   # ns from the last edge of any input to the quiet reading before a measured edge
-READ_AHEAD = 0.3   # ns from the quiet reading to the measured ramp; energy_pj reads 0.25 to 0.05 ns before a window
+READ_AHEAD = QUIET_READ[0] + 0.05   # ns from the quiet reading to the measured ramp, whose window opens 0.05 ns early
 CLOCK_HIGH = 0.5   # ns, clock pulse that stores a prepared state
 QUIET = 3.0        # ns from the last edge to a leakage reading
 PIN_HOLD = 1.5     # ns a pin stays after each edge of its toggle

@@ -3,6 +3,7 @@ from pathlib import Path
 
 import pytest
 
+from isopitch.characterise.spice import read_corners
 from isopitch.generate.frame import make_frame
 from isopitch.plan import Parameters
 from isopitch.generate.rules import RuleTable
@@ -16,6 +17,12 @@ def rules():
 @pytest.fixture(scope="session")
 def frame(rules):
     return make_frame(rules, 480, 3840, Parameters().nmos_width)
+
+
+@pytest.fixture(scope="session")
+def corners():
+    root = Path(__file__).parent.parent
+    return {corner.name: corner for corner in read_corners(root / "signoff" / "isopitch.limits.toml")}
 
 
 def extracted(cell):

@@ -9,7 +9,7 @@ from conftest import extracted
 from isopitch.characterise.characteriser import Search
 from isopitch.characterise.flop import FlopCharacteriser
 from isopitch.characterise.spec import read_specs
-from isopitch.characterise.spice import Runner, header, read_corners, spiceinit
+from isopitch.characterise.spice import Runner, header, spiceinit
 from isopitch.characterise.tables import CONSTRAINT_SLEWS, FIRST_BRACKET, SEARCH_RANGE, SETTLED, STANDING
 from isopitch.views.verilog import read_liberty
 
@@ -174,11 +174,6 @@ def constraint_verdicts(folder, corner, netlist, kind, level, figure, t_slew, cl
 
 
 # FIXTURES
-
-@pytest.fixture(scope="module")
-def corners():
-    return {corner.name: corner for corner in read_corners(ROOT / "signoff" / "isopitch.limits.toml")}
-
 
 @pytest.fixture(scope="module")
 def tt(corners):

@@ -13,8 +13,9 @@ from isopitch.characterise.characteriser import (Characteriser, Search, energy_p
 from isopitch.characterise.logic import Function
 from isopitch.characterise.spec import CellSpec, Output, lef_area, read_specs
 from isopitch.characterise.spice import Corner, Deck, Runner, Trace, read_corners
-from isopitch.characterise.tables import (Arc, Table, DRIVER_OFF, LOADS, RUN_BUDGET, SEARCH_RELATIVE, SEARCH_RESOLUTION,
-                                          SEED_WINDOW, SETTLED, SLEWS, STANDING, CharacteriseError, full_ramp)
+from isopitch.characterise.tables import (Arc, Table, DRIVER_OFF, LOADS, PULL_LEAD, PULL_S, RUN_BUDGET, SEARCH_RELATIVE,
+                                          SEARCH_RESOLUTION, SEED_WINDOW, SETTLED, SLEWS, STANDING, CharacteriseError,
+                                          full_ramp)
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -351,6 +352,21 @@ def test_constraints(width):
     assert near(tables[("min_pulse_width", "rise_constraint")], 0.7)
 
 
+def test_latch_pin_states_take_each_stored_level():
+    spec = CellSpec("char_latch", "", ["D", "GATE", "Q", "VDD", "VSS"], ["D", "GATE"],
+                    {"Q": Output(Function("IQ"))}, latch={"enable": "GATE", "data_in": "D"})
+    cell = Characteriser(spec, IDEAL, Corner("tt", "tt", 1.2, 25.0), None)
+    # GATE opens over each stored level, with D at either level
+    assert cell._pin_states("GATE") == [{"D": d, "GATE": 0, "IQ": stored} for d in (0, 1) for stored in (0, 1)]
+    # D moves over each stored level while GATE is closed, and Q follows it while open
+    assert cell._pin_states("D") == [{"GATE": 0, "D": 0, "IQ": 0}, {"GATE": 0, "D": 0, "IQ": 1},
+                                     {"GATE": 1, "D": 0}]
+    # the stored level comes from GATE closing over D before the pin moves
+    events = cell.state_events({"D": 1, "GATE": 0, "IQ": 0}, 1.5)
+    assert events["D"] == (0, [(1.5, 1, 0.02)])
+    assert events["GATE"] == (1, [(1.0, 0, 0.02)])
+
+
 def latch_typical(values):
     """Typical tables of char_latch with every entry of a kind at one value."""
     tables = {}
@@ -504,6 +520,36 @@ def test_driver_left_at_nine_percent_is_off(tmp_path, tt, short_tables):
 def test_driver_left_at_eleven_percent_is_not_off(tmp_path, tt, short_tables):
     with pytest.raises(CharacteriseError, match="TE_B does not turn Z off"):
         characteriser(tribuf_spec("char_tribuf_off11"), IDEAL, tt, tmp_path).three_state("TE_B", "Z")
+
+
+class Kept(Exception):
+    pass
+
+
+def test_enable_decks_hold_the_output_from_the_operating_point(tt, monkeypatch):
+    """Each pull is at its full conductance from 0 ns, and lets go PULL_LEAD before
+    the 50 % point of TE_B less half its ramp."""
+    decks = []
+
+    def keep(self, named):
+        decks.extend(named)
+        raise Kept
+
+    monkeypatch.setattr(Characteriser, "run", keep)
+    with pytest.raises(Kept):
+        characteriser(tribuf_spec("char_tribuf_pull"), IDEAL, tt, ROOT).three_state("TE_B", "Z")
+    enables = [deck for name, deck in decks if "_enable_" in name]
+    assert len(enables) == len(SLEWS)
+    for slew, deck in zip(SLEWS, enables):
+        pulls = [line for line in deck.lines if line.startswith("vpull")]
+        assert len(pulls) == 2 * len(LOADS)
+        full = full_ramp(slew)
+        for line in pulls:
+            points = [(float(time.rstrip("n")), float(value))
+                      for time, value in zip(*[iter(line.split("pwl(")[1].rstrip(")").split())] * 2)]
+            assert points[0] == (0.0, PULL_S)
+            assert points[-1][0] == pytest.approx(2.0 + full / 2 - PULL_LEAD, abs=1e-4) and points[-1][1] == 0.0
+            assert all(value == PULL_S for _, value in points[:-1])
 
 
 # EXTRACTED COLUMN DRIVER

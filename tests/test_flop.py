@@ -429,3 +429,92 @@ def test_pin_energy_without_a_state_fails():
     with pytest.raises(CharacteriseError, match="no state"):
         pin_energy([], greatest=False)
 
+
+
+# PIN CAPACITANCE
+
+def test_capacitance_states_of_a_toggle_and_a_select():
+    tff = FlopCharacteriser(tff_spec(), "none", TT, None)
+    # T decides at either stored level; with the clock high the edge keeps what is stored
+    assert tff._capacitance_states("T") == [(0, False, {"T": 0}), (0, True, {"T": 0}),
+                                            (1, False, {"T": 0}), (1, True, {"T": 0})]
+    # the clear with T at either level
+    assert tff._capacitance_states("RB") == [(0, False, {"T": 0}), (0, False, {"T": 1})]
+    assert tff._capacitance_states("CLK") == [(0, False, {"T": 0}), (1, False, {"T": 0})]
+    mux = FlopCharacteriser(mux_spec(), "none", TT, None)
+    # S decides where A and B differ, and the open master follows A with S high
+    found = mux._capacitance_states("S")
+    assert {(stored, high, data["A"], data["B"]) for stored, high, data in found} == {
+        (stored, high, a, 1 - a) for stored in (0, 1) for high in (False, True) for a in (0, 1)}
+    for stored, high, data in found:
+        assert not high or mux.next(data, stored) == stored
+
+
+def level_at(points, time):
+    level = points[0][1]
+    for t, value in points:
+        if t <= time:
+            level = value
+    return int(level > VDD / 2)
+
+
+class PinRunner(DeckRunner):
+    """Stands in for ngspice on the pin and leakage decks: each edge of an input draws
+    weight(pin, levels, stored) fF at VDD from its source, as a triangle 0.04 ns wide on
+    its 50 % point, with the levels of every input then; each supply draws 1 uA."""
+
+    WIDTH = 0.04
+
+    def __init__(self, spec, weight):
+        self.flop = IdealFlop(spec, *[{(l, s): 0.0 for l in (0, 1) for s in (0, 1)}] * 2)
+        self.weight = weight
+
+    def trace(self, deck):
+        drives = deck_drives(deck)
+        stop = max(deck.tstop_ns or 0.0, 1.0)
+        pulses = {}
+        for probe in deck.probes:
+            match = re.fullmatch(r"i\(v([a-z_]+?)(\d+)\)", probe)
+            if not match or match[1] == "dd":
+                continue
+            pin, index = match[1].upper(), int(match[2])
+            for at, rising in crossings(drives[index][pin]):
+                levels = {name: level_at(points, at) for name, points in drives[index].items()}
+                stored = self.flop.final({name: [p for p in points if p[0] < at] or points[:1]
+                                          for name, points in drives[index].items()})
+                # A ns of charge, drawn from the source on a rising edge
+                charge = self.weight(pin, levels, stored) * 1e-6 * VDD
+                pulses.setdefault(probe, []).append((at, -charge if rising else charge))
+        times = sorted({0.0, stop} | {round(at + k * self.WIDTH / 2, 6) for found in pulses.values()
+                                      for at, _ in found for k in (-1, 0, 1)})
+        columns = []
+        for probe in deck.probes:
+            if probe.startswith("i(vdd"):
+                columns.append([-1e-6] * len(times))
+            elif probe in pulses:
+                columns.append([sum(2 * charge / self.WIDTH * max(0.0, 1 - abs(t - at) / (self.WIDTH / 2))
+                                    for at, charge in pulses[probe]) for t in times])
+            else:
+                columns.append([0.0] * len(times))
+        return Trace(deck.probes, [[t, *row] for t, row in zip(times, zip(*columns))], "pins")
+
+
+def heavy_t_when_stored(stored_heavy):
+    def weight(pin, levels, stored):
+        if pin == "T":
+            return 5.0 if not levels["CLK"] and stored == stored_heavy else 3.0
+        if pin == "RB":
+            return 4.0 if levels["T"] == stored_heavy else 2.0
+        return 1.0
+    return weight
+
+
+@pytest.mark.parametrize("stored_heavy", [0, 1], ids=["heavy-where-energy-is-read", "heavy-elsewhere"])
+def test_flop_capacitance_is_the_greatest_over_its_states(stored_heavy):
+    """T is heaviest with the clock low at one stored level, the clear with T at one
+    level; the energy states read a stored 0 and T low."""
+    cell = FlopCharacteriser(tff_spec(), "none", TT, PinRunner(tff_spec(), heavy_t_when_stored(stored_heavy)))
+    capacitance, _, _ = cell.pins_and_leakage()
+    assert capacitance["T"] == pytest.approx((0.005, 0.005), rel=1e-3)
+    assert capacitance["RB"] == pytest.approx((0.004, 0.004), rel=1e-3)
+    assert capacitance["CLK"] == pytest.approx((0.001, 0.001), rel=1e-3)

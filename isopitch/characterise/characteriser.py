@@ -242,9 +242,9 @@ class Characteriser:
     # three-state arcs
 
     def three_state(self, pin, output_pin):
-        """Enable arcs start with the output pulled to the other rail and let
-        go just before the edge, disable arcs hold the output at mid-rail and
-        time the driver's current."""
+        """Enable arcs start from an operating point with the output held at the
+        other rail and let it go just before the edge, disable arcs hold the output
+        at mid-rail and time the driver's current."""
         output = self.spec.outputs[output_pin]
         others = [name for name in self.spec.inputs if name != pin]
         enabled = {value: [] for value in (0, 1)}
@@ -269,7 +269,7 @@ class Characteriser:
                         drives[pin] = ramp([(on_at, 0, full)], self.vdd, start=1)
                         index = bench.instance(drives, load_pf)
                         node = f"{output_pin.lower()}{index}"
-                        bench.deck.add(f"vpull{index} pull{index} 0 pwl(0n 0 0.2n 0 0.25n {PULL_S:g} "
+                        bench.deck.add(f"vpull{index} pull{index} 0 pwl(0n {PULL_S:g} "
                                        f"{release - 0.05:g}n {PULL_S:g} {release:g}n 0)")
                         bench.deck.add(f"bpull{index} {node} 0 "
                                        f"i=v(pull{index})*(v({node})-{(1 - level) * self.vdd:g})")
@@ -472,8 +472,17 @@ class Characteriser:
         return ramp(ramps + [(rise_at, 1 - level, full), (fall_at, level, full)], self.vdd, start=start)
 
     def _pin_states(self, pin):
+        """States from which a pin's capacitance is read: every level of the other
+        inputs, and each stored level of a latch that is closed before the pin moves."""
         others = [name for name in self.spec.inputs if name != pin]
-        return [values | {pin: 0} for values in states(others)]
+        found = []
+        for values in states(others):
+            values = values | {pin: 0}
+            if self.spec.latch and not values[self.spec.latch["enable"]]:
+                found += [values | {"IQ": stored} for stored in (0, 1)]
+            else:
+                found.append(values)
+        return found
 
     def _quiet_states(self, pin):
         """States in which the pin moves no output."""

@@ -407,27 +407,37 @@ class FlopCharacteriser(Characteriser):
             ends[part].append(end)
             return part, benches[part].instance(drives, LOADS[0])
 
+        def toggle(pin, stored, clock_high, data, slew):
+            full = full_ramp(slew)
+            stim = self.stimulus()
+            ready = self.prepare(stim, stored, data)
+            if clock_high:
+                # the clock edge stores what is stored, and the master then holds
+                stim.move(self.clock, 1, ready, QUICK)
+            start = measured_at(stim, full)
+            away = 1 - stim.level[pin]
+            stim.move(pin, away, start, full)
+            back = measured_at(stim, full)
+            stim.move(pin, 1 - away, back, full)
+            part, index = place(stim.drives(self.vdd), back + PIN_HOLD + full)
+            benches[part].probe_source(pin, index)
+            return part, index, start, back, away
+
         for pin in self.spec.inputs:
+            read = []
             for stored, clock_high in self._quiet_states(pin):
+                data = self.data_for(stored, stored) if clock_high else self._quiet_data(pin, stored)
+                read.append((stored, clock_high, data))
                 for s, slew in enumerate(SLEWS):
-                    full = full_ramp(slew)
-                    stim = self.stimulus()
-                    if clock_high:
-                        # the clock edge stores what is stored, and the master then holds
-                        ready = self.prepare(stim, stored, self.data_for(stored, stored))
-                        stim.move(self.clock, 1, ready, QUICK)
-                    else:
-                        self.prepare(stim, stored, self._quiet_data(pin, stored))
-                    start = measured_at(stim, full)
-                    away = 1 - stim.level[pin]
-                    stim.move(pin, away, start, full)
-                    back = measured_at(stim, full)
-                    stim.move(pin, 1 - away, back, full)
-                    part, index = place(stim.drives(self.vdd), back + PIN_HOLD + full)
-                    benches[part].probe_source(pin, index)
+                    part, index, start, back, away = toggle(pin, stored, clock_high, data, slew)
                     passive.append((pin, s, part, index, start, back, away))
                     if slew == SLEWS[1]:
                         capacitance.append((pin, part, index, start, back, full_c))
+            # the capacitance is the greatest over these and the pin's other states
+            for state in self._capacitance_states(pin):
+                if state not in read:
+                    part, index, start, back, _ = toggle(pin, *state, SLEWS[1])
+                    capacitance.append((pin, part, index, start, back, full_c))
         # each leakage state is set by a transient; an operating point then starts from
         # its every node, because a transient reading stays far from the static current
         states_bench = self.bench(f"{self.spec.name} leakage states")
@@ -512,6 +522,27 @@ class FlopCharacteriser(Characteriser):
             [(values, _), *_] = self._sensitised(pin, 1, "setup")
             levels.update(dict(values))
         return levels
+
+    def _capacitance_states(self, pin):
+        """Stored level, clock level and data levels of each state in which a pin's
+        capacitance is read: the clock at each stored level; a data pin in each state in
+        which it decides the next state, with the clock low, and with the clock high over
+        a stored level that the edge keeps; the clear with the clock low and the data
+        pins at every level."""
+        if pin == self.clock:
+            return [(stored, False, self.data_for(stored, stored)) for stored in (0, 1)]
+        if pin not in self.data:
+            return [(0, False, values) for values in states(self.data)]
+        found = []
+        for values in states([name for name in self.data if name != pin]):
+            for stored in (0, 1):
+                new = {level: self.next(values | {pin: level}, stored) for level in (0, 1)}
+                if new[0] == new[1]:
+                    continue
+                found.append((stored, False, values | {pin: 0}))
+                keep = 0 if new[0] == stored else 1
+                found.append((stored, True, values | {pin: keep}))
+        return found
 
     def _leakage_state(self, when):
         function = Function(when)

@@ -30,8 +30,10 @@ re-simulates with the same thresholds and its default straight ramp.
   the pin move the output, and each table entry is the slowest of them. All
   five loads of one input transition are instances of one deck, and the input
   rises and falls once.
-- A three-state enable arc starts with the output pulled to the other rail
-  through 1 mS, which is let go 0.5 ns before the enabling edge. A first
+- A three-state enable arc starts from an operating point with the output
+  held at the other rail through 1 mS, which lets go 0.5 ns before the
+  enabling edge, so that the inner stack nodes start as in a driver that has
+  stood disabled on a bus. A first
   version that drove the output there through the cell itself came out up to
   15 % slower than the sign-off's runs at the enable arcs, because the inner
   stack nodes start elsewhere.
@@ -53,7 +55,8 @@ re-simulates with the same thresholds and its default straight ramp.
   with GATE low and GATE with D equal to Q in the latch, and A with the driver
   off.
 - Pin capacitance is the charge from the pin's source over the swing, at 0.08 ns,
-  the greatest over the states of the other inputs. The three-state output's
+  the greatest over the states of the other inputs, and in the latch, where
+  GATE is low before the pin moves, over each stored level. The three-state output's
   capacitance is taken the same way from a source on the output with the driver
   off.
 - Leakage is a DC operating point in the three states that `cells/liberty.toml`
@@ -152,11 +155,17 @@ corner is over 0.4 ns.
   had been searched. An active pulse on the clear must clear a stored 1.
 - Each input's capacitance and internal energy are taken where it moves no
   output. The clock stores what is stored, once with each stored level, and the
-  greater counts. A data pin is moved once with the clock low, where it decides
-  the next state and the open master follows it, and once with the clock high,
-  where the master holds, and the table holds the mean of the two. The clear
-  is moved with the clock low. The capacitance is the greatest over these
-  states. The instances share two decks.
+  greater counts. A data pin's energy is read once with the clock low, where it
+  decides the next state and the open master follows it, and once with the
+  clock high, where the master holds, and the table holds the mean of the two.
+  The clear is moved with the clock low. The capacitance is the greatest over
+  these states and a wider set at 0.08 ns alone: a data pin in every state of
+  the other data pins and the stored level in which it decides the next state,
+  with the clock low, and with the clock high over a stored level that the
+  clock edge keeps; the clear with the data pins at every level. In the readout
+  bit the mux node moves with LOAD when P is low and SI high, and against it,
+  which draws more charge, when P is high and SI low. The instances share two
+  decks.
 - A data pin's energy with the open master is 27 fJ for a rise and a fall in
   the readout bit, and well under 1 fJ with the master closed. The mean stands
   for a pin that moves as often in either clock phase. The greatest alone was
@@ -268,3 +277,15 @@ of T at one entry and checks its figure with the constraint bench. The
 deliberate bug `tests/faults/setup_on_falling_edge.patch`, which times the data
 edge against a falling clock edge, makes that test fail, and the sign-off's
 faults check runs it.
+
+The sign-off compares pin capacitance within a factor of 1.35 only and one
+grid point of each enable table. `tests/test_cell_benches.py` runs four more
+benches of `benches/` at both corners. Three read the charge from the pin's
+source over a 0.08 ns ramp and 0.3 ns after it in the state that draws the
+most: LOAD of `isopitch_srmux_1` with CLK low, P high and SI low, RESET_B of
+`isopitch_tffr_1` with CLK low, T high and Q low, and GATE of
+`isopitch_hitlatch_1` opening with D high over a stored 0. Each must be within
+5 % of the Liberty's rise and fall capacitance (GATE: rise). The fourth holds Z
+of `isopitch_coldrv_2` at the other rail through 1 kohm from the operating
+point, lets go 0.5 ns before TE_B falls at 1.5 ns, and checks the enable
+table's delays and transitions at 0.001 and 0.006 pF within 5 % or 2 ps.

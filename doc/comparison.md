@@ -269,10 +269,10 @@ A slice that holds logic in front of its flip-flop is set beside a kit flip-flop
 ## Sources
 
 - slice tt: committed lib/isopitch_typ_1p20V_25C.lib, made by `make lib`
-- kit tt: characterised at commit 2d24b58 on 2026-12-21, runs in build/comparison, library build/comparison/kit_cells_typ_1p20V_25C.lib
+- kit tt: characterised at commit 61ae714 on 2026-12-21, runs in build/comparison, library build/comparison/kit_cells_typ_1p20V_25C.lib
 - kit Liberty tt: kit Liberty sg13g2_stdcell_typ_1p20V_25C, revision 0.1.4
 - slice ss: committed lib/isopitch_slow_1p20V_125C.lib, made by `make lib`
-- kit ss: characterised at commit 2d24b58 on 2026-12-21, runs in build/comparison, library build/comparison/kit_cells_slow_1p20V_125C.lib
+- kit ss: characterised at commit 61ae714 on 2026-12-21, runs in build/comparison, library build/comparison/kit_cells_slow_1p20V_125C.lib
 
 Five points differ in the kit Liberty:
 

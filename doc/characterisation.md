@@ -289,3 +289,8 @@ most: LOAD of `isopitch_srmux_1` with CLK low, P high and SI low, RESET_B of
 of `isopitch_coldrv_2` at the other rail through 1 kohm from the operating
 point, lets go 0.5 ns before TE_B falls at 1.5 ns, and checks the enable
 table's delays and transitions at 0.001 and 0.006 pF within 5 % or 2 ps.
+The sign-off's own enable deck lets Z go 0.54 ns before TE_B falls, after a
+1.5 ns pull to the other rail that follows the driver driving Z to the level
+that it enables, until 2 ns. At ss, 0.6 ns and 1 fF it reads 90.25 ps against
+the table's 96.02 ps (signoff run on the views of commit 61ae714). That item
+stays in the pending list, and this bench stands in.

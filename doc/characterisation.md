@@ -229,9 +229,10 @@ the table above.
 The budget is 100 runs a corner for a sequential cell and 30 for a
 combinational one. The stage took 465 s at tt and 647 s at ss, 18.5 min in all,
 within the 22-minute line of the whole stage, and the driver and the latch met
-their lines. In the clean-clone runs of commits af4c0cf and 0ad6755 the stage
-took 1330 and 1406 s (616 s tt and 783 s ss in the second), past its line, and
-the driver took 79 and 68 s at both corners, past its 1-minute line. Neither
+their lines. In the clean-clone runs of commits af4c0cf, 0ad6755 and 987b7bb
+the stage took 1330, 1406 and 1533 s (616 s tt and 783 s ss in the second,
+728 s tt and 795 s ss in the third), past its line, and the driver took 79, 68
+and 79 s at both corners, past its 1-minute line. Neither
 flip-flop meets the 3-minute line of a sequential slice (`signoff/pending`). The
 ripple and LFSR bits of the cell list, whose netlists are of the same size,
 would add about 16 min (an estimate from these times, not a run).

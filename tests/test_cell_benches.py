@@ -71,21 +71,22 @@ def test_pin_capacitance_in_its_heaviest_state(tmp_path, corners, corner_name, n
 # ENABLE ARC
 
 @pytest.mark.parametrize("corner_name", ["tt", "ss"])
-@pytest.mark.parametrize("load", [0.001, 0.006])
-def test_enable_arc_from_a_held_output(tmp_path, corners, corner_name, load):
-    """three_state_enable of Z related to TE_B at 1.5 ns, with Z held at the other rail
-    from the operating point until 0.5 ns before the edge."""
+@pytest.mark.parametrize("slew, load", [(ENABLE_SLEW, 0.001), (ENABLE_SLEW, 0.006), (0.6, 0.001)])
+def test_enable_arc_from_a_held_output(tmp_path, corners, corner_name, slew, load):
+    """three_state_enable of Z related to TE_B, with Z held at the other rail from the
+    operating point until 0.5 ns before the edge: at the slowest edge, and at the
+    sign-off's grid point."""
     corner = corners[corner_name]
     vdd = corner.vdd
     wanted = ["cell_rise", "rise_transition", "cell_fall", "fall_transition"]
     values = run_bench("coldrv_enable.sp", tmp_path, corner, extracted("isopitch_coldrv_2"),
-                       wanted + ["z1_held", "z0_held", "z1_end", "z0_end"], te_slew=ENABLE_SLEW, load=load)
+                       wanted + ["z1_held", "z0_held", "z1_end", "z0_end"], te_slew=slew, load=load)
     assert abs(values["z1_held"]) <= SETTLED * vdd and abs(values["z0_held"] - vdd) <= SETTLED * vdd
     assert abs(values["z1_end"] - vdd) <= SETTLED * vdd and abs(values["z0_end"]) <= SETTLED * vdd
     cell = liberty_cell(LIBERTIES[corner_name], "isopitch_coldrv_2")
     misses = []
     for name in wanted:
-        table = enable_entry(cell, name, ENABLE_SLEW, load)
+        table = enable_entry(cell, name, slew, load)
         measured = values[name] * 1e9
         if not delay_agrees(measured, table):
             misses.append(f"{name}: Liberty {table * 1e3:.1f} ps, bench {measured * 1e3:.1f} ps")

@@ -288,10 +288,12 @@ most: LOAD of `isopitch_srmux_1` with CLK low, P high and SI low, RESET_B of
 `isopitch_hitlatch_1` opening with D high over a stored 0. Each must be within
 5 % of the Liberty's rise and fall capacitance (GATE: rise). The fourth holds Z
 of `isopitch_coldrv_2` at the other rail through 1 kohm from the operating
-point, lets go 0.5 ns before TE_B falls at 1.5 ns, and checks the enable
-table's delays and transitions at 0.001 and 0.006 pF within 5 % or 2 ps.
+point, lets go 0.5 ns before TE_B falls, and checks the enable table's delays
+and transitions at 1.5 ns with 0.001 and 0.006 pF and at 0.6 ns with 0.001 pF
+within 5 % or 2 ps.
 The sign-off's own enable deck lets Z go 0.54 ns before TE_B falls, after a
 1.5 ns pull to the other rail that follows the driver driving Z to the level
 that it enables, until 2 ns. At ss, 0.6 ns and 1 fF it reads 90.25 ps against
 the table's 96.02 ps (signoff run on the views of commit 61ae714). That item
-stays in the pending list, and this bench stands in.
+stays in the pending list, and this bench stands in. The sign-off marks its
+bends at 0.6 and 1.5 ns passed, though they are further off (pending list).

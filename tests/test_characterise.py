@@ -12,7 +12,7 @@ from isopitch.characterise.characteriser import (Characteriser, Search, energy_p
                                                  side_states, stands)
 from isopitch.characterise.logic import Function
 from isopitch.characterise.spec import CellSpec, Output, lef_area, read_specs
-from isopitch.characterise.spice import Corner, Deck, Runner, Trace, read_corners
+from isopitch.characterise.spice import Corner, Deck, Runner, Trace
 from isopitch.characterise.tables import (Arc, Table, DRIVER_OFF, LOADS, PULL_LEAD, PULL_S, RUN_BUDGET, SEARCH_RELATIVE,
                                           SEARCH_RESOLUTION, SEED_WINDOW, SETTLED, SLEWS, STANDING, CharacteriseError,
                                           full_ramp)
@@ -32,8 +32,8 @@ R_LEAK = 1e6           # ohm from VDD to VSS
 
 
 @pytest.fixture(scope="module")
-def tt():
-    return next(corner for corner in read_corners(ROOT / "signoff" / "isopitch.limits.toml") if corner.name == "tt")
+def tt(corners):
+    return corners["tt"]
 
 
 def ideal_spec(name, function="A", inputs=("A",), outputs=("Z",), three_state=None, leakage=("A", "!A", "A")):
@@ -545,8 +545,7 @@ def test_enable_decks_hold_the_output_from_the_operating_point(tt, monkeypatch):
         assert len(pulls) == 2 * len(LOADS)
         full = full_ramp(slew)
         for line in pulls:
-            points = [(float(time.rstrip("n")), float(value))
-                      for time, value in zip(*[iter(line.split("pwl(")[1].rstrip(")").split())] * 2)]
+            points = pwl_points(line)
             assert points[0] == (0.0, PULL_S)
             assert points[-1][0] == pytest.approx(2.0 + full / 2 - PULL_LEAD, abs=1e-4) and points[-1][1] == 0.0
             assert all(value == PULL_S for _, value in points[:-1])

@@ -296,23 +296,27 @@ class FlopCharacteriser(Characteriser):
         kind, pin, level = name
         return pin, self.clock, f"{kind}_rising", "rise_constraint" if level else "fall_constraint", d, g
 
+    def _deciding(self, pin):
+        """Levels of the other data pins and stored level at which the pin decides the
+        next state."""
+        for values in states([name for name in self.data if name != pin]):
+            for stored in (0, 1):
+                if self.next(values | {pin: 0}, stored) != self.next(values | {pin: 1}, stored):
+                    yield values, stored
+
     def _sensitised(self, pin, level, kind):
         """Side levels and stored level for which the pin's edge decides the stored
         level, one for each level that the flop then stores."""
         found = {}
-        others = [name for name in self.data if name != pin]
-        for values in states(others):
-            for stored in (0, 1):
-                new, old = self.next(values | {pin: level}, stored), self.next(values | {pin: 1 - level}, stored)
-                if new == old:
-                    continue
-                # setup stores the new level when met, hold keeps the old one; the output
-                # moves when a setup is met and stands when a hold is
-                kept = new if kind == "setup" else old
-                rank = (stored == kept) if kind == "setup" else (stored != kept)
-                choice = (rank, tuple(sorted(values.items())), stored)
-                if kept not in found or choice < found[kept]:
-                    found[kept] = choice
+        for values, stored in self._deciding(pin):
+            new, old = self.next(values | {pin: level}, stored), self.next(values | {pin: 1 - level}, stored)
+            # setup stores the new level when met, hold keeps the old one; the output
+            # moves when a setup is met and stands when a hold is
+            kept = new if kind == "setup" else old
+            rank = (stored == kept) if kind == "setup" else (stored != kept)
+            choice = (rank, tuple(sorted(values.items())), stored)
+            if kept not in found or choice < found[kept]:
+                found[kept] = choice
         if not found:
             raise CharacteriseError(f"{self.spec.name}: {pin} never decides the next state")
         return [found[kept][1:] for kept in sorted(found)]
@@ -534,14 +538,10 @@ class FlopCharacteriser(Characteriser):
         if pin not in self.data:
             return [(0, False, values) for values in states(self.data)]
         found = []
-        for values in states([name for name in self.data if name != pin]):
-            for stored in (0, 1):
-                new = {level: self.next(values | {pin: level}, stored) for level in (0, 1)}
-                if new[0] == new[1]:
-                    continue
-                found.append((stored, False, values | {pin: 0}))
-                keep = 0 if new[0] == stored else 1
-                found.append((stored, True, values | {pin: keep}))
+        for values, stored in self._deciding(pin):
+            found.append((stored, False, values | {pin: 0}))
+            keep = 0 if self.next(values | {pin: 0}, stored) == stored else 1
+            found.append((stored, True, values | {pin: keep}))
         return found
 
     def _leakage_state(self, when):
